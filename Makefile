@@ -1,0 +1,50 @@
+# bathy-zoom build: netlists, logic, tests and sign-off
+
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS    := ota1 int1_rc ota2 int2_rc summer fine_comp dac_drv dac_unit sar_rc sar_core bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LOGIC    := build/logic/conv_ctrl.spice
+CONFIGS  := $(wildcard signoff/*.toml)
+XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlist logic test signoff dc clean
+
+all: netlist logic
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) $<
+	@test -s $@
+
+logic: $(LOGIC)
+
+build/logic/conv_ctrl.v: rtl/conv_ctrl.sv scripts/synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth.tcl
+
+build/logic/conv_ctrl.spice: build/logic/conv_ctrl.v scripts/verilog_to_spice.tcl
+	tclsh scripts/verilog_to_spice.tcl $< $@
+
+test: all
+	tclsh tests/all.tcl
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+# Main job: the whole converter on transistors at one DC input (VIN in volts, CORNER)
+VIN    ?= 0.0
+CORNER ?= tt
+dc: all
+	tclsh scripts/convert_dc.tcl --vin $(VIN) --corner $(CORNER)
+
+clean:
+	rm -rf build
