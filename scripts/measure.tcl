@@ -1,0 +1,178 @@
+# Measurements of the whole-converter bench: decoded output, triangular average, error and power
+
+namespace eval measure {
+    variable lsb 0.075
+    variable full_scale 0.6
+}
+
+# One output sample y = k - 1 + 3 bs from the pin voltages k[3] k[2] k[1] k[0] bs.
+# A pin between 20% and 80% of the supply is caught mid-edge, so the sample is refused.
+proc measure::decode_y {levels vdd} {
+    if {[llength $levels] != 5} {
+        error "decode_y: expected k3 k2 k1 k0 bs, got '$levels'"
+    }
+    set bits {}
+    foreach level $levels {
+        if {![string is double -strict $level]} {
+            error "decode_y: '$level' is not a voltage"
+        }
+        if {$level > 0.2 * $vdd && $level < 0.8 * $vdd} {
+            error "decode_y: pin at $level V is neither low nor high"
+        }
+        lappend bits [expr {$level >= 0.5 * $vdd}]
+    }
+    lassign $bits k3 k2 k1 k0 bs
+    set k [expr {8 * $k3 + 4 * $k2 + 2 * $k1 + $k0}]
+    return [expr {$k - 1 + 3 * $bs}]
+}
+
+# Weights 1, 2, ..., n/2, n/2, ..., 2, 1: two boxcars of n/2 and n/2 + 1 convolved
+proc measure::triangular_weights {count} {
+    set weights {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend weights [expr {min($i + 1, $count - $i)}]
+    }
+    return $weights
+}
+
+proc measure::triangular_average {samples} {
+    set count [llength $samples]
+    if {$count < 2} {
+        error "triangular_average: need at least two samples, got $count"
+    }
+    set sum 0.0
+    set total 0.0
+    foreach sample $samples weight [triangular_weights $count] {
+        if {![string is double -strict $sample]} {
+            error "triangular_average: '$sample' is not a number"
+        }
+        set sum [expr {$sum + $weight * $sample}]
+        set total [expr {$total + $weight}]
+    }
+    return [expr {$sum / $total}]
+}
+
+# Ideal output for a differential input, in coarse LSB with 0 at negative full scale
+proc measure::ideal_code {vin} {
+    variable lsb
+    variable full_scale
+    if {![string is double -strict $vin]} {
+        error "ideal_code: '$vin' is not a voltage"
+    }
+    if {abs($vin) > $full_scale} {
+        error "ideal_code: $vin V is outside full scale (+-$full_scale V)"
+    }
+    return [expr {($vin + $full_scale) / $lsb}]
+}
+
+proc measure::error_lsb {average vin} {
+    return [expr {abs($average - [ideal_code $vin])}]
+}
+
+# Net power delivered by the sources, from their charges over a window.
+# ngspice gives a source's current into its positive terminal, so a source
+# delivers -V Q. Each entry is {name volts charge}.
+proc measure::power_uw {sources seconds} {
+    if {![string is double -strict $seconds] || $seconds <= 0} {
+        error "power_uw: window of '$seconds' s"
+    }
+    if {[llength $sources] == 0} {
+        error "power_uw: no sources"
+    }
+    set energy 0.0
+    foreach source $sources {
+        if {[llength $source] != 3} {
+            error "power_uw: expected {name volts charge}, got '$source'"
+        }
+        lassign $source name volts charge
+        if {![string is double -strict $volts] || ![string is double -strict $charge]} {
+            error "power_uw: source $name has '$volts' V and '$charge' C"
+        }
+        set energy [expr {$energy - $volts * $charge}]
+    }
+    return [expr {1e6 * $energy / $seconds}]
+}
+
+# Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "read_table: no file $path"
+    }
+    set stream [open $path]
+    set lines [split [string trim [read $stream]] "\n"]
+    close $stream
+    if {[llength $lines] < 2} {
+        error "read_table: $path holds no data"
+    }
+    set names [lindex $lines 0]
+    if {[lindex $names 0] ne "time"} {
+        error "read_table: $path does not start with a time column"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != [llength $names]} {
+            error "read_table: $path has a row of [llength $line] columns, not [llength $names]"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "read_table: '$value' in $path is not a number"
+            }
+        }
+        lappend rows $line
+    }
+    return [list $names $rows]
+}
+
+# Values that ngspice's meas printed in a log, as a dict; each name must be there once
+proc measure::read_measures {path names} {
+    if {![file readable $path]} {
+        error "read_measures: no file $path"
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    set found [dict create]
+    foreach name $names {
+        set hits [regexp -all -inline -line "^[string tolower $name]\\s+=\\s+(\\S+)" [string tolower $text]]
+        if {[llength $hits] != 2} {
+            error "read_measures: '$name' is printed [expr {[llength $hits] / 2}] times in $path"
+        }
+        set value [lindex $hits 1]
+        if {![string is double -strict $value]} {
+            error "read_measures: '$name' is '$value' in $path"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# Output samples of cycles first..last. Cycle n is read at first_read + n period,
+# which must lie on a row of the table within a picosecond.
+proc measure::cycle_outputs {table vdd first_read period first last} {
+    lassign $table names rows
+    set columns {}
+    foreach pin {v(k3) v(k2) v(k1) v(k0) v(bs)} {
+        set column [lsearch -exact $names $pin]
+        if {$column < 0} {
+            error "cycle_outputs: no column $pin"
+        }
+        lappend columns $column
+    }
+    set outputs {}
+    set row 0
+    for {set cycle $first} {$cycle <= $last} {incr cycle} {
+        set when [expr {$first_read + $cycle * $period}]
+        while {$row < [llength $rows] && [lindex $rows $row 0] < $when - 1e-12} {
+            incr row
+        }
+        if {$row >= [llength $rows] || abs([lindex $rows $row 0] - $when) > 1e-12} {
+            error "cycle_outputs: no sample at [format %.4g $when] s for cycle $cycle"
+        }
+        set levels {}
+        foreach column $columns {
+            lappend levels [lindex $rows $row $column]
+        }
+        lappend outputs [decode_y $levels $vdd]
+    }
+    return $outputs
+}
