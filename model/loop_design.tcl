@@ -1,0 +1,131 @@
+# Loop coefficients of the fine modulator for a half-period DAC delay, and an ideal
+# behavioural check of the zoom loop (DC error, state swings, in-band noise)
+
+namespace eval loop {
+    variable period 195.3125e-9
+}
+
+# Target NTF (1 - z^-1)^2 / (1 + d1 z^-1 + d2 z^-2). With the DAC pulse from T/2 to 3T/2,
+# the sampled responses are: direct path z^-1, first integrator 0.5 z^-1 + z^-2/(1 - z^-1),
+# second integrator z^-1/8 + z^-2/(1 - z^-1)^2. Matching powers of z gives c0, c1, c2.
+proc loop::coefficients {d1 d2} {
+    set a [expr {$d1 + 2.0}]
+    set b [expr {$d2 - 1.0}]
+    set c1 $a
+    set c2 [expr {$a + $b}]
+    set c0 [expr {$a / 2.0 - $c2 / 8.0}]
+    return [list $c0 $c1 $c2]
+}
+
+# Both integrators over a time hold (in periods) with a constant residue e
+proc loop::integrate {y1 y2name e hold} {
+    upvar 1 $y2name y2
+    set y2 [expr {$y2 + $y1 * $hold + $e * $hold * $hold / 2.0}]
+    return [expr {$y1 + $e * $hold}]
+}
+
+# One run of the ideal zoom loop. inputs: x per cycle in coarse LSB (0 at negative full
+# scale). rc scales both integrators' RC; delay adds loop delay beyond T/2, in periods.
+# Returns {outputs max|y1| max|y2|} with states in units of the half window (1.5 LSB).
+proc loop::run {inputs coefficients rc delay} {
+    lassign $coefficients c0 c1 c2
+    set y1 0.0
+    set y2 0.0
+    set level 8
+    set previous 0
+    set outputs {}
+    set peak1 0.0
+    set peak2 0.0
+    set first [expr {(0.5 + $delay) / $rc}]
+    set second [expr {(0.5 - $delay) / $rc}]
+    foreach x $inputs {
+        set q [expr {$c1 * $y1 + $c2 * $y2 - $c0 * (2 * $previous - 1)}]
+        set bs [expr {$q > 0}]
+        set k [expr {max(0, min(15, int(floor($x))))}]
+        set y1 [integrate $y1 y2 [expr {($x - ($level - 1)) / 1.5}] $first]
+        set level [expr {$k + 3 * $bs}]
+        set y1 [integrate $y1 y2 [expr {($x - ($level - 1)) / 1.5}] $second]
+        set peak1 [expr {max($peak1, abs($y1))}]
+        set peak2 [expr {max($peak2, abs($y2))}]
+        lappend outputs [expr {$k - 1 + 3 * $bs}]
+        set previous $bs
+    }
+    return [list $outputs $peak1 $peak2]
+}
+
+# Triangular average of cycles 24..95 against the input
+proc loop::dc_error {x coefficients rc delay} {
+    lassign [run [lrepeat 96 $x] $coefficients $rc $delay] outputs
+    set sum 0.0
+    set total 0
+    for {set i 0} {$i < 72} {incr i} {
+        set weight [expr {min($i + 1, 72 - $i)}]
+        set sum [expr {$sum + $weight * [lindex $outputs [expr {24 + $i}]]}]
+        incr total $weight
+    }
+    return [expr {$sum / $total - $x}]
+}
+
+# In-band SQNR of a -1 dBFS sine near 1 kHz, Hann window, direct DFT of the band only
+proc loop::sqnr {coefficients rc delay count} {
+    variable period
+    set pi [expr {acos(-1)}]
+    set bin [expr {int(round(1e3 * $count * $period)) | 1}]
+    set amplitude [expr {8.0 * pow(10, -1 / 20.0)}]
+    set inputs {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend inputs [expr {8.0 + $amplitude * sin(2 * $pi * $bin * $n / $count)}]
+    }
+    lassign [run $inputs $coefficients $rc $delay] outputs
+    set mean [expr {[tcl::mathop::+ {*}$outputs] / double($count)}]
+    set windowed {}
+    set n 0
+    foreach y $outputs {
+        lappend windowed [expr {($y - $mean) * (0.5 - 0.5 * cos(2 * $pi * $n / $count))}]
+        incr n
+    }
+    set band [expr {int(20e3 * $count * $period)}]
+    set signal 0.0
+    set noise 0.0
+    for {set f 1} {$f < $band} {incr f} {
+        set re 0.0
+        set im 0.0
+        set step [expr {2 * $pi * $f / $count}]
+        set n 0
+        foreach value $windowed {
+            set re [expr {$re + $value * cos($step * $n)}]
+            set im [expr {$im - $value * sin($step * $n)}]
+            incr n
+        }
+        set power [expr {$re * $re + $im * $im}]
+        if {abs($f - $bin) <= 3} {
+            set signal [expr {$signal + $power}]
+        } else {
+            set noise [expr {$noise + $power}]
+        }
+    }
+    return [expr {10 * log10($signal / $noise)}]
+}
+
+if {[info script] eq $::argv0} {
+    set coefficients [loop::coefficients 0.0 0.0]
+    puts [format "coefficients c0 %.3f c1 %.3f c2 %.3f" {*}$coefficients]
+    foreach rc {0.92 1.0 1.08} {
+        foreach delay {0.0 0.1 0.2} {
+            set errors {}
+            foreach x {1.6 8.0 14.8 0.3 15.7} {
+                lappend errors [format %+.3f [loop::dc_error $x $coefficients $rc $delay]]
+            }
+            set inputs {}
+            for {set n 0} {$n < 4096} {incr n} {
+                lappend inputs [expr {8.0 + 7.13 * sin(2 * acos(-1) * 3 * $n / 4096.0)}]
+            }
+            lassign [loop::run $inputs $coefficients $rc $delay] - peak1 peak2
+            set line [format "rc %.2f delay %.1f T: dc error %s LSB, max |y1| %.2f, max |y2| %.2f" $rc $delay $errors $peak1 $peak2]
+            if {"-sqnr" in $::argv} {
+                append line [format ", SQNR %.1f dB" [loop::sqnr $coefficients $rc $delay 16384]]
+            }
+            puts $line
+        }
+    }
+}
