@@ -29,8 +29,9 @@ second integrator   c2 (z^-1 / 8 + z^-2 / (1 - z^-1)^2)
 
 Equating powers of z with L(z) gives c0 + c1/2 + c2/8 = 2, 3 c2/4 - 2 c0 = -1 and
 c0 - c1/2 + c2/8 = 0, so c1 = 2, c2 = 1 and c0 = 7/8. ``model/loop_design.tcl`` does the same for a
-general NTF denominator 1 + d1 z^-1 + d2 z^-2. Milder NTFs (out-of-band gain 1.6 to 1.7) gave about
-1 dB less in-band SQNR in the same script, and no smaller state swings worth the loss.
+general NTF denominator 1 + d1 z^-1 + d2 z^-2. Milder NTFs with an out-of-band gain of 1.6 to 1.7
+(d1 = -1.0, d2 = 0.4 and d1 = -1.1, d2 = 0.45) gave 1.3 to 1.6 dB less in-band SQNR in the same
+script at rc = 1, for swings only 10 to 20% smaller, so we kept the plain double integrator.
 
 Scaling
 -------
