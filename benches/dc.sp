@@ -1,0 +1,73 @@
+bathy-zoom whole converter on transistors, DC input
+* Until the trim procedure exists, both integrators run at the nominal trim code 3.
+
+.param vin=0
+.param tclk=195.3125n
+
+.include spice/int1.spice
+.include spice/int2.spice
+.include spice/dac.spice
+.include spice/coarse.spice
+.include spice/bathy_zoom.spice
+
+* supply and references, 5 ohm with 100 nF at each reference pin
+vsupply vdd 0 {vdd}
+vrefp_src vrefp_s 0 {vrefp}
+rrefp vrefp_s vrefp 5
+crefp vrefp 0 100n
+vrefn_src vrefn_s 0 {vrefn}
+rrefn vrefn_s vrefn 5
+crefn vrefn 0 100n
+
+* differential input from 50 ohm per side
+vinp_src vinp_s 0 {vcm + vin/2}
+rinp vinp_s vinp 50
+vinn_src vinn_s 0 {vcm - vin/2}
+rinn vinn_s vinn 50
+
+* clock from 50 ohm with 1 ns edges through a kit buffer; first rising edge at T/2
+vclk_src clk_s 0 pulse(0 {vdd} {tclk/2 - 0.5n} 1n 1n {tclk/2 - 1n} {tclk})
+rclk clk_s clk_r 50
+xclkbuf clk clk_r vdd 0 sg13g2_buf_16
+
+* reset released a quarter period before the first rising edge
+vrst_src rst_s 0 pwl(0 0 {tclk/4} 0 {tclk/4 + 1n} {vdd})
+rrst rst_s rst_r 50
+xrstbuf rst_n rst_r vdd 0 sg13g2_buf_2
+
+* nominal trim code 3
+xtie_hi1 trim_hi vdd 0 sg13g2_tiehi
+xtie_lo1 trim_lo vdd 0 sg13g2_tielo
+
+xdut vdd 0 vinp vinn vrefp vrefn clk rst_n trim_lo trim_hi trim_hi trim_lo trim_hi trim_hi
++ k3 k2 k1 k0 bs bathy_zoom
+
+* outputs into the decimator's input gates
+xload3 k3_b k3 vdd 0 sg13g2_inv_1
+xload2 k2_b k2 vdd 0 sg13g2_inv_1
+xload1 k1_b k1 vdd 0 sg13g2_inv_1
+xload0 k0_b k0 vdd 0 sg13g2_inv_1
+xloadb bs_b bs vdd 0 sg13g2_inv_1
+
+* both integrators start at the common mode
+.ic v(xdut.y1p)=0.6 v(xdut.y1n)=0.6 v(xdut.y2p)=0.6 v(xdut.y2n)=0.6 v(xdut.sump)=0.6 v(xdut.sumn)=0.6
+
+* 96 cycles; outputs read T/8 before each rising edge on a T/8 grid
+.tran {tclk/8} {96.5*tclk} 0 {tclk/40}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(k3) v(k2) v(k1) v(k0) v(bs) i(vsupply) i(vrefp_src) i(vrefn_src) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+run
+meas tran q_vdd integ i(vsupply) from={24.5*tclk} to={96.5*tclk}
+meas tran q_vrefp integ i(vrefp_src) from={24.5*tclk} to={96.5*tclk}
+meas tran q_vrefn integ i(vrefn_src) from={24.5*tclk} to={96.5*tclk}
+meas tran y1_max max v(xdut.y1p)
+meas tran y1_min min v(xdut.y1p)
+meas tran y2_max max v(xdut.y2p)
+meas tran y2_min min v(xdut.y2p)
+linearize v(k3) v(k2) v(k1) v(k0) v(bs)
+wrdata dc_samples.txt v(k3) v(k2) v(k1) v(k0) v(bs)
+.endc
+.end
