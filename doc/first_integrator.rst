@@ -1,0 +1,126 @@
+First integrator and bias
+=========================
+
+The first integrator is a fully differential active-RC integrator. Each input goes through an
+18 kohm rppd resistor into a summing node, the 18 DAC units of that side land on the same node,
+and C1 closes the loop from ``sump`` to ``outn`` and from ``sumn`` to ``outp``. OTA1 is a two-stage
+Miller OTA with an NMOS input pair and a continuous-time CMFB. The bias cell is a constant-gm
+reference that sources both OTAs' bias currents and makes vcm from the references.
+
+Ports
+-----
+
+==========  =====================================================================================
+cell        ports, in netlist order
+==========  =====================================================================================
+``ota1``    inp inn outp outn vcm ibias vdd vss
+``int1_rc`` vinp vinn sump sumn outp outn trim[2] trim[1] trim[0] vdd vss
+``bias``    vrefp vrefn ibias1 ibias2 vcm vdd vss
+``int1``    vinp vinn sump sumn outp outn trim[2] trim[1] trim[0] vcm ibias vdd vss
+==========  =====================================================================================
+
+OTA1 is non-inverting from ``inp`` to ``outp``, so ``int1`` ties ``sump`` to ``inp``, and
+(outp - outn) integrates +(vinp - vinn)/(R C). ``ibias`` takes 5 uA sourced by the bias cell into a
+diode to vss. A trim bit is set by 1.2 V. The complements are made inside ``int1_rc``.
+
+Sizing
+------
+
+Input resistor and capacitor
+  R_in is one rppd 2.5 um wide and 173.4 um long, which gives 17.98 kohm at tt. It is within 0.17%
+  of R_u/16 at every corner, measured against a real ``dac_unit`` in the ``trim`` bench. C1 is two
+  fixed cap_cmim plates of 6.52 pF (together 0.8163 of 16 pF) and unit plates of 0.98 pF for the bits, so
+  bits 0, 1 and 2 add 1, 2 and 4 units and code 3 gives 16.0 pF.
+
+Trim switches
+  The switches sit between each trim plate and the summing node. At 1.08 V and -20 C an NMOS at
+  0.6 V barely conducts, so the PMOS side carries the switch there. Each bit is a transmission gate
+  of 40 um PMOS and 10 um NMOS per unit plate, which is about 1.5 kohm per unit at slow and gives
+  R C of about 1.5 ns for every bit.
+
+Input stage
+  M1 and M2 are 260 um by 2 um (520 um2) and run at 20 uA in weak inversion, with gm of 0.54 mS
+  (gm/Id of 28). The PMOS loads are 24 um by 6 um. Their gm is 0.11 mS, a fifth of the pair's
+  rather than a third, because in this kit the PMOS flicker noise is higher than the NMOS. The
+  first cut with loads at a third gave more flicker noise than the OTA's share (see
+  ``doc/failures/load_flicker.rst``).
+
+Second stage and compensation
+  MP3 and MP4 are 60 um by 0.5 um at 77 uA, with gm2 of 1.0 mS. They are kept narrow so that their
+  Vsg (0.47 V at tt) leaves the first-stage loads in saturation at the fast corner. Cc is 3.0 pF
+  with a 1 kohm rppd in series, about 1/gm2.
+
+CMFB
+  The output common mode is sensed by two 300 kohm rppd resistors bypassed by 1.8 pF each. An NMOS
+  pair compares it with vcm, and its current drives diode MP5, which sets the gates of the
+  first-stage loads. MP5 is two loads wide and the CMFB tail is 80 uA, so balance sits at half the
+  tail. The pair runs at the input pair's current density so that both tails see the same drain
+  voltage, and 4 kohm of degeneration (RD1, RD2, copied by RT in the main tail) lowers its gm to
+  about 0.2 mS, for a CM crossover of 1.6 to 2.2 MHz. Every NMOS mirror uses 4 um fingers, because
+  mirrors with wider fingers gave the wrong ratios (see ``doc/failures/cmfb_balance.rst``). RG is a
+  600 ohm resistor between the sense node and the CMFB gate. It is where the loop bench opens the
+  CM loop.
+
+Bias
+  The core is an NMOS pair of ratio 8 in weak inversion with a 30.7 kohm rppd, so the current is
+  n Vt ln(8)/R and OTA1's gm tracks 1/R. It gives 2.5 uA at tt. ibias1 (5 uA, two PMOS) and ibias2
+  (2.5 uA, one PMOS) are copies of it. The start-up holds ``st`` high through a 0.5 um by 20 um
+  PMOS while the core is off, so MS3 pulls the PMOS gate down into the NMOS diode. The running core
+  pulls ``st`` to ground. vcm comes from two 200 kohm rppd resistors between vrefp and vrefn
+  (100 kohm source) with 4 pF of cap_cmim.
+
+Power at tt is 322 uW for OTA1 with its CMFB (``int1_loop``) and 16 uW for the bias cell
+(``bias_startup``). Both follow the constant-gm current, so they rise to 503 uW and 25 uW at fast.
+
+Results
+-------
+
+Every figure below is from the schematic, from ``signoff sim signoff/bathy_zoom.toml BENCH
+--corner CORNER`` with the bench and corner named in the table.
+
+==========================  ===================  ========  ========  ========  =========
+figure                      bench                tt        slow      fast      limit
+==========================  ===================  ========  ========  ========  =========
+pm_dm_deg                   int1_loop            63.8      66.0      61.5      55 min
+pm_cm_deg                   int1_loop            61.1      63.3      58.5      55 min
+fc_dm_mhz                   int1_loop            15.5      12.1      19.1
+fc_cm_mhz                   int1_loop            1.92      1.60      2.21
+ota_gain_db (at 10 Hz)      int1_loop            82.4      80.7      82.9      60 min
+ota1_power_uw               int1_loop            322       201       503
+cm_err_mv                   int1_startup         7.8       6.5       14.3      20 max
+vn_uv                       int1_noise           9.02      8.67      9.61      12 max
+vn_ota_flicker_uv           int1_noise           6.62      6.31      7.22
+vn_thermal_uv               int1_noise           6.13      5.94      6.34
+ugf_spread_pct (code 3)     trim                 -4.8      -21.1     +16.2
+rin_ratio_n_pct             trim                 -0.04     -0.17     -0.01     1 max
+t_start_us                  bias_startup         0         0         0         5 max
+ibias1_ua                   bias_startup         4.99      3.50      7.05
+bias_power_uw               bias_startup         16.0      10.1      24.6
+==========================  ===================  ========  ========  ========  =========
+
+The bias current is within 10% of its final value 0.67 to 0.80 us into the 1 us ramp, so
+``t_start_us`` is 0 at every corner.
+
+The loop bench breaks both loops by Tian's method. The differential probe sits between OTA1's
+outputs and the integrator network. For the CM loop the bench alters RG to an open circuit and puts
+its probe between ``cms`` and ``cmg`` in its place. Both loops carry the full load: R_in, 18 real
+DAC units per side at level 9, the second integrator's 600 kohm input resistor and the summer's
+500 kohm branch on each output, and estimated wire loads.
+
+The noise bench splits the flicker noise of OTA1's signal devices from the rest, which is the
+thermal noise of R_in, the units and OTA1. The rest (6.3 uVrms at fast) is close to the planned
+5.5 uVrms for the resistors plus 3 uVrms of OTA thermal. The OTA's flicker is 7.2 uVrms at fast,
+above its 6 uVrms share, and the total still meets 12 uVrms. An extra rppd of R_in's size against an
+ideal resistor shows that the kit's poly resistors make noise.
+
+Open points
+-----------
+
+The ``trim`` bench runs at the nominal code because the trim procedure does not exist yet, so
+``ugf_err_pct`` fails at slow and fast. The spread at code 3 is -21% to +16%, and codes 0 and 7
+move the UGF by +22.5% and -20%, so the trim range covers it. About 5% of the shortfall at tt
+comes from OTA1's finite loop gain at 550 kHz (about 14), where the summing node's resistors
+leave only 0.4 of the output as feedback. The loop model should carry this pole.
+
+The DM crossover is 12 MHz at slow against the 15 MHz aim, because the constant-gm bias lowers the
+current at the cold corner.
