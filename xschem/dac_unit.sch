@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Reference switches: ctl high selects vrefn, low selects vrefp} -260 -420 0 0 0.3 0.3 {}
-T {Each switch gets 0.9 V of gate drive, so 2 um NMOS and 6 um PMOS stay under 0.3% of R_u at slow} -260 -390 0 0 0.2 0.2 {}
+T {6 um PMOS and 3 um NMOS stay under 0.3% of R_u at slow; the NMOS has less gate drive at 1.08 V, so it is sized to keep the two on-resistances within 0.1% of R_u of each other at every corner} -260 -390 0 0 0.2 0.2 {}
 T {Unit resistor, four segments of 72 kohm, 2.5 um wide for 0.02% matching} 200 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=ctl}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=vrefp}
@@ -18,7 +18,7 @@ C {lab_pin.sym} -80 -330 0 1 {name=l1 lab=vrefp}
 C {lab_pin.sym} -120 -300 0 0 {name=l2 lab=ctl}
 C {lab_pin.sym} -80 -270 0 1 {name=l3 lab=top}
 C {lab_pin.sym} -80 -300 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -150 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -150 0 0 {name=M2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -180 0 1 {name=l5 lab=top}
 C {lab_pin.sym} -120 -150 0 0 {name=l6 lab=ctl}
 C {lab_pin.sym} -80 -120 0 1 {name=l7 lab=vrefn}

@@ -1,0 +1,199 @@
+Second integrator, summer, fine comparator and DAC
+==================================================
+
+The second integrator is a fully differential active-RC integrator like the first one, with
+R2 = 600 kohm and C2 = 0.6 pF per side at trim code 3 (tau2 = 360 ns) around a single-stage OTA.
+The summer is a passive rppd network that adds both integrator outputs and the direct path into
+the fine comparator, a StrongARM latch with an SR latch behind it. The zoom DAC is 18 unit
+flip-flops, each driving one rppd unit on either side.
+
+Ports
+-----
+
+=============  ==================================================================================
+cell           ports, in netlist order
+=============  ==================================================================================
+``ota2``       inp inn outp outn vcm ibias vdd vss
+``int2_rc``    inp inn sump sumn outp outn trim[2] trim[1] trim[0] vdd vss
+``int2``       inp inn outp outn trim[2] trim[1] trim[0] vcm ibias vdd vss
+``summer``     v1p v1n v2p v2n dp dn outp outn vss
+``fine_comp``  clk inp inn bs bsb vdd vss
+``dac_drv``    clk rst_n d init q qb vdd vss
+``dac_unit``   ctl vrefp vrefn out vdd vss
+``dac``        clk rst_n d[17] ... d[0] vrefp vrefn outp outn vdd vss
+=============  ==================================================================================
+
+OTA2 is non-inverting from ``inp`` to ``outp``, so ``int2`` ties ``sump`` to ``inp`` and
+(outp - outn) integrates +(inp - inn)/(R2 C2). ``ibias`` takes 2.5 uA sourced by the bias cell into
+a diode to vss. A trim bit is set by vdd. ``bs`` goes high when ``inp`` > ``inn`` at the rising
+edge and holds until the next one. ``dac_drv`` loads ``d`` at the falling edge of ``clk``, and
+``rst_n`` low forces ``q`` to the level on ``init`` whatever the clock does. In ``dac``, d[i] set
+puts unit i of ``outp`` on vrefp (its ``ctl`` is ``qb``) and unit i of ``outn`` on vrefn, so ``outp``
+is 0.3 + 0.6 L/18 V and ``outn`` is 0.9 - 0.6 L/18 V, each behind R_u/18. Units 0 to 7 have
+``init`` on vdd, so reset gives L = 8.
+
+Second integrator
+-----------------
+
+OTA2 input stage
+  M1 and M2 are 4 um by 4 um and carry 7.5 uA each from a 15 uA tail. With W/L = 1 they sit in
+  moderate inversion, which puts the tail node at about 0.18 V at tt and lets the low output go
+  further down before the pair leaves saturation. Wider pairs in weak inversion gave 1 to 2 dB more
+  gain but less swing.
+
+Output conductance
+  In this kit the NMOS has an intrinsic gain of only 27 to 44 at 0.3 V across it, even at 8 um
+  length, so the plain pair reached 24 to 26 dB with its load (see
+  ``doc/failures/ota2_low_gain.rst``). A cross-coupled NMOS pair (M12, M13, 0.5 by 8 um) with its
+  own tail mirrored from ``ibias`` (M14, 0.5 by 8 um) cancels about 40% of the output conductance
+  in differential mode (25.4 dB without it at tt). It does nothing in common mode, because its tail
+  fixes its current. The peak gain is 27.5 to 31.4 dB over the corners, so the cancellation stays
+  well short of one. It costs swing, because the cancellation fades at large outputs. The half-peak
+  swing at tt is 180 mV per side with it and 227 mV without.
+
+Loads and CMFB
+  The PMOS loads M3 and M4 are 12 um by 2 um, three fingers of the CMFB diode M8. The output
+  common mode is sensed by two 2 Mohm rppd resistors (0.5 by 3900 um), each bypassed by 100 fF of
+  cap_cmim so that the resistors' own distributed pole stays out of the loop. The NMOS pair M5 and
+  M6 compares the sense node with ``vcm`` and drives the diode M8, whose gate sets the loads. The
+  tails use the bias diode's 2 um fingers and the loads M8's 4 um fingers, because width-scaled
+  mirrors gave a tail of 22.8 uA instead of 15 uA (see ``doc/failures/ota2_mirror_ratio.rst``).
+
+Power
+  The OTA draws 19 uA from its own supply (22.7 uW at tt), plus the 2.5 uA from the bias cell.
+
+RC network
+  Each R2 is two rppd segments of 0.5 by 589 um, 598.5 kohm at tt. C2 is a fixed cap_cmim of
+  18 by 18 um (489 fF, 0.816 of nominal) and steps of 4.9, 6.95 and 9.84 um square (37, 74 and
+  147 fF), so code 3 gives 599 fF and tau2 = 358.6 ns. Each step is switched at the summing node by
+  a transmission gate of 1 um NMOS and 2 um PMOS. At the slow corner the NMOS has 0.48 V of gate
+  drive at 0.6 V, so the PMOS carries most of the current. An unused step is tied to vss by a small
+  NMOS instead of floating, because a floating plate made the operating point fail (see
+  ``doc/failures/int2_trim_floating.rst``).
+
+Summer
+------
+
+Per side, ``outp`` is fed from ``v1p`` through R_s1 = 500 kohm and from ``v2p`` through
+R_s2 = 1.085 R_s1 (all rppd 0.5 um wide). The direct path is a bridged T, so that no 18 Mohm
+resistor is needed. ``dp`` and ``dn`` each go through 500 kohm into a middle node, the two middle
+nodes are joined by 29.5 kohm, and each middle node goes through another 500 kohm to its output.
+Its transfer resistance is Ra + Rb + 2 Ra Rb / Rsh = 35.7 R_s1. The bridge sits between the two
+sides, so the common mode of ``dp`` and ``dn`` sees 1 Mohm. Each output carries a 20 fF estimated
+wire load to the comparator.
+
+Fine comparator
+---------------
+
+The StrongARM has a 2 um clocked tail, a 2 um by 0.2 um input pair (kept small to limit
+kick-back into the summer's output, about 170 kohm), 1 um cross-coupled devices and four 0.5 um
+PMOS reset switches. ``op`` falls when ``inp`` > ``inn``. Two small inverters buffer ``op`` and ``on`` into a NOR SR
+latch, so the latch outputs see the same load whatever state the SR latch holds. The first cut
+drove a NAND SR latch directly and decided wrongly at 1 mV (see
+``doc/failures/fine_comp_hysteresis.rst``). The cell has 23 transistors.
+
+Unit driver and DAC unit
+------------------------
+
+``dac_drv`` is a static master-slave flip-flop with transmission-gate latches, 28 transistors in
+all. The reset drives ``init`` into both the master and the slave storage nodes through
+transmission gates, so the two latches always agree and no node is fought for while ``rst_n`` is
+low, except the master's input while ``clk`` is high and ``d`` differs from ``init``. ``q`` comes
+from two inverters after the slave node and ``qb`` from one. The ``qb`` driver is the smaller one
+(0.3/0.6 um against 0.5/1 um), which lines the two edges up.
+
+``dac_unit`` keeps four series rppd segments of 2.5 by 693.7 um (6,937 um2). ngspice gives
+287.9 kohm for a unit at tt with its switch (``dac_levels`` reads 15.99 kohm for 18 in parallel),
+so the segment length was left as it was. The NMOS switch was widened from 2 to 3 um. In a scratch
+operating point of one unit at each corner, both switches then stay under 0.3% of R_u at slow
+(PMOS 675 ohm, NMOS 837 ohm against 314.6 kohm) and differ by no more than 170 ohm (0.06%) at any
+corner. Each unit carries a 5 fF estimated wire load at its switch node.
+
+Results
+-------
+
+All figures are from the schematic. ``int2_loop`` breaks the differential loop with Tian's double
+injection at the OTA gates. T also crosses 0 dB rising near 1/(2 pi R2 C2), because C2 opens the
+loop at DC, so the margin is read at the last crossing. The CMFB loop has no port at its sense
+gate, so it is broken with a Middlebrook voltage injection in series with the ``vcm`` gate of the
+CMFB pair, which sees only vsense - vcm: T = H/(1 - H), with H the sense node over the injected
+voltage. A scratch copy of ``ota2`` with the sense gate cut and a series source there gave 75.6 deg
+at tt against 71.8 deg from the injection at ``vcm``, so the bench's figure is slightly
+pessimistic. The swing is the per-side output range over which the open-loop gain, with the summer
+load, stays at least half its peak. The bench also gives the gain at 250 mV per side.
+
+``signoff sim signoff/bathy_zoom.toml int2_loop --corner CORNER``:
+
+============================  ======  ======  ======
+figure                        tt      slow    fast
+============================  ======  ======  ======
+pm_dm_deg                     94.4    93.4    95.9
+loop crossover, DM (MHz)      11.8    13.0    10.4
+pm_cm_deg                     71.6    71.5    72.8
+loop crossover, CM (MHz)      5.46    6.10    4.72
+CM loop gain at 1 kHz (dB)    35.2    33.8    38.1
+vocm_mv                       605.4   602.8   608.6
+gain_peak_db                  29.7    31.4    27.5
+swing_mv (half-peak gain)     180     128     140
+gain_at_250mv_db              15.5    23.3    5.4
+ota2_power_uw                 22.7    19.3    26.3
+R2 (kohm)                     598.5   653.6   544.7
+tau2 at code 3 (ns)           358.6   430.5   294.1
+R_s1 (kohm)                   498.8   544.8   454.0
+R_s2 / R_s1                   1.0845  1.0845  1.0845
+R_s0 / R_s1                   35.71   35.72   35.71
+============================  ======  ======  ======
+
+The comparator was checked with ``benches/fine_comp.sp``, which drives the real summer so that the
+comparator sees about 1 mV of alternating sign at four rising edges, and times ``bs`` from the
+clock's rising edge at half the supply. It was run as a plain ngspice deck with the corner's model
+sections and the cells' netlists, since it has no entry in the sign-off configuration yet.
+
+===========================  ======  ======  ======
+figure                       tt      slow    fast
+===========================  ======  ======  ======
+vin_mv at the edges          1.06    1.03    1.08
+delay_ns (worst of three)    0.44    0.96    0.28
+power_uw                     0.20    0.13    0.32
+kick_mv, CM dip at inputs    14.7    11.5    18.3
+===========================  ======  ======  ======
+
+Every decision was right, and the delay is far inside 20 ns. The kick-back is mostly common mode
+and has settled long before the next edge.
+
+``benches/dac_levels.sp`` resets the DAC (L = 8), then loads all bits cleared (L = 0) and all set
+(L = 18) with the clock running, with both outputs held at vcm. The Thevenin voltage of each side
+is vcm plus its current times the source resistance found in the operating point. It was run the
+same way as the comparator deck. Errors are of outp - outn against 0.6 (2L/18 - 1) V:
+
+===========================  ======  ======  ======
+figure                       tt      slow    fast
+===========================  ======  ======  ======
+source resistance (kohm)     15.99   17.48   14.55
+error at L = 0 (mV)          +0.116  +0.069  +0.128
+error at L = 8 (mV)          +0.012  +0.007  +0.014
+error at L = 18 (mV)         -0.121  -0.074  -0.133
+clk_to_q_ns, unit 0          0.26    0.44    0.18
+q_qb_skew_ps, unit 0         17      32      12
+drivers clocked, idle (uW)   0.46    0.34    1.12
+===========================  ======  ======  ======
+
+At tt the error is 0.02% of the 1.2 V span, about 0.002 of a DAC level. It is linear in L, so it
+is a gain error of the whole ladder (switch resistances and reference pins), not a level error.
+The q and qb delays are from the falling clock edge at half the supply, the worst of both edges.
+
+Bench run times on one core: ``int2_loop`` 4.4 s at tt and 7.0 s at slow, ``fine_comp`` 4 s,
+``dac_levels`` 31 to 53 s. The DAC alone, with 576 transistors and 144 rppd segments, takes
+that long for 2.3 us of transient at a 2 ns step limit, which is worth watching in the
+whole-converter run.
+
+Open points
+-----------
+
+- OTA2 gives 27.5 to 31.4 dB of peak gain with its load, below the 40 dB aimed at. With
+  tau2 = 360 ns, a gain of 24 to 37 puts the second integrator's pole at 12 to 19 kHz, inside the
+  band. The loop model must say whether that is enough, or OTA2 needs a second stage.
+- At the fast corner the gain falls to 5.4 dB at 250 mV per side, because the tail sits higher
+  when the input pair's Vgs is small. The swing to half the peak gain is 128 to 180 mV per side,
+  against the 181 mV that the model gives for the worst case.
+- The comparator's offset with mismatch has not been checked.
