@@ -52,7 +52,8 @@ xloadb bs_b bs vdd 0 sg13g2_inv_1
 * both integrators start at the common mode
 .ic v(xdut.y1p)=0.6 v(xdut.y1n)=0.6 v(xdut.y2p)=0.6 v(xdut.y2n)=0.6 v(xdut.sump)=0.6 v(xdut.sumn)=0.6
 
-* 96 cycles; outputs read T/8 before each rising edge on a T/8 grid
+* 96 cycles; outputs read T/8 before each rising edge on a T/8 grid. The charges are
+* taken from the rising edge of cycle 24 (24.5 T) to that of cycle 96 (96.5 T).
 .tran {tclk/8} {96.5*tclk} 0 {tclk/40}
 
 .control
@@ -60,9 +61,9 @@ set wr_singlescale
 set wr_vecnames
 save v(k3) v(k2) v(k1) v(k0) v(bs) i(vsupply) i(vrefp_src) i(vrefn_src) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 run
-meas tran q_vdd integ i(vsupply) from={24.5*tclk} to={96.5*tclk}
-meas tran q_vrefp integ i(vrefp_src) from={24.5*tclk} to={96.5*tclk}
-meas tran q_vrefn integ i(vrefn_src) from={24.5*tclk} to={96.5*tclk}
+meas tran q_vdd integ i(vsupply) from=4.78515625u to=18.84765625u
+meas tran q_vrefp integ i(vrefp_src) from=4.78515625u to=18.84765625u
+meas tran q_vrefn integ i(vrefn_src) from=4.78515625u to=18.84765625u
 meas tran y1_max max v(xdut.y1p)
 meas tran y1_min min v(xdut.y1p)
 meas tran y2_max max v(xdut.y2p)
