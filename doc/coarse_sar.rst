@@ -1,0 +1,136 @@
+Coarse SAR
+==========
+
+The coarse SAR finds k = floor((vin + 0.6 V) / 75 mV), clipped to 0 to 15, once per clock period.
+It samples the input on the top plates of a binary capacitor DAC while the clock is low, and from
+the rising edge it runs four self-timed comparisons. ``conv_ctrl`` turns the code and the fine bit
+bs into the unit data D, with L = k + 3 bs ones from bit 0, and registers k on the falling edge,
+when the unit flip-flops outside load D. ``spice/coarse.spice`` joins the three parts:
+
+=============  ====================================================================================
+cell           ports, in netlist order
+=============  ====================================================================================
+``sar_rc``     inp inn outp outn vss
+``sar_core``   inp inn vrefp vrefn vcm clk cclk b[3] b[2] b[1] b[0] outp outn rdy vdd vss
+``conv_ctrl``  clk rst_n bs outp outn rdy cclk b[3] b[2] b[1] b[0] k[3] ... k[0] d[17] ... d[0] vdd vss
+``coarse``     inp inn vrefp vrefn vcm clk rst_n bs k[3] ... k[0] d[17] ... d[0] vdd vss
+=============  ====================================================================================
+
+Operation
+---------
+
+The DAC has 8, 4, 2, 1 and 1 units per side. While clk is low the sampler tracks and the code
+register holds 1000, so the top plates sample vin with the MSB already on trial. A set bit moves
+the bottom plates of its units from vrefp to vrefn on the p side and the other way on the n side,
+which lowers (topp - topn) by 75 mV per unit. The comparison with code c is therefore against the
+threshold -0.6 V + 75 mV c, and the first one needs no DAC step at all. The last unit of each side
+stays on a reference (vrefp on the p side, vrefn on the n side). ``vcm`` is not used, because every
+node that it could set would draw switched charge from its 100 kohm divider.
+
+=========================  =======================================================================
+step                       what happens
+=========================  =======================================================================
+clk low                    sampler on, b = 1000, cclk low, comparator in reset
+clk rises                  sampler opens, cclk rises, the comparator tests code 8
+``rdy`` rises (1 to 3)     bit on trial takes ``outp``, the next bit is set, cclk falls
+``rdy`` falls              comparator has reset, cclk rises for the next code
+``rdy`` rises (4)          b0 takes ``outp``, the step register is empty and cclk stays low
+bs valid                   d settles to the decoded L = b + 3 bs
+clk falls                  unit flip-flops load d, k takes b, then b returns to 1000
+=========================  =======================================================================
+
+``rdy`` is ``outp | outn`` delayed by two long-channel inverters, which are skewed. Its rising edge
+comes about 0.8 ns (tt) after the decision, so that ``outp`` is set up at the bit registers before
+``rdy`` clocks them. Its falling edge comes about 3 ns (tt) after the comparator has reset, which is
+the time the DAC gets to settle before the next comparison. At slow a cycle takes about 6 ns.
+
+``conv_ctrl`` has these ports and registers:
+
+=============  ========  ==========================================================================
+name           kind      function
+=============  ========  ==========================================================================
+clk            input     high: convert, low: track and clear the SAR registers
+rst_n          input     low (asynchronous): k = 8, b = 1000, cclk low, d = 0x000ff whatever bs is
+bs             input     fine bit, valid within 20 ns of the rising edge at slow
+outp, outn     input     comparator outputs, ``outp`` high when topp > topn; ``outn`` is not used
+rdy            input     comparator ready, clocks the SAR registers on its rising edge
+cclk           output    clk & rst_n & ~rdy while a bit is left to test
+b[3:0]         register  SAR code, 1000 while clk is low, clocked by ``rdy``
+step[3:0]      register  one-hot bit on trial, 1000 while clk is low, clocked by ``rdy``
+k[3:0]         register  code registered on the falling edge of clk
+d[17:0]        output    d[i] = (i < b) | ((i < b + 3) & bs), from b, not from k
+=============  ========  ==========================================================================
+
+Note that d follows b, and b is cleared a flip-flop delay after the falling edge. The unit
+flip-flops must therefore hold d for less than the clear-to-output delay of ``conv_ctrl`` plus its
+decoder, about 0.3 ns at tt. The same holds for the k register inside ``conv_ctrl``, which the flow's
+hold check covers.
+
+Synthesis
+---------
+
+``scripts/synth.tcl`` reads the RTL with ``read_slang`` and maps it to the typical sg13g2 Liberty.
+yosys-slang numbers the module ports by name, so the script wraps the module in one that lists them
+in the order of the RTL header. ``scripts/verilog_to_spice.tcl`` writes the result as a subcircuit
+of kit cells. The logic has 67 cells: 12 ``sg13g2_dfrbpq_1`` and 55 gates, 682 transistors in all,
+of which the flip-flops are 384.
+
+Sizes
+-----
+
+=====================  ===============  ==========================================================
+device                 size             reason
+=====================  ===============  ==========================================================
+``sar_rc`` R           rppd 1 x 15.5 um  4 kohm at tt, small against the 18 kohm input resistors
+``sar_rc`` C           cmim 45 x 45 um   3 pF, over three times the DAC, so the sampler's charge
+                                         hardly moves the input
+DAC unit               cmim 6 x 6 um     55 fF, 0.88 pF a side, so that the 20 fF on each top
+                                         plate stays under 3%
+sampler                N 2/0.13, P 4/0.13  14 kohm at 0.6 V at slow, where neither device has
+                                         0.5 V of drive; 2.5 kohm at tt
+comparator input pair  3/0.4 um          5 mV of offset sigma from the kit's 3.9 mV um
+bottom-plate drivers   P 8, 4, 2, 1 um   about 500 ohm on the MSB; PMOS in a well at vrefp
+ready delay            0.3/3 um weak     3 ns (tt) of DAC settling before each comparison
+=====================  ===============  ==========================================================
+
+Error budget
+------------
+
+The sar_rc time constant, with the sampler's on-resistance and the DAC as its load, is about
+18 ns at tt and 33 ns at slow (Elmore estimate from the kit's values: 4.1 and 4.5 kohm, 3.0 and
+3.3 pF, 0.9 pF of DAC, 2.5 and 14 kohm of switch).
+
+The top-plate attenuation was read from the comparator inputs in a one-conversion run of the
+``sar`` deck at vin = -0.3375 V (schematic). The thresholds came out 1.6% to 2.1% closer to zero
+than ideal at tt, and 1.5% at slow, so the outer thresholds move by at most 0.15 LSB.
+
+The comparator offset has not been simulated. The input pair alone gives 3.6 mV per device and
+5.0 mV for the pair. The latch pairs (1 um by 0.13 um, 15 mV and 9 mV for the NMOS and PMOS pairs)
+add roughly a third of their offset at the input, so we estimate 6 to 7 mV of sigma, above the
+5 mV of the plan. Larger latch devices would bring it down, at some cost in speed.
+
+Results
+-------
+
+Figures from the ``sar`` bench on the schematic (``signoff sim signoff/bathy_zoom.toml sar``).
+The bench converts eight inputs from 50 ohm sources, including steps between -0.55 V and +0.55 V
+and inputs 2 mV either side of the MSB threshold, with bs changing 20 ns after each rising edge.
+Each d drives a ``dac_drv``. ``t_update_ns`` runs from the rising edge at the clock buffer to the last
+d bit within 10% of its final level, so it includes bs. ``t_bits_ns`` is the same for the SAR code
+alone. ``k_errors`` counts codes that differ from the ideal one for inputs at least 10 mV from a
+threshold.
+
+======  =============  ===========  ========  ==========
+corner  t_update (ns)  t_bits (ns)  k_errors  run (s)
+======  =============  ===========  ========  ==========
+tt      21.0           15.2         0         383
+slow    21.3           20.0         0         410
+fast    FAST_UPDATE    FAST_BITS    FAST_K    FAST_CPU
+======  =============  ===========  ========  ==========
+
+Every conversion gave the ideal code at tt. At slow the input 2 mV under the MSB threshold came out
+as 8 instead of 7. The sampler's charge injection and the comparator's kickback leave a few mV of
+systematic error, and the bench does not count inputs that close to a threshold. With bs
+arriving at 20 ns, ``t_update_ns`` is set by bs and the decoder at every corner, and the SAR itself
+finishes well inside the 90 ns of the specification. The run time is the wall time of one
+single-threaded ngspice run.
