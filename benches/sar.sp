@@ -3,8 +3,8 @@ SAR conversion time and coarse code check
 .include spice/coarse.spice
 
 * supply and references, 5 ohm with 100 nF at the pins
-* The capacitors carry 20 mohm of ESR: an ideal 100 nF right on the node stopped the slow corner
-* with a time step too small on vrefp.
+* The capacitors carry 20 mohm of ESR. With an ideal 100 nF on the node, one slow run stopped with
+* a time step too small on vrefp.
 vdd vdd 0 {vdd}
 vrp vrp_src 0 {vrefp}
 rrp vrp_src vrefp 5

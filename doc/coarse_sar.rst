@@ -125,10 +125,10 @@ corner  t_update (ns)  t_bits (ns)  k_errors  run (s)
 ======  =============  ===========  ========  ==========
 tt      21.0           15.2         0         383
 slow    21.3           20.0         0         410
-fast    FAST_UPDATE    FAST_BITS    FAST_K    FAST_CPU
+fast    20.8           13.6         0         432
 ======  =============  ===========  ========  ==========
 
-Every conversion gave the ideal code at tt. At slow the input 2 mV under the MSB threshold came out
+Every conversion gave the ideal code at tt and fast. At slow the input 2 mV under the MSB threshold came out
 as 8 instead of 7. The sampler's charge injection and the comparator's kickback leave a few mV of
 systematic error, and the bench does not count inputs that close to a threshold. With bs
 arriving at 20 ns, ``t_update_ns`` is set by bs and the decoder at every corner, and the SAR itself
