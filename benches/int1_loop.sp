@@ -28,7 +28,7 @@ vtrim_hi trim_hi 0 {vdd}
 vtrim_lo trim_lo 0 0
 
 * first integrator, OTA outputs opened by the probes
-xrc vinp vinn sump sumn outp_l outn_l trim_lo trim_hi trim_hi vdd 0 int1_rc
+xrc vinp vinn sump sumn outp_l outn_l trim_lo trim_hi trim_hi 0 vdd 0 int1_rc
 xota sump sumn outp outn vcm ibias1 vdd_ota 0 ota1
 vdd_ota vdd_ota 0 {vdd}
 vprobe_p outp_l outp dc 0 ac 0

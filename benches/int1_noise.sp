@@ -28,7 +28,7 @@ vtrim_hi trim_hi 0 {vdd}
 vtrim_lo trim_lo 0 0
 
 * first integrator
-xrc vinp vinn sump sumn outp outn trim_lo trim_hi trim_hi vdd 0 int1_rc
+xrc vinp vinn sump sumn outp outn trim_lo trim_hi trim_hi 0 vdd 0 int1_rc
 xota sump sumn outp outn vcm ibias1 vdd 0 ota1
 
 * DAC at level 9, half the units on each reference, ctl held by sources

@@ -22,7 +22,7 @@ rinn vin_s vinn 50
 
 * trim at the nominal code 3
 vtrim_lo trim_lo 0 0
-xint1 vinp vinn sump sumn outp outn trim_lo vdd vdd vcm ibias1 vdd 0 int1
+xint1 vinp vinn sump sumn outp outn trim_lo vdd vdd 0 vcm ibias1 vdd 0 int1
 
 * DAC at level 9, half the units on each reference, ctl held by sources
 vctl_lo ctl_lo 0 0

@@ -15,7 +15,7 @@ vint1 v1 0 {vcm}
 * Integrator under test, built from its two cells as in spice/int2.spice so that the loop can be
 * broken between the RC network and the OTA gates
 * trim code 3 (nominal)
-xrc v1 v1 sump sumn outp outn 0 vdd vdd vdd 0 int2_rc
+xrc v1 v1 sump sumn outp outn 0 vdd vdd 0 vdd 0 int2_rc
 vinjp gp sump dc 0 ac 0
 vinjn gn sumn dc 0 ac 0
 iinjp 0 gp dc 0 ac 0
@@ -51,7 +51,7 @@ vrin rin 0 dc {vcm+0.1}
 vrsum rsum 0 dc {vcm} ac 0
 vrout rout 0 dc {vcm} ac 1
 vrfix rfix 0 {vcm}
-xrcw rin rfix rsum rfix rfix rout 0 vdd vdd vdd 0 int2_rc
+xrcw rin rfix rsum rfix rfix rout 0 vdd vdd 0 vdd 0 int2_rc
 
 * The integrating capacitors leave the outputs open-loop at DC
 .nodeset v(outp)=0.6 v(outn)=0.6 v(olop)=0.6 v(olon)=0.6

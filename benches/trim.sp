@@ -26,7 +26,7 @@ vtrim_hi trim_hi 0 {vdd}
 vtrim_lo trim_lo 0 0
 
 * first integrator
-xint1 vinp vinn sump sumn outp outn trim_lo trim_hi trim_hi vcm ibias1 vdd 0 int1
+xint1 vinp vinn sump sumn outp outn trim_lo trim_hi trim_hi 0 vcm ibias1 vdd 0 int1
 
 * DAC at level 9, half the units on each reference, ctl held by sources
 vctl_hi ctl_hi 0 {vdd}
@@ -88,7 +88,7 @@ vchk_mid chk_mid 0 0.6
 vchk_lo chk_lo 0 0.3
 vchk_in chk_hi chk_in 0
 vchk_sum chk_sum chk_mid 0
-xrc_check chk_in chk_mid chk_sum chk_mid chk_mid chk_mid trim_lo trim_lo trim_lo vdd 0 int1_rc
+xrc_check chk_in chk_mid chk_sum chk_mid chk_mid chk_mid trim_lo trim_lo trim_lo 0 vdd 0 int1_rc
 vchk_up chk_up chk_mid 0
 vchk_un chk_un chk_mid 0
 xunit_up ctl_lo chk_hi chk_lo chk_up vdd 0 dac_unit
