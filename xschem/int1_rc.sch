@@ -180,23 +180,23 @@ C {lab_pin.sym} 420 2260 0 1 {name=l111 lab=tn0}
 C {lab_pin.sym} 420 2230 0 1 {name=l112 lab=vdd}
 T {Start-up hold: shorts each integrating capacitor while hold is high} -60 2660 0 0 0.3 0.3 {}
 T {Held until the first DAC load after reset, so the loop never integrates the reset level's residue} -60 2690 0 0 0.2 0.2 {}
-T {0.5 um length keeps the off leakage far below the input current at 85 C} -60 2720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MH1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Wide enough that the reset residue current (up to 15 uA) leaves about 20 mV across a switch} -60 2720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MH1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2830 0 1 {name=lMH1d lab=outn}
 C {lab_pin.sym} -20 2860 0 0 {name=lMH1g lab=hold}
 C {lab_pin.sym} 20 2890 0 1 {name=lMH1s lab=sump}
 C {lab_pin.sym} 20 2860 0 1 {name=lMH1b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2860 0 0 {name=MH2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2860 0 0 {name=MH2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2830 0 1 {name=lMH2d lab=outn}
 C {lab_pin.sym} 180 2860 0 0 {name=lMH2g lab=holdb}
 C {lab_pin.sym} 220 2890 0 1 {name=lMH2s lab=sump}
 C {lab_pin.sym} 220 2860 0 1 {name=lMH2b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2860 0 0 {name=MH3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2860 0 0 {name=MH3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2830 0 1 {name=lMH3d lab=outp}
 C {lab_pin.sym} 380 2860 0 0 {name=lMH3g lab=hold}
 C {lab_pin.sym} 420 2890 0 1 {name=lMH3s lab=sumn}
 C {lab_pin.sym} 420 2860 0 1 {name=lMH3b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2860 0 0 {name=MH4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2860 0 0 {name=MH4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2830 0 1 {name=lMH4d lab=outp}
 C {lab_pin.sym} 580 2860 0 0 {name=lMH4g lab=holdb}
 C {lab_pin.sym} 620 2890 0 1 {name=lMH4s lab=sumn}

@@ -180,23 +180,23 @@ C {lab_pin.sym} 920 980 0 1 {name=l119 lab=trimb0}
 C {lab_pin.sym} 920 950 0 1 {name=l120 lab=vdd}
 T {Start-up hold: shorts each integrating capacitor while hold is high} -60 1380 0 0 0.3 0.3 {}
 T {Held until the first DAC load after reset, so the loop never integrates the reset level's residue} -60 1410 0 0 0.2 0.2 {}
-T {0.5 um length keeps the off leakage far below the input current at 85 C} -60 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1580 0 0 {name=MH1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Wide enough that the reset residue current (up to 15 uA) leaves about 20 mV across a switch} -60 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1580 0 0 {name=MH1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1550 0 1 {name=lMH1d lab=outn}
 C {lab_pin.sym} -20 1580 0 0 {name=lMH1g lab=hold}
 C {lab_pin.sym} 20 1610 0 1 {name=lMH1s lab=sump}
 C {lab_pin.sym} 20 1580 0 1 {name=lMH1b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1580 0 0 {name=MH2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1580 0 0 {name=MH2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1550 0 1 {name=lMH2d lab=outn}
 C {lab_pin.sym} 180 1580 0 0 {name=lMH2g lab=holdb}
 C {lab_pin.sym} 220 1610 0 1 {name=lMH2s lab=sump}
 C {lab_pin.sym} 220 1580 0 1 {name=lMH2b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1580 0 0 {name=MH3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1580 0 0 {name=MH3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1550 0 1 {name=lMH3d lab=outp}
 C {lab_pin.sym} 380 1580 0 0 {name=lMH3g lab=hold}
 C {lab_pin.sym} 420 1610 0 1 {name=lMH3s lab=sumn}
 C {lab_pin.sym} 420 1580 0 1 {name=lMH3b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1580 0 0 {name=MH4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1580 0 0 {name=MH4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1550 0 1 {name=lMH4d lab=outp}
 C {lab_pin.sym} 580 1580 0 0 {name=lMH4g lab=holdb}
 C {lab_pin.sym} 620 1610 0 1 {name=lMH4s lab=sumn}
