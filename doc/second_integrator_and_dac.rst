@@ -95,12 +95,62 @@ drove a NAND SR latch directly and decided wrongly at 1 mV (see
 Unit driver and DAC unit
 ------------------------
 
-``dac_drv`` is a static master-slave flip-flop with transmission-gate latches, 28 transistors in
-all. The reset drives ``init`` into both the master and the slave storage nodes through
-transmission gates, so the two latches always agree and no node is fought for while ``rst_n`` is
-low, except the master's input while ``clk`` is high and ``d`` differs from ``init``. ``q`` comes
-from two inverters after the slave node and ``qb`` from one. The ``qb`` driver is the smaller one
-(0.3/0.6 um against 0.5/1 um), which lines the two edges up.
+``dac_drv`` is a true single-phase clock flip-flop that loads ``d`` on the falling edge, with an
+asynchronous force to ``init`` and two output inverters, 16 transistors in all. It replaced a
+28-transistor static master-slave cell that made the whole-converter run too slow (see
+``doc/failures/dac_drv_size.rst``). The clock drives four small gates (three of 0.3/0.13 um and
+one of 0.15/0.3 um), about half the gate area of the old cell and no clock inverter.
+
+==============  ================================================================================
+node            behaviour
+==============  ================================================================================
+``first``       not d while ``clk`` is high; while ``clk`` is low it can only rise
+``second``      cleared while ``clk`` is high; set after the falling edge when ``first`` is low
+``state``       not ``second`` while ``clk`` is low; floats while ``clk`` is high
+``q``, ``qb``   ``q`` is an inverter on ``state`` (0.8/1.6 um), ``qb`` an inverter on ``q``
+                (1.6/3.2 um)
+==============  ================================================================================
+
+Three nodes are dynamic. ``first`` floats while ``clk`` is low and ``d`` is high, ``second``
+floats high while ``clk`` is low once ``d`` has fallen after the edge, and ``state`` floats while
+``clk`` is high. Each normally floats for half a period at most. The input stage uses 1 um long
+``d`` devices, so ``first`` moves slowly when ``d`` changes just after the edge and the hold time
+is negative. The clearing NMOS on ``second`` is 0.15/0.3 um. Note that in this kit a longer NMOS
+leaks more at ff and 85 C (a 0.15/0.6 um device let ``second`` fall from 1.32 V to 0.85 V in
+195 ns), while a minimum-length one pulled ``second`` down to 0.72 V at fast in the reset fight
+described below.
+
+Reset uses three PMOS gated by ``rst_n``. One pulls ``first`` high, so ``second`` cannot be set
+while ``clk`` is low. One (1/0.3 um) pulls ``second`` to ``init``. The third bypasses the clocked
+PMOS of the state stage, so that the stage drives ``state`` = not ``second`` whatever the clock
+does. With ``init`` on vdd the 1 um device holds ``second`` at 0.92 to 1.02 V against the clearing
+NMOS while ``clk`` is high. With ``init`` on vss it pulls ``second`` down only to about |Vtp|, but
+``second`` is already low then unless the unit was holding 1 when reset came during a low clock
+phase. Two ratioed fights are accepted while ``rst_n`` is low and ``clk`` is high: the ``first``
+pull-up against the input stage when ``d`` is high, and the ``init`` device against the clearing
+NMOS when ``init`` is on vdd. Together they cost about 25 uA per unit at tt, during reset only.
+
+The cell was checked with a scratch deck (not committed) of 35 drivers on one ``sg13g2_buf_4``
+clock, each output loaded with a DAC unit's two switches or a full ``dac_unit``. Figures are from
+the schematic:
+
+===========================================  ========  ========  ========
+figure                                       tt        slow      fast
+===========================================  ========  ========  ========
+clk to q, q edges (ps)                       235-247   396-566   156-167
+q to qb skew (ps)                            49-57     98-109    34-36
+d may change before the edge by (ps)         104       58        95
+second, floating high, after 195 ns (V)      1.25      1.15      1.11
+second, floating low, after 195 ns (V)       -0.06     -0.07     0.09
+state, floating low, after 195 ns (V)        -0.04     -0.04     0.10
+===========================================  ========  ========  ========
+
+The hold figure is the earliest change of ``d`` before the falling clock edge (half supply at the
+cell) that still loads the old value, for both directions of ``d``, on a 25 ps grid. Both values
+were loaded at every corner. ``second`` can sit above the supply because ``first`` rising couples
+into it. With the clock stopped low or high for 489 to 587 ns, every ``q`` kept its value. ``rst_n`` forced ``q`` to ``init`` for both levels with the clock running, stopped high
+and stopped low, and ``q`` held ``init`` after ``rst_n`` rose while ``clk`` was high or low, until
+the next falling edge.
 
 ``dac_unit`` keeps four series rppd segments of 2.5 by 693.7 um (6,937 um2). ngspice gives
 287.9 kohm for a unit at tt with its switch (``dac_levels`` reads 15.99 kohm for 18 in parallel),
@@ -164,7 +214,9 @@ and has settled long before the next edge.
 ``benches/dac_levels.sp`` resets the DAC (L = 8), then loads all bits cleared (L = 0) and all set
 (L = 18) with the clock running, with both outputs held at vcm. The Thevenin voltage of each side
 is vcm plus its current times the source resistance found in the operating point. It was run the
-same way as the comparator deck. Errors are of outp - outn against 0.6 (2L/18 - 1) V:
+same way as the comparator deck. Errors are of outp - outn against 0.6 (2L/18 - 1) V. The table is from
+``signoff sim signoff/bathy_zoom.toml dac_levels --corner CORNER`` on the schematic with the
+16-transistor ``dac_drv``:
 
 ===========================  ======  ======  ======
 figure                       tt      slow    fast
@@ -173,19 +225,22 @@ source resistance (kohm)     15.99   17.48   14.55
 error at L = 0 (mV)          +0.116  +0.069  +0.128
 error at L = 8 (mV)          +0.012  +0.007  +0.014
 error at L = 18 (mV)         -0.121  -0.074  -0.133
-clk_to_q_ns, unit 0          0.26    0.44    0.18
-q_qb_skew_ps, unit 0         17      32      12
-drivers clocked, idle (uW)   0.46    0.34    1.12
+clk_to_q_ns, unit 0          0.28    0.47    0.19
+q_qb_skew_ps, unit 0         56      101     36
+drivers clocked, idle (uW)   0.62    0.45    1.29
 ===========================  ======  ======  ======
 
 At tt the error is 0.02% of the 1.2 V span, about 0.002 of a DAC level. It is linear in L, so it
 is a gain error of the whole ladder (switch resistances and reference pins), not a level error.
 The q and qb delays are from the falling clock edge at half the supply, the worst of both edges.
+With the 28-transistor flip-flop the same bench gave 0.26, 0.44 and 0.18 ns, 17, 32 and 12 ps of
+skew, and 0.46, 0.34 and 1.12 uW. The new cell spends more on ``second``, which is cleared and set
+again every period while a unit holds 1, and its ``qb`` comes one inverter after ``q``.
 
 Bench run times on one core: ``int2_loop`` 4.4 s at tt and 7.0 s at slow, ``fine_comp`` 4 s,
-``dac_levels`` 31 to 53 s. The DAC alone, with 576 transistors and 144 rppd segments, takes
-that long for 2.3 us of transient at a 2 ns step limit, which is worth watching in the
-whole-converter run.
+``dac_levels`` 23 to 29 s (33 to 40 s with the old flip-flop). The DAC alone, with 360
+transistors and 144 rppd segments, takes that long for 2.3 us of transient at a 2 ns step limit,
+which is worth watching in the whole-converter run.
 
 Open points
 -----------
@@ -197,3 +252,8 @@ Open points
   when the input pair's Vgs is small. The swing to half the peak gain is 128 to 180 mV per side,
   against the 181 mV that the model gives for the worst case.
 - The comparator's offset with mismatch has not been checked.
+- A ``dac_drv`` with ``init`` on vss that holds 1 and sees a reset that starts and ends within
+  one low clock phase keeps ``second`` at about |Vtp|. In the scratch deck, with the clock stopped
+  low, ``q`` went back to 1 after ``rst_n`` rose at slow (it stayed at 0 at tt and fast).
+  ``rst_n`` should therefore stay low across at least one rising clock edge, or start low at
+  power-up as in ``dc.sp``.
