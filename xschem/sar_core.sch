@@ -164,12 +164,12 @@ C {sg13g2_pr/cap_cmim.sym} 450 -120 0 0 {name=C32 model=cap_cmim w=6e-6 l=6e-6 m
 C {lab_pin.sym} 450 -150 0 1 {name=l95 lab=topn}
 C {lab_pin.sym} 450 -90 0 1 {name=l96 lab=vrefn}
 T {Bottom-plate drivers between vrefp and vrefn, and the n-side bit inverters} -640 0 0 0 0.3 0.3 {}
-T {Widths follow the bit weight, about 500 ohm on the MSB array; the PMOS sit in a well at vrefp to avoid body effect} -640 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 100 0 0 {name=M9 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Widths follow the bit weight, about 500 ohm on the MSB array. The PMOS bulk is on vdd: with it on vrefp a bottom plate kicked above vrefp forward-biased the drain junction and stalled the solver, so the PMOS are 1.5 times wider for the body effect} -640 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 100 0 0 {name=M9 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 70 0 1 {name=l97 lab=vrefp}
 C {lab_pin.sym} -580 130 0 1 {name=l98 lab=bp3}
 C {lab_pin.sym} -620 100 0 0 {name=l99 lab=b[3]}
-C {lab_pin.sym} -580 100 0 1 {name=l100 lab=vrefp}
+C {lab_pin.sym} -580 100 0 1 {name=l100 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 200 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 170 0 1 {name=l101 lab=bp3}
 C {lab_pin.sym} -580 230 0 1 {name=l102 lab=vrefn}
@@ -185,21 +185,21 @@ C {lab_pin.sym} -420 170 0 1 {name=l109 lab=bb3}
 C {lab_pin.sym} -420 230 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} -460 200 0 0 {name=l111 lab=b[3]}
 C {lab_pin.sym} -420 200 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -280 100 0 0 {name=M13 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 100 0 0 {name=M13 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -260 70 0 1 {name=l113 lab=vrefp}
 C {lab_pin.sym} -260 130 0 1 {name=l114 lab=bn3}
 C {lab_pin.sym} -300 100 0 0 {name=l115 lab=bb3}
-C {lab_pin.sym} -260 100 0 1 {name=l116 lab=vrefp}
+C {lab_pin.sym} -260 100 0 1 {name=l116 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -280 200 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -260 170 0 1 {name=l117 lab=bn3}
 C {lab_pin.sym} -260 230 0 1 {name=l118 lab=vrefn}
 C {lab_pin.sym} -300 200 0 0 {name=l119 lab=bb3}
 C {lab_pin.sym} -260 200 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -120 100 0 0 {name=M15 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 100 0 0 {name=M15 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -100 70 0 1 {name=l121 lab=vrefp}
 C {lab_pin.sym} -100 130 0 1 {name=l122 lab=bp2}
 C {lab_pin.sym} -140 100 0 0 {name=l123 lab=b[2]}
-C {lab_pin.sym} -100 100 0 1 {name=l124 lab=vrefp}
+C {lab_pin.sym} -100 100 0 1 {name=l124 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 200 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 170 0 1 {name=l125 lab=bp2}
 C {lab_pin.sym} -100 230 0 1 {name=l126 lab=vrefn}
@@ -215,21 +215,21 @@ C {lab_pin.sym} 60 170 0 1 {name=l133 lab=bb2}
 C {lab_pin.sym} 60 230 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l135 lab=b[2]}
 C {lab_pin.sym} 60 200 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=M19 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=M19 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l137 lab=vrefp}
 C {lab_pin.sym} 220 130 0 1 {name=l138 lab=bn2}
 C {lab_pin.sym} 180 100 0 0 {name=l139 lab=bb2}
-C {lab_pin.sym} 220 100 0 1 {name=l140 lab=vrefp}
+C {lab_pin.sym} 220 100 0 1 {name=l140 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l141 lab=bn2}
 C {lab_pin.sym} 220 230 0 1 {name=l142 lab=vrefn}
 C {lab_pin.sym} 180 200 0 0 {name=l143 lab=bb2}
 C {lab_pin.sym} 220 200 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 100 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 100 0 0 {name=M21 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 70 0 1 {name=l145 lab=vrefp}
 C {lab_pin.sym} 380 130 0 1 {name=l146 lab=bp1}
 C {lab_pin.sym} 340 100 0 0 {name=l147 lab=b[1]}
-C {lab_pin.sym} 380 100 0 1 {name=l148 lab=vrefp}
+C {lab_pin.sym} 380 100 0 1 {name=l148 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 200 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 170 0 1 {name=l149 lab=bp1}
 C {lab_pin.sym} 380 230 0 1 {name=l150 lab=vrefn}
@@ -245,21 +245,21 @@ C {lab_pin.sym} 540 170 0 1 {name=l157 lab=bb1}
 C {lab_pin.sym} 540 230 0 1 {name=l158 lab=vss}
 C {lab_pin.sym} 500 200 0 0 {name=l159 lab=b[1]}
 C {lab_pin.sym} 540 200 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 100 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 100 0 0 {name=M25 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 70 0 1 {name=l161 lab=vrefp}
 C {lab_pin.sym} 700 130 0 1 {name=l162 lab=bn1}
 C {lab_pin.sym} 660 100 0 0 {name=l163 lab=bb1}
-C {lab_pin.sym} 700 100 0 1 {name=l164 lab=vrefp}
+C {lab_pin.sym} 700 100 0 1 {name=l164 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 200 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 170 0 1 {name=l165 lab=bn1}
 C {lab_pin.sym} 700 230 0 1 {name=l166 lab=vrefn}
 C {lab_pin.sym} 660 200 0 0 {name=l167 lab=bb1}
 C {lab_pin.sym} 700 200 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 100 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 100 0 0 {name=M27 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 70 0 1 {name=l169 lab=vrefp}
 C {lab_pin.sym} 860 130 0 1 {name=l170 lab=bp0}
 C {lab_pin.sym} 820 100 0 0 {name=l171 lab=b[0]}
-C {lab_pin.sym} 860 100 0 1 {name=l172 lab=vrefp}
+C {lab_pin.sym} 860 100 0 1 {name=l172 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 170 0 1 {name=l173 lab=bp0}
 C {lab_pin.sym} 860 230 0 1 {name=l174 lab=vrefn}
@@ -275,11 +275,11 @@ C {lab_pin.sym} 1020 170 0 1 {name=l181 lab=bb0}
 C {lab_pin.sym} 1020 230 0 1 {name=l182 lab=vss}
 C {lab_pin.sym} 980 200 0 0 {name=l183 lab=b[0]}
 C {lab_pin.sym} 1020 200 0 1 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 100 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 100 0 0 {name=M31 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 70 0 1 {name=l185 lab=vrefp}
 C {lab_pin.sym} 1180 130 0 1 {name=l186 lab=bn0}
 C {lab_pin.sym} 1140 100 0 0 {name=l187 lab=bb0}
-C {lab_pin.sym} 1180 100 0 1 {name=l188 lab=vrefp}
+C {lab_pin.sym} 1180 100 0 1 {name=l188 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 200 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 170 0 1 {name=l189 lab=bn0}
 C {lab_pin.sym} 1180 230 0 1 {name=l190 lab=vrefn}
