@@ -10,17 +10,17 @@ bathy-zoom whole converter on transistors, DC input
 .include spice/coarse.spice
 .include spice/bathy_zoom.spice
 
-* supply and references, 5 ohm with 100 nF at each reference pin; the capacitors' 20 mohm of ESR
-* keeps the solver from stalling on a pure capacitor at the reference nodes
+* supply and references, 5 ohm with 100 nF at each reference pin. The capacitors carry 200 mohm
+* of ESR: with an ideal capacitor, or 20 mohm, runs stopped with "timestep too small" on vrefp.
 vsupply vdd 0 {vdd}
 vrefp_src vrefp_s 0 {vrefp}
 rrefp vrefp_s vrefp 5
 crefp vrefp crefp_esr 100n
-resrp crefp_esr 0 20m
+resrp crefp_esr 0 200m
 vrefn_src vrefn_s 0 {vrefn}
 rrefn vrefn_s vrefn 5
 crefn vrefn crefn_esr 100n
-resrn crefn_esr 0 20m
+resrn crefn_esr 0 200m
 
 * differential input from 50 ohm per side
 vinp_src vinp_s 0 {vcm + vin/2}

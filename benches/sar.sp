@@ -3,17 +3,17 @@ SAR conversion time and coarse code check
 .include spice/coarse.spice
 
 * supply and references, 5 ohm with 100 nF at the pins
-* The capacitors carry 20 mohm of ESR. With an ideal 100 nF on the node, one slow run stopped with
-* a time step too small on vrefp.
+* The capacitors carry 200 mohm of ESR. With an ideal 100 nF, or with 20 mohm, runs stopped with
+* "timestep too small" on vrefp when the SAR drivers switched.
 vdd vdd 0 {vdd}
 vrp vrp_src 0 {vrefp}
 rrp vrp_src vrefp 5
 crp vrefp_esr 0 100n
-resrp vrefp vrefp_esr 20m
+resrp vrefp vrefp_esr 200m
 vrn vrn_src 0 {vrefn}
 rrn vrn_src vrefn 5
 crn vrefn_esr 0 100n
-resrn vrefn vrefn_esr 20m
+resrn vrefn vrefn_esr 200m
 
 * vcm as the bias cell's divider gives it, about 100 kohm
 vcm vcm_src 0 {vcm}

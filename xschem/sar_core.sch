@@ -164,7 +164,7 @@ C {sg13g2_pr/cap_cmim.sym} 450 -120 0 0 {name=C32 model=cap_cmim w=6e-6 l=6e-6 m
 C {lab_pin.sym} 450 -150 0 1 {name=l95 lab=topn}
 C {lab_pin.sym} 450 -90 0 1 {name=l96 lab=vrefn}
 T {Bottom-plate drivers between vrefp and vrefn, and the n-side bit inverters} -640 0 0 0 0.3 0.3 {}
-T {Widths follow the bit weight, about 500 ohm on the MSB array. The PMOS bulk is on vdd: with it on vrefp a bottom plate kicked above vrefp forward-biased the drain junction and stalled the solver, so the PMOS are 1.5 times wider for the body effect} -640 30 0 0 0.2 0.2 {}
+T {Widths follow the bit weight, about 500 ohm on the MSB array. The PMOS bulk is on vdd, because a bottom plate kicked 0.15 V above vrefp in a whole-converter pilot, which would forward-bias a drain junction in a well at vrefp. The PMOS are 1.5 times wider for the body effect} -640 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 100 0 0 {name=M9 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 70 0 1 {name=l97 lab=vrefp}
 C {lab_pin.sym} -580 130 0 1 {name=l98 lab=bp3}

@@ -1,0 +1,16 @@
+Solver stalls on the reference nodes
+====================================
+
+Whole-converter pilots (``dc`` at tt, vin = -0.48 V and +0.51 V) and the ``sar`` bench at tt
+stopped with "timestep too small" on ``vrefp``, each time a few nanoseconds after a rising edge,
+while the SAR's bottom-plate drivers were switching. The bench models each reference as 5 ohm into
+100 nF. With an ideal capacitor, and with 20 mohm of ESR, the runs stopped between 0.1 and 1.5 us.
+In the ``sar`` bench a larger Newton iteration limit (``itl4=100``) left the stall at the same
+time, and a larger gmin brought it earlier. In the ``dc`` pilot at -0.48 V, 20 pF of on-chip
+decoupling on each reference brought it from 1.27 us to 0.11 us. With 200 mohm of ESR, which is in the range of
+a real 100 nF decoupling capacitor with its mounting, the ``sar`` bench ran through at tt with the
+same figures as before (t_update 21.0 ns, no code errors). Both benches now use 200 mohm.
+
+The same pilots showed a bottom plate of the MSB array kicked to 1.05 V, 0.15 V above vrefp. The
+bottom-plate PMOS had their well on vrefp, so that junction would be forward-biased. Their bulk is
+now on vdd, and they are 1.5 times wider to make up for the body effect.
