@@ -3,9 +3,10 @@ Coarse SAR
 
 The coarse SAR finds k = floor((vin + 0.6 V) / 75 mV), clipped to 0 to 15, once per clock period.
 It samples the input on the top plates of a binary capacitor DAC while the clock is low, and from
-the rising edge it runs four self-timed comparisons. ``conv_ctrl`` turns the code and the fine bit
-bs into the unit data D, with L = k + 3 bs ones from bit 0, and registers k on the falling edge,
-when the unit flip-flops outside load D. ``spice/coarse.spice`` joins the three parts:
+the rising edge it runs four self-timed comparisons. ``conv_ctrl`` keeps the code in result latches
+until the next conversion decides each bit again, turns it and the fine bit bs into the unit data
+d, with L = k + 3 bs ones from bit 0, and shows it on k from the falling edge, when the unit
+flip-flops outside load d. ``spice/coarse.spice`` joins the three parts:
 
 =============  ====================================================================================
 cell           ports, in netlist order
@@ -19,52 +20,63 @@ cell           ports, in netlist order
 Operation
 ---------
 
-The DAC has 8, 4, 2, 1 and 1 units per side. While clk is low the sampler tracks and the code
-register holds 1000, so the top plates sample vin with the MSB already on trial. A set bit moves
-the bottom plates of its units from vrefp to vrefn on the p side and the other way on the n side,
-which lowers (topp - topn) by 75 mV per unit. The comparison with code c is therefore against the
-threshold -0.6 V + 75 mV c, and the first one needs no DAC step at all. The last unit of each side
-stays on a reference (vrefp on the p side, vrefn on the n side). ``vcm`` is not used, because every
-node that it could set would draw switched charge from its 100 kohm divider.
+The DAC has 8, 4, 2, 1 and 1 units per side. While clk is low the sampler tracks and the cleared
+trial pointer puts 1000 on b, so the top plates sample vin with the MSB already on trial. A set bit
+moves the bottom plates of its units from vrefp to vrefn on the p side and the other way on the n
+side, which lowers (topp - topn) by 75 mV per unit. The comparison with code c is therefore against
+the threshold -0.6 V + 75 mV c, and the first one needs no DAC step at all. The last unit of each
+side stays on a reference (vrefp on the p side, vrefn on the n side). ``vcm`` is not used,
+because every node that it could set would draw switched charge from its 100 kohm divider.
 
 =========================  =======================================================================
 step                       what happens
 =========================  =======================================================================
-clk low                    sampler on, b = 1000, cclk low, comparator in reset
-clk rises                  sampler opens, cclk rises, the comparator tests code 8
-``rdy`` rises (1 to 3)     bit on trial takes ``outp``, the next bit is set, cclk falls
+clk low                    sampler on, b = 1000, cclk low, comparator in reset, result and d held
+clk rises                  sampler opens, k closes, cclk rises, the comparator tests code 8
+decision                   ``outp`` sets or ``outn`` clears the result latch of the bit on trial
+``rdy`` rises (1 to 3)     cclk falls, the pointer moves on, b shows the result and the next trial
 ``rdy`` falls              comparator has reset, cclk rises for the next code
-``rdy`` rises (4)          b0 takes ``outp``, the step register is empty and cclk stays low
-bs valid                   d settles to the decoded L = b + 3 bs
-clk falls                  unit flip-flops load d, k takes b, then b returns to 1000
+``rdy`` rises (4)          the pointer reaches done and cclk stays low
+bs valid                   d settles to the decoded L = result + 3 bs
+clk falls                  unit flip-flops load d, k opens to the result, the pointer clears and b
+                           returns to 1000, while the result and d stay
 =========================  =======================================================================
 
 ``rdy`` is ``outp | outn`` delayed by two long-channel inverters, which are skewed. Its rising edge
-comes about 0.8 ns (tt) after the decision, so that ``outp`` is set up at the bit registers before
-``rdy`` clocks them. Its falling edge comes about 3 ns (tt) after the comparator has reset, which is
-the time the DAC gets to settle before the next comparison. At slow a cycle takes about 6 ns.
+comes about 0.8 ns (tt) after the decision, so that the result latch of the bit on trial has
+settled before ``rdy`` moves the trial pointer on. Its falling edge comes about 3 ns (tt) after the
+comparator has reset, which is the time the DAC gets to settle before the next comparison. At slow
+a cycle takes about 6 ns.
 
 ``conv_ctrl`` has these ports and registers:
 
 =============  ========  ==========================================================================
 name           kind      function
 =============  ========  ==========================================================================
-clk            input     high: convert, low: track and clear the SAR registers
-rst_n          input     low (asynchronous): k = 8, b = 1000, cclk low, d = 0x000ff whatever bs is
+clk            input     high: convert, low: track and clear the trial pointer
+rst_n          input     low (asynchronous): result = 1000, k = 8, b = 1000, cclk low,
+                         d = 0x000ff whatever bs is
 bs             input     fine bit, valid within 20 ns of the rising edge at slow
-outp, outn     input     comparator outputs, ``outp`` high when topp > topn; ``outn`` is not used
-rdy            input     comparator ready, clocks the SAR registers on its rising edge
-cclk           output    clk & rst_n & ~rdy while a bit is left to test
-b[3:0]         register  SAR code, 1000 while clk is low, clocked by ``rdy``
-step[3:0]      register  one-hot bit on trial, 1000 while clk is low, clocked by ``rdy``
-k[3:0]         register  code registered on the falling edge of clk
-d[17:0]        output    d[i] = (i < b) | ((i < b + 3) & bs), from b, not from k
+outp, outn     input     comparator outputs, ``outp`` high when topp > topn, both low in reset
+rdy            input     comparator ready, clocks the trial pointer on its rising edge
+cclk           output    clk & rst_n & ~rdy until the pointer is done
+step[2:0]      register  trial pointer, a Johnson counter clocked by ``rdy`` and cleared while clk
+                         is low (000, 100, 110 and 111 test bits 3 to 0, 011 is done)
+result[3:0]    latch     set by ``outp`` and cleared by ``outn`` while the bit is on trial, never
+                         cleared by clk
+b[3:0]         output    SAR code: decided result bits, 1 on the bit on trial, 0 below
+k[3:0]         latch     follows the result while clk is low, so it changes only at the falling
+                         edge, and holds while clk is high
+d[17:0]        output    d[i] = (i < result) | ((i < result + 3) & bs)
 =============  ========  ==========================================================================
 
-Note that d follows b, and b is cleared a flip-flop delay after the falling edge. The unit
-flip-flops must therefore hold d for less than the clear-to-output delay of ``conv_ctrl`` plus its
-decoder, about 0.3 ns at tt. The same holds for the k register inside ``conv_ctrl``, which the flow's
-hold check covers.
+d comes from the result, which changes only when a comparison decides, so d holds from the end
+of one conversion to the first decision of the next, the whole low phase. The unit flip-flops and
+k therefore load a steady value at the falling edge, with the whole low phase as hold margin. The
+result latches are set-reset latches on the comparator's two outputs rather than flip-flops
+clocked by ``rdy``. Both outputs are low while the comparator resets, so a latch holds however the
+ready pulse, the pointer and the clear overlap. The k latches work the same way from the two
+result rails. The trial decode is glitch-free, because the Johnson counter changes one bit a step.
 
 Synthesis
 ---------
@@ -72,8 +84,14 @@ Synthesis
 ``scripts/synth.tcl`` reads the RTL with ``read_slang`` and maps it to the typical sg13g2 Liberty.
 yosys-slang numbers the module ports by name, so the script wraps the module in one that lists them
 in the order of the RTL header. ``scripts/verilog_to_spice.tcl`` writes the result as a subcircuit
-of kit cells. The logic has 67 cells: 12 ``sg13g2_dfrbpq_1`` and 55 gates, 682 transistors in all,
-of which the flip-flops are 384.
+of kit cells. The latches' 16 gates (``sg13g2_nand2_1``, ``sg13g2_nand3_1`` and
+``sg13g2_a21oi_1``) are instantiated in the RTL, so that synthesis leaves their loops alone.
+
+The logic has 80 cells and 492 transistors: 3 ``sg13g2_dfrbpq_1`` (96 transistors), the 16 latch
+gates (88) and 61 gates for the decoder, the trial decode and the clock gating (308). The unit
+decoder with its bs gating takes about 200 of them. The first cut, with a one-hot step register, a
+code register and a k register in 12 flip-flops, had 67 cells and 682 transistors. The other ABC
+scripts we tried saved at most 4 transistors, so the script keeps the default.
 
 Sizes
 -----
@@ -112,25 +130,35 @@ add roughly a third of their offset at the input, so we estimate 6 to 7 mV of si
 Results
 -------
 
-Figures from the ``sar`` bench on the schematic (``signoff sim signoff/bathy_zoom.toml sar``).
+Figures from the ``sar`` bench on the schematic (``signoff sim signoff/bathy_zoom.toml sar --corner
+tt``, then ``slow`` and ``fast``, runs in ``build/signoff/sar_tt``, ``sar_slow`` and ``sar_fast``).
 The bench converts eight inputs from 50 ohm sources, including steps between -0.55 V and +0.55 V
 and inputs 2 mV either side of the MSB threshold, with bs changing 20 ns after each rising edge.
-Each d drives a ``dac_drv``. ``t_update_ns`` runs from the rising edge at the clock buffer to the last
-d bit within 10% of its final level, so it includes bs. ``t_bits_ns`` is the same for the SAR code
-alone. ``k_errors`` counts codes that differ from the ideal one for inputs at least 10 mV from a
-threshold.
+Each d drives a ``dac_drv`` (the 16-transistor single-phase flip-flop), and ``sar_core`` has its
+bottom-plate PMOS bulks on vdd. ``t_update_ns`` runs from the rising edge at the clock buffer to
+the last d bit within 10% of its final level, so it includes bs. ``t_bits_ns`` is the same for the
+SAR code alone. ``k_errors`` counts codes that differ from the ideal one for inputs at least 10 mV
+from a threshold.
 
-======  =============  ===========  ========  ==========
-corner  t_update (ns)  t_bits (ns)  k_errors  run (s)
-======  =============  ===========  ========  ==========
-tt      21.0           15.2         0         383
-slow    21.3           20.0         0         410
-fast    20.8           13.6         0         432
-======  =============  ===========  ========  ==========
+======  =============  ===========  ========  ===========
+corner  t_update (ns)  t_bits (ns)  k_errors  CPU (s)
+======  =============  ===========  ========  ===========
+tt      20.8           15.1         0         312
+slow    SLOW_U         SLOW_B       SLOW_K    SLOW_CPU
+fast    20.7           13.5         0         302
+======  =============  ===========  ========  ===========
 
-Every conversion gave the ideal code at tt and fast. At slow the input 2 mV under the MSB threshold came out
-as 8 instead of 7. The sampler's charge injection and the comparator's kickback leave a few mV of
-systematic error, and the bench does not count inputs that close to a threshold. With bs
+Every conversion gave the ideal code at tt and fast. At slow the input 2 mV under the MSB threshold
+came out as 8 instead of 7. The sampler's charge injection and the comparator's kickback leave a few
+mV of systematic error, and the bench does not count inputs that close to a threshold. With bs
 arriving at 20 ns, ``t_update_ns`` is set by bs and the decoder at every corner, and the SAR itself
-finishes well inside the 90 ns of the specification. The run time is the wall time of one
-single-threaded ngspice run.
+finishes well inside the 90 ns of the specification. The CPU time is the user time of one
+single-threaded ngspice run, on a shared machine, so it varies by a few percent. Before the change
+of bottom-plate drivers, the deck at tt took 298 s with this ``conv_ctrl`` and 337 s with the
+first one (682 transistors) and the same ``dac_drv``, which gave the same codes and 21.0 ns.
+
+The bench does not check hold, so a scratch copy of the fast deck also tracked every d bit from
+each falling edge to 0.5 ns before the next rising edge, and k from each rising edge to the next
+falling edge. No d bit moved by 10% of the supply in that window in any of the eight conversions,
+and k did not move while clk was high. With the first ``conv_ctrl`` in the same deck (before the
+driver change), d moved 0.37 ns after the falling edge.
