@@ -144,9 +144,14 @@ from a threshold.
 corner  t_update (ns)  t_bits (ns)  k_errors  CPU (s)
 ======  =============  ===========  ========  ===========
 tt      20.8           15.1         0         312
-slow    SLOW_U         SLOW_B       SLOW_K    SLOW_CPU
+slow    21.0           19.8         0         280
 fast    20.7           13.5         0         302
 ======  =============  ===========  ========  ===========
+
+The slow row comes from the same command run before the change of bottom-plate drivers. With the
+present drivers the slow run stopped at 821 ns, as the clock source crossed half the supply at the
+fifth rising edge, with a time step too small on vrefp. The same deck with the first ``conv_ctrl``
+ran through at slow, and a copy capped at a 0.1 ns time step passed that edge. This is still open.
 
 Every conversion gave the ideal code at tt and fast. At slow the input 2 mV under the MSB threshold
 came out as 8 instead of 7. The sampler's charge injection and the comparator's kickback leave a few
