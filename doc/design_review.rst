@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and again from a second reading of the plan
+and the specification. Each row below is a fault that a reviewer showed with a concrete case, the
+fix now in the design, and the test or run that covers it. Runs marked *later* belong to parts that
+are not built yet, and those parts stand in ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 7 22 25
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The decoder never received bs.
+     - With D = thermometer(k) alone, at vin = +0.51 V (k = 14) the DAC sat at level 14, the
+       residue stayed at +1.8 LSB and the first integrator reached its rail within 20 cycles.
+     - high
+     - ``bs`` is an input of ``conv_ctrl``, and D_i = (i < k) | ((i < k + 3) & bs) is loaded at the
+       falling edge.
+     - Row ``dc_typical`` at vin = +0.51 V (k = 14), from ``signoff run`` (schematic): DC_051. The logic bench that checks D against k and bs, and the flow's constraint on bs, come *later*.
+   * - 2
+     - OTA2's output common mode had no reference.
+     - A resistive CMFB with no vcm input sets the outputs at vdd - Vsg,p, about 0.40 V at 1.08 V,
+       and a 250 mV swing then takes the low output under the input pair's sources.
+     - high
+     - ``ota2`` has a ``vcm`` input, and its resistive sense is compared against it.
+     - ``int2_loop`` prints the output common mode and swing at every corner: 605, 603 and 609 mV, and 180, 128 and 140 mV per side at tt, slow and fast (schematic, ``signoff sim ... int2_loop``). Row ``dc_corners``.
+   * - 3
+     - The whole-converter run had no CPU budget.
+     - About 1,850 PSP devices and 30 switching events a cycle gave an estimated 27 minutes for a
+       96-cycle run, so the twelve runs of the locked rows took about 54 minutes on 8 cores.
+     - high
+     - A budget of 8 minutes a run on one core, one run shared by every ``dc`` row, and a
+       four-cycle pilot timed before the blocks are frozen.
+     - Pilots and the 96-cycle time in ``doc/simulation_time.rst``. The 8-minute budget is missed (about 25 s a cycle), and that note keeps the record.
+   * - 4
+     - The noise row rested on an unsized input pair and an unstated R_in.
+     - A 100 um2 NMOS pair gives 12.6 uVrms of flicker noise alone, and a 40 kohm DAC 8.7 uVrms of
+       resistor noise at 85 C.
+     - high
+     - R_in = 18 kohm and R_u = 288 kohm, an input pair of 520 um2 a device in weak inversion.
+     - Row ``int1_noise`` at every corner: 9.0, 8.7 and 9.6 uVrms at tt, slow and fast, of which OTA flicker 6.6, 6.3 and 7.2 and the rest 6.1, 5.9 and 6.3 (schematic, ``.noise`` estimate, ``signoff sim ... int1_noise``; ``doc/first_integrator.rst``).
+   * - 5
+     - The over-range was spent twice.
+     - A 393 ns ``sar_rc`` delay lets a full-scale 20 kHz sine drift 0.39 LSB, and a 10 mV 3-sigma
+       offset adds 0.40 LSB, past the 0.7 LSB that the window leaves.
+     - medium
+     - Offset sigma 5 mV, top-plate attenuation under 3%, tau_rc under 40 ns and 1% gain mismatch.
+     - *later*: a model run with a full-scale 20 kHz sine and a +3-sigma SAR offset. The SAR's
+       offset is a hand estimate of 6 to 7 mV sigma so far (``doc/coarse_sar.rst``). Row
+       ``dc_mismatch``: DC_MISMATCH.
+   * - 6
+     - OTA1's budget left out its summing-node load.
+     - Each unit carries about 0.33 pF at each end, so a 15 MHz crossover needs 300 to 350 uW.
+     - medium
+     - R_in is one resistor, the summing node is budgeted at 8 pF, OTA1 has 350 uW, and each unit is
+       four series segments.
+     - Rows ``int1_pm_dm`` and ``int1_pm_cm`` with 18 real units on each summing node: 63.8, 66.0 and 61.5 deg and 61.1, 63.3 and 58.5 deg at tt, slow and fast, OTA1 322 uW at tt (schematic, ``int1_loop``). Row ``power_typical``: POWER_TT.
+   * - 7
+     - The trim step and range contradicted each other.
+     - A binary array C0 (1 + n s) spans 1 + 7 s, so 0.80 to 1.22 needs s = 7.5%, not 6%.
+     - medium
+     - C = Cfix (1 + 0.075 n) with Cfix = 0.8163 Cnom, so codes 0 to 7 span 0.816 to 1.245 and code 3
+       is nominal.
+     - ``trim`` at the nominal code: -4.8, -21.1 and +16.2% at tt, slow and fast, and codes 0 and 7 move the unity-gain frequency by +22.5% and -20% (schematic). Row ``ugf_trimmed`` waits for the trim procedure (*later*).
+   * - 8
+     - The quantisation share was too small.
+     - A behavioural run of the ideal loop gave 5.3 uVrms in band at -1 dBFS, not the 1.55 uVrms of
+       the linear formula.
+     - medium
+     - The share is 5.5 uVrms in the plan. ``model/loop_design.tcl`` gives about 8.8 uVrms for the
+       chosen loop (see ``doc/loop_coefficients.rst``), so the share is still open.
+     - *later*: row ``sndr_peak`` on the model.
+   * - 9
+     - The start-up state was undefined.
+     - With the integrating capacitors open at the operating point both OTAs start at a rail and the
+       unit flip-flops have no reset, which left 0.06 to 0.09 LSB in the triangular average.
+     - medium
+     - ``rst_n`` clears ``conv_ctrl`` and every ``dac_drv`` to L = 8, and every bench starts both
+       integrators at 0.6 V.
+     - Every ``dc`` run starts from reset with both integrators held until the first converted D is loaded (``doc/failures/startup_overload.rst``). Row ``model_agreement`` comes *later* with the model.
+   * - 10
+     - k and bs could be read one cycle apart.
+     - If k changed at the falling edge and bs 20 ns after the rising edge, a reader at the falling
+       edge paired the new bs with the old k. A -1 dBFS 1 kHz sine moves k about 30 times a period,
+       which would leave about 140 uVrms of harmonics (about 69 dB SNDR).
+     - high
+     - k is registered in ``conv_ctrl`` and bs in a flip-flop of the DAC's own kind, both on the
+       falling edge that loads D, and the pair is read at the next rising edge.
+     - The ``dc`` bench reads k and bs together T/8 before each rising edge. The logic bench with a changing k comes *later*.
+   * - 11
+     - The SNDR rows could pass without the DAC unit mismatch, the largest error.
+     - Units drawn at 66 um2 instead of 6,600 um2 have a sigma of 0.2%, which gives about 70 uVrms and
+       74.5 dB, while a model fed only by the integrator and SAR benches reports 90.5 dB and
+       ``dc_mismatch`` (0.25 LSB) cannot see it.
+     - high
+     - The model's parameters each name their bench, and the currents of all 36 units are measured
+       in every corner and mismatch draw. Undersized units are a planted fault that must move the
+       model's SNDR.
+     - *later*: the model, and that planted fault, both in ``signoff/pending``.
+
+Notes kept from the review
+--------------------------
+
+The trim switches and the SAR's sampler sit at 0.6 V, where an NMOS gets only 0.48 V of gate
+drive at 1.08 V. Both were sized at the slow corner: the trim switches are transmission gates
+(``doc/first_integrator.rst``), and the ``sar`` bench converts without a code error at slow.

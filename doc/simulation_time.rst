@@ -1,0 +1,48 @@
+Whole-converter simulation time
+===============================
+
+The ``dc`` bench simulates the whole converter on transistors for 96.5 clock periods (18.8 us),
+and the locked rows need twelve such runs (three inputs at three corners, and three mismatch
+samples). The plan gave each run 8 minutes of one core. Every time below is the CPU time of one
+ngspice run on one thread of this machine, from the schematic netlists, with other runs sharing the
+machine.
+
+Pilots
+------
+
+=====  ==========================================  ========  ======  =================  ============
+pilot  netlist                                     MOS       cycles  CPU                per cycle
+=====  ==========================================  ========  ======  =================  ============
+1      first cut, 28-transistor unit drivers,      1,450     4.5     190 s (with        about 40 s
+       682-transistor conv_ctrl                                      start-up)
+2      same, eight cycles, ``rusage`` in the deck  1,450     8.5     401 s analysis     about 47 s
+3      16-transistor unit drivers, start-up hold,  1,240     3.5     114 s (94 s with   about 25 s
+       reference ESR                                                 KLU)
+=====  ==========================================  ========  ======  =================  ============
+
+Pilot 1 was ``signoff sim signoff/bathy_zoom.toml dc --corner tt --samples 0 --at vin=0.51`` with
+the transient cut to 4.5 periods. In pilot 2 about 70% of the accepted time points fell in the
+20 ns after each rising edge, where the coarse SAR makes its four decisions, and another 20% at the
+falling edge, where the unit flip-flops load. The PSP model costs about 6.6 us a transistor for
+each Newton iteration here (a 1,000-transistor test deck), so the time scales with the transistor
+count times the time points.
+
+What we changed
+---------------
+
+* The unit flip-flop went from 28 to 16 transistors (``doc/failures/dac_drv_size.rst``), and the
+  conversion control from 682 to 492 (``doc/coarse_sar.rst``).
+* KLU replaced the default sparse solver in the ``dc`` bench (17% less time in pilot 3).
+* A looser tolerance (``reltol=1e-3``) cut the time points 2.6 times but gave wrong SAR codes
+  (``doc/failures/sar_tolerance.rst``), so the bench stays at ``reltol=1e-4``. A larger time-step
+  tolerance (``trtol=14``) and a larger maximum step did not cut the CPU time.
+
+The 96-cycle run
+----------------
+
+FULL_RUN_TIME
+
+The 8-minute budget is missed by about a factor of four, so the twelve runs of the locked rows take
+two waves on 8 cores, and CI takes longer than its 30-minute aim. The rest of the time points sit in
+the SAR's self-timed decisions, so the next step is the SAR logic itself (fewer internal edges a
+decision), and then a drawn and extracted netlist of the same size.
