@@ -10,16 +10,19 @@ bathy-zoom whole converter on transistors, DC input
 .include spice/coarse.spice
 .include spice/bathy_zoom.spice
 
-* supply and references, 5 ohm with 100 nF at each reference pin. The capacitors carry 200 mohm
-* of ESR: with an ideal capacitor, or 20 mohm, runs stopped with "timestep too small" on vrefp.
+* supply and references, 5 ohm with 100 nF at each reference pin. Each capacitor has 200 mohm of
+* ESR and 1 nH of ESL: with an ideal capacitor, or with the ESR alone, runs stopped with "timestep
+* too small" on the reference nodes.
 vsupply vdd 0 {vdd}
 vrefp_src vrefp_s 0 {vrefp}
 rrefp vrefp_s vrefp 5
-crefp vrefp crefp_esr 100n
+lrefp vrefp crefp_esl 1n
+crefp crefp_esl crefp_esr 100n
 resrp crefp_esr 0 200m
 vrefn_src vrefn_s 0 {vrefn}
 rrefn vrefn_s vrefn 5
-crefn vrefn crefn_esr 100n
+lrefn vrefn crefn_esl 1n
+crefn crefn_esl crefn_esr 100n
 resrn crefn_esr 0 200m
 
 * differential input from 50 ohm per side

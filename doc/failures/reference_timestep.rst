@@ -8,8 +8,11 @@ while the SAR's bottom-plate drivers were switching. The bench models each refer
 In the ``sar`` bench a larger Newton iteration limit (``itl4=100``) left the stall at the same
 time, and a larger gmin brought it earlier. In the ``dc`` pilot at -0.48 V, 20 pF of on-chip
 decoupling on each reference brought it from 1.27 us to 0.11 us. With 200 mohm of ESR, which is in the range of
-a real 100 nF decoupling capacitor with its mounting, the ``sar`` bench ran through at tt with the
-same figures as before (t_update 21.0 ns, no code errors). Both benches now use 200 mohm.
+a real 100 nF decoupling capacitor with its mounting, the ``sar`` bench ran through at every corner
+with the same figures as before (t_update 20.8 to 21.0 ns, no code errors). The whole converter
+still stopped at 3.8 us at vin = 0 V with the ESR alone. With 1 nH of ESL added in series, as a
+mounted capacitor has, the same run went through 4.2 us. The ``dc`` bench uses both, the ``sar``
+bench the ESR.
 
 The same pilots showed a bottom plate of the MSB array kicked to 1.05 V, 0.15 V above vrefp. The
 bottom-plate PMOS had their well on vrefp, so that junction would be forward-biased. Their bulk is
