@@ -96,20 +96,21 @@ scripts we tried saved at most 4 transistors, so the script keeps the default.
 Sizes
 -----
 
-=====================  ===============  ==========================================================
-device                 size             reason
-=====================  ===============  ==========================================================
-``sar_rc`` R           rppd 1 x 15.5 um  4 kohm at tt, small against the 18 kohm input resistors
-``sar_rc`` C           cmim 45 x 45 um   3 pF, over three times the DAC, so the sampler's charge
-                                         hardly moves the input
-DAC unit               cmim 6 x 6 um     55 fF, 0.88 pF a side, so that the 20 fF on each top
-                                         plate stays under 3%
-sampler                N 2/0.13, P 4/0.13  14 kohm at 0.6 V at slow, where neither device has
-                                         0.5 V of drive; 2.5 kohm at tt
-comparator input pair  3/0.4 um          5 mV of offset sigma from the kit's 3.9 mV um
-bottom-plate drivers   P 8, 4, 2, 1 um   about 500 ohm on the MSB; PMOS in a well at vrefp
-ready delay            0.3/3 um weak     3 ns (tt) of DAC settling before each comparison
-=====================  ===============  ==========================================================
+=====================  ====================  ==========================================================
+device                 size                  reason
+=====================  ====================  ==========================================================
+``sar_rc`` R           rppd 1 x 15.5 um      4 kohm at tt, small against the 18 kohm input resistors
+``sar_rc`` C           cmim 45 x 45 um       3 pF, over three times the DAC, so the sampler's charge
+                                             hardly moves the input
+DAC unit               cmim 6 x 6 um         55 fF, 0.88 pF a side, so that the 20 fF on each top
+                                             plate stays under 3%
+sampler                N 2/0.13, P 4/0.13    14 kohm at 0.6 V at slow, where neither device has
+                                             0.5 V of drive; 2.5 kohm at tt
+comparator input pair  3/0.4 um              5 mV of offset sigma from the kit's 3.9 mV um
+bottom-plate drivers   P 12, 6, 3, 1.5 um    about 500 ohm on the MSB; PMOS bulk on vdd, 1.5 times
+                                             wider for the body effect
+ready delay            0.3/3 um weak         3 ns (tt) of DAC settling before each comparison
+=====================  ====================  ==========================================================
 
 Error budget
 ------------

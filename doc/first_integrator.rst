@@ -10,18 +10,20 @@ reference that sources both OTAs' bias currents and makes vcm from the reference
 Ports
 -----
 
-==========  =====================================================================================
-cell        ports, in netlist order
-==========  =====================================================================================
-``ota1``    inp inn outp outn vcm ibias vdd vss
-``int1_rc`` vinp vinn sump sumn outp outn trim[2] trim[1] trim[0] vdd vss
-``bias``    vrefp vrefn ibias1 ibias2 vcm vdd vss
-``int1``    vinp vinn sump sumn outp outn trim[2] trim[1] trim[0] vcm ibias vdd vss
-==========  =====================================================================================
+============  =====================================================================================
+cell          ports, in netlist order
+============  =====================================================================================
+``ota1``      inp inn outp outn vcm ibias vdd vss
+``int1_rc``   vinp vinn sump sumn outp outn trim[2] trim[1] trim[0] hold vdd vss
+``bias``      vrefp vrefn ibias1 ibias2 vcm vdd vss
+``int1``      vinp vinn sump sumn outp outn trim[2] trim[1] trim[0] hold vcm ibias vdd vss
+============  =====================================================================================
 
 OTA1 is non-inverting from ``inp`` to ``outp``, so ``int1`` ties ``sump`` to ``inp``, and
 (outp - outn) integrates +(vinp - vinn)/(R C). ``ibias`` takes 5 uA sourced by the bias cell into a
-diode to vss. A trim bit is set by 1.2 V. The complements are made inside ``int1_rc``.
+diode to vss. A trim bit is set by 1.2 V. The complements are made inside ``int1_rc``. While
+``hold`` is high, transmission gates short both capacitors, which holds the integrator at reset
+until the first converted DAC level is loaded.
 
 Sizing
 ------
@@ -74,6 +76,9 @@ Power at tt is 322 uW for OTA1 with its CMFB (``int1_loop``) and 16 uW for the b
 
 Results
 -------
+
+These runs were made before the start-up hold switches were added across C1 (see
+``doc/failures/startup_overload.rst``). Their figures in the full sign-off run are in the README.
 
 Every figure below is from the schematic, from ``signoff sim signoff/bathy_zoom.toml BENCH
 --corner CORNER`` with the bench and corner named in the table.

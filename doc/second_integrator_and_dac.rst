@@ -14,8 +14,8 @@ Ports
 cell           ports, in netlist order
 =============  ==================================================================================
 ``ota2``       inp inn outp outn vcm ibias vdd vss
-``int2_rc``    inp inn sump sumn outp outn trim[2] trim[1] trim[0] vdd vss
-``int2``       inp inn outp outn trim[2] trim[1] trim[0] vcm ibias vdd vss
+``int2_rc``    inp inn sump sumn outp outn trim[2] trim[1] trim[0] hold vdd vss
+``int2``       inp inn outp outn trim[2] trim[1] trim[0] hold vcm ibias vdd vss
 ``summer``     v1p v1n v2p v2n dp dn outp outn vss
 ``fine_comp``  clk inp inn bs bsb vdd vss
 ``dac_drv``    clk rst_n d init q qb vdd vss
@@ -162,6 +162,8 @@ corner. Each unit carries a 5 fF estimated wire load at its switch node.
 Results
 -------
 
+These runs were made before the start-up hold switches were added across C2 (see
+``doc/failures/startup_overload.rst``). Their figures in the full sign-off run are in the README.
 All figures are from the schematic. ``int2_loop`` breaks the differential loop with Tian's double
 injection at the OTA gates. T also crosses 0 dB rising near 1/(2 pi R2 C2), because C2 opens the
 loop at DC, so the margin is read at the last crossing. The CMFB loop has no port at its sense
