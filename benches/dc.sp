@@ -55,9 +55,6 @@ xload1 k1_b k1 vdd 0 sg13g2_inv_1
 xload0 k0_b k0 vdd 0 sg13g2_inv_1
 xloadb bs_b bs vdd 0 sg13g2_inv_1
 
-* KLU took 17% off a four-cycle pilot; this bench runs no .noise, which KLU breaks.
-.option klu
-
 * 96 cycles; outputs read T/8 before each rising edge on a T/8 grid. The charges are
 * taken from the rising edge of cycle 24 (24.5 T) to that of cycle 96 (96.5 T).
 .tran {tclk/8} {96.5*tclk} 0 {tclk/40}

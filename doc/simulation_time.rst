@@ -32,7 +32,9 @@ What we changed
 
 * The unit flip-flop went from 28 to 16 transistors (``doc/failures/dac_drv_size.rst``), and the
   conversion control from 682 to 492 (``doc/coarse_sar.rst``).
-* KLU replaced the default sparse solver in the ``dc`` bench (17% less time in pilot 3).
+* KLU in place of the default sparse solver took 17% off pilot 3, but at the slow corner its
+  operating point found a singular matrix on the DAC units' resistor nodes and failed, so the
+  ``dc`` bench keeps the default solver.
 * A looser tolerance (``reltol=1e-3``) cut the time points 2.6 times but gave wrong SAR codes
   (``doc/failures/sar_tolerance.rst``), so the bench stays at ``reltol=1e-4``. A larger time-step
   tolerance (``trtol=14``) and a larger maximum step did not cut the CPU time.
