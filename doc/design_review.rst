@@ -26,7 +26,7 @@ Findings
      - high
      - ``bs`` is an input of ``conv_ctrl``, and D_i = (i < k) | ((i < k + 3) & bs) is loaded at the
        falling edge.
-     - Row ``dc_typical`` at vin = +0.51 V (k = 14), from ``signoff run`` (schematic): DC_051. The logic bench that checks D against k and bs, and the flow's constraint on bs, come *later*.
+     - Row ``dc_typical`` at vin = +0.51 V (k = 14), from ``signoff run`` (schematic): no figure yet, because the 96-cycle run stops with a solver stall on ``vrefp`` (``doc/failures/reference_timestep.rst``). A 30-cycle pilot at +0.51 V settled at k = 14 with bs toggling and averaged 14.83 LSB against 14.8. The logic bench that checks D against k and bs, and the flow's constraint on bs, come *later*.
    * - 2
      - OTA2's output common mode had no reference.
      - A resistive CMFB with no vcm input sets the outputs at vdd - Vsg,p, about 0.40 V at 1.08 V,
@@ -41,7 +41,7 @@ Findings
      - high
      - A budget of 8 minutes a run on one core, one run shared by every ``dc`` row, and a
        four-cycle pilot timed before the blocks are frozen.
-     - Pilots and the 96-cycle time in ``doc/simulation_time.rst``. The 8-minute budget is missed (about 25 s a cycle), and that note keeps the record.
+     - Pilots and the 96-cycle time in ``doc/simulation_time.rst``. The 8-minute budget is missed by far (about an hour of CPU a run), and that note keeps the record.
    * - 4
      - The noise row rested on an unsized input pair and an unstated R_in.
      - A 100 um2 NMOS pair gives 12.6 uVrms of flicker noise alone, and a 40 kohm DAC 8.7 uVrms of
@@ -57,14 +57,14 @@ Findings
      - Offset sigma 5 mV, top-plate attenuation under 3%, tau_rc under 40 ns and 1% gain mismatch.
      - *later*: a model run with a full-scale 20 kHz sine and a +3-sigma SAR offset. The SAR's
        offset is a hand estimate of 6 to 7 mV sigma so far (``doc/coarse_sar.rst``). Row
-       ``dc_mismatch``: DC_MISMATCH.
+       ``dc_mismatch``: no figure yet (solver stall).
    * - 6
      - OTA1's budget left out its summing-node load.
      - Each unit carries about 0.33 pF at each end, so a 15 MHz crossover needs 300 to 350 uW.
      - medium
      - R_in is one resistor, the summing node is budgeted at 8 pF, OTA1 has 350 uW, and each unit is
        four series segments.
-     - Rows ``int1_pm_dm`` and ``int1_pm_cm`` with 18 real units on each summing node: 63.8, 66.0 and 61.5 deg and 61.1, 63.3 and 58.5 deg at tt, slow and fast, OTA1 322 uW at tt (schematic, ``int1_loop``). Row ``power_typical``: POWER_TT.
+     - Rows ``int1_pm_dm`` and ``int1_pm_cm`` with 18 real units on each summing node: 63.8, 66.0 and 61.5 deg and 61.1, 63.3 and 58.5 deg at tt, slow and fast, OTA1 322 uW at tt (schematic, ``int1_loop``). Row ``power_typical``: no figure yet (solver stall); a stopped tt sample measured about 380 uW.
    * - 7
      - The trim step and range contradicted each other.
      - A binary array C0 (1 + n s) spans 1 + 7 s, so 0.80 to 1.22 needs s = 7.5%, not 6%.

@@ -60,7 +60,7 @@ half-period delay plus an extra delay, both RC constants scaled by rc). Its outp
 behavioural model and not from any circuit:
 
 ==========  ===========  =====================  ==========  ==========  ============
-rc          extra delay  worst DC error (LSB)   max |y1|    max |y2|    SQNR (dB)
+rc          extra delay  worst DC error (LSB)   max abs y1  max abs y2  SQNR (dB)
 ==========  ===========  =====================  ==========  ==========  ============
 0.92        0            0.002                  1.98        3.92        92.2
 0.92        0.2 T        0.008                  3.38        8.73        88.9

@@ -124,7 +124,7 @@ Reset uses three PMOS gated by ``rst_n``. One pulls ``first`` high, so ``second`
 while ``clk`` is low. One (1/0.3 um) pulls ``second`` to ``init``. The third bypasses the clocked
 PMOS of the state stage, so that the stage drives ``state`` = not ``second`` whatever the clock
 does. With ``init`` on vdd the 1 um device holds ``second`` at 0.92 to 1.02 V against the clearing
-NMOS while ``clk`` is high. With ``init`` on vss it pulls ``second`` down only to about |Vtp|, but
+NMOS while ``clk`` is high. With ``init`` on vss it pulls ``second`` down only to about the PMOS threshold, but
 ``second`` is already low then unless the unit was holding 1 when reset came during a low clock
 phase. Two ratioed fights are accepted while ``rst_n`` is low and ``clk`` is high: the ``first``
 pull-up against the input stage when ``d`` is high, and the ``init`` device against the clearing
@@ -255,7 +255,7 @@ Open points
   against the 181 mV that the model gives for the worst case.
 - The comparator's offset with mismatch has not been checked.
 - A ``dac_drv`` with ``init`` on vss that holds 1 and sees a reset that starts and ends within
-  one low clock phase keeps ``second`` at about |Vtp|. In the scratch deck, with the clock stopped
+  one low clock phase keeps ``second`` at about the PMOS threshold. In the scratch deck, with the clock stopped
   low, ``q`` went back to 1 after ``rst_n`` rose at slow (it stayed at 0 at tt and fast).
   ``rst_n`` should therefore stay low across at least one rising clock edge, or start low at
   power-up as in ``dc.sp``.

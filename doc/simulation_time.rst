@@ -18,6 +18,8 @@ pilot  netlist                                     MOS       cycles  CPU        
 2      same, eight cycles, ``rusage`` in the deck  1,450     8.5     401 s analysis     about 47 s
 3      16-transistor unit drivers, start-up hold,  1,240     3.5     114 s (94 s with   about 25 s
        reference ESR                                                 KLU)
+4      as 3, 30 cycles, three runs sharing the     1,240     30.5    about 17.5 min     about 35 s
+       machine with four others
 =====  ==========================================  ========  ======  =================  ============
 
 Pilot 1 was ``signoff sim signoff/bathy_zoom.toml dc --corner tt --samples 0 --at vin=0.51`` with
@@ -42,9 +44,10 @@ What we changed
 The 96-cycle run
 ----------------
 
-FULL_RUN_TIME
-
-The 8-minute budget is missed by about a factor of four, so the twelve runs of the locked rows take
-two waves on 8 cores, and CI takes longer than its 30-minute aim. The rest of the time points sit in
+The first full sign-off run (``.ci/run`` in a fresh clone at commit 4d12524) started all twelve
+``dc`` runs at once on the 8 cores (``signoff run -j 16``). Seven of them stopped on the solver
+stall of ``doc/failures/reference_timestep.rst``; the others had used more than 65 minutes of CPU
+each when this note was written, about 40 s a cycle with every core busy. The 8-minute budget is
+missed by a factor of seven or more, and CI takes far longer than its 30-minute aim. The rest of the time points sit in
 the SAR's self-timed decisions, so the next step is the SAR logic itself (fewer internal edges a
 decision), and then a drawn and extracted netlist of the same size.

@@ -17,3 +17,11 @@ bench the ESR.
 The same pilots showed a bottom plate of the MSB array kicked to 1.05 V, 0.15 V above vrefp. The
 bottom-plate PMOS had their well on vrefp, so that junction would be forward-biased. Their bulk is
 now on vdd, and they are 1.5 times wider to make up for the body effect.
+
+The ESL did not cure it. In the first full sign-off run (all twelve ``dc`` runs), tt at 0 V stopped
+at 1.09 us and slow at -0.48 V at 5.2 us, both on ``vrefp``, and slow at +0.51 V found no
+operating point at all (gmin and source stepping failed, then the transient start stalled). A
+rerun of the tt deck with ``itl4=100`` was stopped before it finished, so it says nothing.
+The cause is still open. Each cap_cmim carries a 55 mohm series resistor in the kit's model, which
+makes the SAR's capacitor array very stiff, and that is the next suspect. These runs stand in
+``signoff/pending``.

@@ -47,7 +47,43 @@ control is synthesised to the kit's standard cells and simulated as their transi
 whole converter is simulated at the typical corner. Nothing is drawn yet. What is not met or not
 built is listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+### Results
+
+Every figure below is from the schematic netlists on transistors, from one `signoff run -j 16
+signoff/bathy_zoom.toml` in a fresh clone (`.ci/run` at commit 4d12524). Noise is an estimate from
+`.noise`. Rows of the model, the logic and the flow are not built yet.
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| int1_pm_dm, phase margin (deg) | >= 55 | 63.7 | 66.0 | 61.5 | met |
+| int1_pm_cm, CMFB phase margin (deg) | >= 55 | 61.1 | 63.3 | 58.5 | met |
+| int1_startup, CM error after start-up (mV) | <= 20 | 7.8 | 6.5 | 14.3 | met |
+| int1_noise, input noise 20 Hz to 20 kHz (uVrms) | <= 12 | 9.0 | 8.7 | 9.6 | met |
+| ugf_trimmed, UGF error at the nominal code (%) | <= 8 | 4.8 | 21.1 | 16.2 | pending: no trim procedure yet |
+| ugf_untrimmed, UGF spread at the nominal code (%) | reported | -4.8 | -21.1 | +16.2 | stretch |
+| int2_pm_dm, phase margin (deg) | >= 55 | 94.5 | 93.5 | 96.0 | met |
+| int2_pm_cm, CMFB phase margin (deg) | >= 55 | 71.6 | 71.6 | 72.8 | met |
+| bias_startup, start-up time (us) | <= 5 | 0 | 0 | 0 | met (within 10% before the ramp ends) |
+| sar_time, conversion and D settled (ns) | <= 90 | | 21.0 | | met on the schematic; the row asks for the drawn core |
+| dc_typical, error of the averaged code (LSB) | <= 0.25 | stopped | | | pending: ngspice stalls (below) |
+| dc_corners, the same at every corner (LSB) | <= 0.25 | stopped | stopped | stopped | pending: ngspice stalls |
+| dc_mismatch, three mismatch samples (LSB) | <= 0.25 | stopped | | | pending: ngspice stalls |
+| power_typical, supply and references (uW) | <= 600 | stopped | | | pending: ngspice stalls |
+
+The whole converter converts on transistors: in 30-cycle pilots at tt (`dc` deck cut to 30.5
+periods, schematic) k settled at 1 and 14 for -0.48 V and +0.51 V, bs toggled, and the plain
+average of cycles 6 to 28 came to 1.70 and 14.83 LSB against 1.6 and 14.8. The 96-cycle runs of
+the sign-off run, however, stop with ngspice's "timestep too small" on the reference node `vrefp`
+at a random cycle (tt 0 V at 1.09 us, tt +0.51 V at 7.7 us, slow -0.48 V at 5.2 us, fast 0 V at
+9.5 us, mismatch samples at 12.2 and 14.6 us), and slow +0.51 V finds no operating point, so the
+four `dc` rows have no figure yet (`doc/failures/reference_timestep.rst`). The charges that the first
+mismatch sample at tt measured from 4.8 us until it stopped at 12.2 us give about 380 uW from the
+supply and both references.
+
+The same run printed OTA1 at 322 uW (tt), 201 uW (slow) and 503 uW (fast), OTA2 at 23, 19 and 26 uW,
+the bias cell at 16, 10 and 25 uW, and OTA2's output common mode at 605, 603 and 609 mV with a
+half-gain swing of 180, 128 and 140 mV per side. The noise splits into OTA1 flicker (6.6, 6.3,
+7.2 uVrms) and the resistors with OTA1's thermal noise (6.1, 5.9, 6.3 uVrms).
 
 ## Running it
 
@@ -56,7 +92,7 @@ Yosys with `read_slang`, Tcl 8.6, make, and `signoff`, the project's sign-off co
 a tool the project needs but does not contain. Only a run whose last line reads SIGNOFF PASS is
 signed off; SIGNOFF OPEN means every failure is on the pending list.
 
-One DC conversion of the whole converter on transistors (about CONVERT_MINUTES minutes of CPU):
+One DC conversion of the whole converter on transistors (about an hour of CPU, see `doc/simulation_time.rst`; the run can stop on the solver stall described above):
 
     make dc VIN=0.25 CORNER=tt
 
