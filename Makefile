@@ -37,7 +37,7 @@ test: all
 signoff: all
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j 16 $$config || exit 1; \
 	done
 
 # Main job: the whole converter on transistors at one DC input (VIN in volts, CORNER)
