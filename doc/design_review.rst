@@ -26,7 +26,7 @@ Findings
      - high
      - ``bs`` is an input of ``conv_ctrl``, and D_i = (i < k) | ((i < k + 3) & bs) is loaded at the
        falling edge.
-     - Row ``dc_typical`` at vin = +0.51 V (k = 14), from ``signoff run`` (schematic): no figure yet, because the 96-cycle run stops with a solver stall on ``vrefp`` (``doc/failures/reference_timestep.rst``). A 30-cycle pilot at +0.51 V settled at k = 14 with bs toggling and averaged 14.83 LSB against 14.8. The logic bench that checks D against k and bs, and the flow's constraint on bs, come *later*.
+     - Row ``dc_typical`` at vin = +0.51 V (k = 14), from ``signoff run`` (schematic): no figure yet, because the 96-cycle run stops with a solver stall on ``vrefp`` (``doc/failures/reference_timestep.rst``). A 30-cycle pilot at +0.51 V settled at k = 14 with bs toggling and averaged 14.83 LSB against 14.8, and the 96-cycle run at fast and +0.51 V of the same sign-off run reached the end with an error of 0.014 LSB. The logic bench that checks D against k and bs, and the flow's constraint on bs, come *later*.
    * - 2
      - OTA2's output common mode had no reference.
      - A resistive CMFB with no vcm input sets the outputs at vdd - Vsg,p, about 0.40 V at 1.08 V,
