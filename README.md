@@ -80,10 +80,16 @@ four `dc` rows have no figure yet (`doc/failures/reference_timestep.rst`). The c
 mismatch sample at tt measured from 4.8 us until it stopped at 12.2 us give about 380 uW from the
 supply and both references.
 
-One run of that sign-off run reached the end: fast (1.32 V, 85 C) at +0.51 V. Its samples,
-averaged by `scripts/dc_post.tcl` (the bench's own post script, run by hand on that run's folder
-because the sign-off run was still going), give 14.786 LSB against 14.8, an error of 0.014 LSB,
-and 598 uW (583 uW from the supply, 15 uW from the references).
+Four runs of that sign-off run reached the end. Their samples, averaged by `scripts/dc_post.tcl`
+(the bench's own post script, run by hand on each run's folder because the sign-off run was still
+going), give:
+
+| run | averaged code (LSB) | ideal (LSB) | error (LSB) | power (uW) |
+|---|---|---|---|---|
+| tt, -0.48 V | 1.6104 | 1.6 | 0.010 | 389 |
+| tt, 0 V, mismatch sample 2 | 8.0000 | 8.0 | 0.000 | 383 |
+| fast, -0.48 V | 1.6081 | 1.6 | 0.008 | 599 |
+| fast, +0.51 V | 14.786 | 14.8 | 0.014 | 598 |
 
 The same run printed OTA1 at 322 uW (tt), 201 uW (slow) and 503 uW (fast), OTA2 at 23, 19 and 26 uW,
 the bias cell at 16, 10 and 25 uW, and OTA2's output common mode at 605, 603 and 609 mV with a
