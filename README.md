@@ -81,8 +81,8 @@ mismatch sample at tt measured from 4.8 us until it stopped at 12.2 us give abou
 supply and both references.
 
 Four runs of that sign-off run reached the end. Their samples, averaged by `scripts/dc_post.tcl`
-(the bench's own post script, run by hand on each run's folder because the sign-off run was still
-going), give:
+(the bench's own post script, run by hand on each run's folder, because the configuration of that
+run did not yet call it), give:
 
 | run | averaged code (LSB) | ideal (LSB) | error (LSB) | power (uW) |
 |---|---|---|---|---|
