@@ -35,7 +35,8 @@ clk low                    sampler on, b = 1000, cclk low, comparator in reset, 
 clk rises                  sampler opens, k closes, cclk rises, the comparator tests code 8
 decision                   ``outp`` sets or ``outn`` clears the result latch of the bit on trial
 ``rdy`` rises (1 to 3)     cclk falls, the pointer moves on, b shows the result and the next trial
-``rdy`` falls              comparator has reset, cclk rises for the next code
+``rdy`` falls              comparator has reset, the next bit's result latch opens, cclk rises
+                           for the next code
 ``rdy`` rises (4)          the pointer reaches done and cclk stays low
 bs valid                   d settles to the decoded L = result + 3 bs
 clk falls                  unit flip-flops load d, k opens to the result, the pointer clears and b
@@ -58,12 +59,14 @@ rst_n          input     low (asynchronous): result = 1000, k = 8, b = 1000, ccl
                          d = 0x000ff whatever bs is
 bs             input     fine bit, valid within 20 ns of the rising edge at slow
 outp, outn     input     comparator outputs, ``outp`` high when topp > topn, both low in reset
-rdy            input     comparator ready, clocks the trial pointer on its rising edge
+rdy            input     comparator ready, moves the trial pointer on at its rising edge
 cclk           output    clk & rst_n & ~rdy until the pointer is done
-step[2:0]      register  trial pointer, a Johnson counter clocked by ``rdy`` and cleared while clk
-                         is low (000, 100, 110 and 111 test bits 3 to 0, 011 is done)
-result[3:0]    latch     set by ``outp`` and cleared by ``outn`` while the bit is on trial, never
-                         cleared by clk
+step[7:1]      latch     trial pointer, seven set-reset flags cleared while clk is low, odd steps
+                         set while rdy is high and even steps while it is low, each only after
+                         the one before it (step 1, 3, 5 and 7 move the trial to bit 2, 1, 0 and
+                         done)
+result[3:0]    latch     set by ``outp`` and cleared by ``outn`` while the bit's window is open,
+                         never cleared by clk
 b[3:0]         output    SAR code: decided result bits, 1 on the bit on trial, 0 below
 k[3:0]         latch     follows the result while clk is low, so it changes only at the falling
                          edge, and holds while clk is high
@@ -74,9 +77,15 @@ d comes from the result, which changes only when a comparison decides, so d hold
 of one conversion to the first decision of the next, the whole low phase. The unit flip-flops and
 k therefore load a steady value at the falling edge, with the whole low phase as hold margin. The
 result latches are set-reset latches on the comparator's two outputs rather than flip-flops
-clocked by ``rdy``. Both outputs are low while the comparator resets, so a latch holds however the
-ready pulse, the pointer and the clear overlap. The k latches work the same way from the two
-result rails. The trial decode is glitch-free, because the Johnson counter changes one bit a step.
+clocked by ``rdy``. The window of bit 3 is open from the clear to step 1. The window of each lower
+bit opens at the step set by the falling edge of ``rdy``, when both comparator outputs are low, and
+closes at the next step, so the outputs of one decision, which are still high while ``rdy`` rises,
+never reach the next bit. The k latches work the same way from the two result rails.
+
+The trial pointer is built the same way. A ready pulse sets one flag on each edge, and a flag can
+only be set after the one before it, so a pulse moves the pointer on by exactly one bit and no
+node inside ``conv_ctrl`` toggles on every edge of ``rdy``. Every flag is set and cleared once a
+conversion, which keeps the decode of b and of the windows free of glitches.
 
 Synthesis
 ---------
@@ -84,14 +93,44 @@ Synthesis
 ``scripts/synth.tcl`` reads the RTL with ``read_slang`` and maps it to the typical sg13g2 Liberty.
 yosys-slang numbers the module ports by name, so the script wraps the module in one that lists them
 in the order of the RTL header. ``scripts/verilog_to_spice.tcl`` writes the result as a subcircuit
-of kit cells. The latches' 16 gates (``sg13g2_nand2_1``, ``sg13g2_nand3_1`` and
-``sg13g2_a21oi_1``) are instantiated in the RTL, so that synthesis leaves their loops alone.
+of kit cells. Almost every gate is a kit cell instantiated in the RTL: the latches, so that
+synthesis leaves their loops alone, and the unit decoder, because ABC mapped the same equations to
+162 transistors against 150 for the gates as placed. Synthesis itself only adds the clear
+(``sg13g2_nand2_1`` and ``sg13g2_inv_1``) and the cclk gate (``sg13g2_nor3_1``).
 
-The logic has 80 cells and 492 transistors: 3 ``sg13g2_dfrbpq_1`` (96 transistors), the 16 latch
-gates (88) and 61 gates for the decoder, the trial decode and the clock gating (308). The unit
-decoder with its bs gating takes about 200 of them. The first cut, with a one-hot step register, a
-code register and a k register in 12 flip-flops, had 67 cells and 682 transistors. The other ABC
-scripts we tried saved at most 4 transistors, so the script keeps the default.
+The unit decoder splits L = result + 3 bs as 4 (result[3:2] + bs) + (result[1:0] - bs). With the
+row signals row[m] = (result[3:2] + bs > m), the column signals low[n] = (result[1:0] - bs > n)
+and borrow = (result[1:0] - bs < 0), every unit bit is a single gate::
+
+    d[4m + n] = row[m] | (row[m - 1] & low[n])      n = 0, 1, 2
+    d[4m + 3] = row[m + 1] | (row[m] & ~borrow)
+
+The rows and columns are made inverted from both rails of the result latches, so that each d is
+an ``sg13g2_o21ai_1``, or a two-input gate at the ends. For example, result = 0110 with bs = 1
+gives L = 9, row[3:0] = 0011, low[2:0] = 001 and no borrow, so d[8] = row[2] | (row[1] & low[0])
+= 1 and d[9] = row[2] | (row[1] & low[1]) = 0.
+
+The logic has 68 cells and 368 transistors, counted from ``build/logic/conv_ctrl.spice`` of ``make
+logic`` and the transistors of each cell in the kit's SPICE library:
+
+=======================  =====  ===========
+part                     cells  transistors
+=======================  =====  ===========
+step flags               14     68
+result windows           3      12
+result latches           8      56
+b                        4      22
+k latches                8      48
+clear and cclk           3      12
+unit decoder             28     150
+total                    68     368
+=======================  =====  ===========
+
+The b gates are the ``_2`` cells, which have the same transistor count, because b drives the DAC's
+bottom-plate switches. The conversion control before this one had 80 cells and 492 transistors,
+with a Johnson trial pointer of three ``sg13g2_dfrbpq_1`` (96 transistors) clocked by ``rdy`` and
+about 200 transistors of unit decoder. The first cut, with a one-hot step register, a code
+register and a k register in 12 flip-flops, had 67 cells and 682 transistors.
 
 Sizes
 -----
@@ -132,7 +171,7 @@ Results
 -------
 
 Figures from the ``sar`` bench on the schematic (``signoff sim signoff/bathy_zoom.toml sar --corner
-tt``, then ``slow`` and ``fast``, runs in ``build/signoff/sar_tt``, ``sar_slow`` and ``sar_fast``).
+tt``, then ``slow`` and ``fast``, runs in ``build/signoff/bathy_zoom.sim.sar/spec/sar``).
 The bench converts eight inputs from 50 ohm sources, including steps between -0.55 V and +0.55 V
 and inputs 2 mV either side of the MSB threshold, with bs changing 20 ns after each rising edge.
 Each d drives a ``dac_drv`` (the 16-transistor single-phase flip-flop), and ``sar_core`` has its
@@ -141,30 +180,50 @@ the last d bit within 10% of its final level, so it includes bs. ``t_bits_ns`` i
 SAR code alone. ``k_errors`` counts codes that differ from the ideal one for inputs at least 10 mV
 from a threshold.
 
-======  =============  ===========  ========  ===========
-corner  t_update (ns)  t_bits (ns)  k_errors  CPU (s)
-======  =============  ===========  ========  ===========
-tt      20.8           15.1         0         312
-slow    21.0           19.8         0         280
-fast    20.7           13.5         0         302
-======  =============  ===========  ========  ===========
+======  =============  ===========  ========  =======  ===============
+corner  t_update (ns)  t_bits (ns)  k_errors  CPU (s)  accepted points
+======  =============  ===========  ========  =======  ===============
+tt      21.0           15.4         0         349      6,273
+slow    21.3           20.3         0         346
+fast    20.9           13.7         0         358      6,291
+======  =============  ===========  ========  =======  ===============
 
-The slow row comes from the same command run before the change of bottom-plate drivers. With the
-present drivers the slow run stopped at 821 ns, as the clock source crossed half the supply at the
-fifth rising edge, with a time step too small on vrefp. The same deck with the first ``conv_ctrl``
-ran through at slow, and a copy capped at a 0.1 ns time step passed that edge. This is still open.
+The same bench with the previous ``conv_ctrl`` (492 transistors) gave these figures:
+
+======  =============  ===========  ========  =======  ===============
+corner  t_update (ns)  t_bits (ns)  k_errors  CPU (s)  accepted points
+======  =============  ===========  ========  =======  ===============
+tt      20.8           15.1         0         463      6,932
+slow    21.0           19.8         0         479      6,719
+fast    20.7           13.5         0         489      6,894
+======  =============  ===========  ========  =======  ===============
+
+The first three columns and the CPU time come from ``signoff sim``, except for the previous
+``conv_ctrl`` at slow and fast, where they come from a copy of the deck that ``signoff sim`` wrote,
+with the previous netlist in place of the new one. ``signoff sim`` does not report time points, so
+the accepted time points come from copies of the deck with ``rusage all`` after the transient,
+which gave the same codes and times. The copy at tt took 354 s with the new ``conv_ctrl`` and 465 s
+with the previous one, and 31,525 against 36,836 Newton iterations. No such copy was run for the
+new ``conv_ctrl`` at slow. The CPU time is the user time of one single-threaded ngspice run
+(``/usr/bin/time``). The machine was shared with about ten other ngspice runs, so the times vary
+by several percent, and they are longer than in earlier runs: the previous ``conv_ctrl`` took 312 s
+at tt in an earlier run of the same deck. Before the change of bottom-plate drivers, the deck at tt
+took 298 s with the 492-transistor ``conv_ctrl`` and 337 s with the first one (682 transistors).
+
+An earlier run at slow with the present bottom-plate drivers stopped at 821 ns, as the clock source
+crossed half the supply at the fifth rising edge, with a time step too small on vrefp. Both of the
+slow runs above ran through to the end.
 
 Every conversion gave the ideal code at tt and fast. At slow the input 2 mV under the MSB threshold
-came out as 8 instead of 7. The sampler's charge injection and the comparator's kickback leave a few
-mV of systematic error, and the bench does not count inputs that close to a threshold. With bs
-arriving at 20 ns, ``t_update_ns`` is set by bs and the decoder at every corner, and the SAR itself
-finishes well inside the 90 ns of the specification. The CPU time is the user time of one
-single-threaded ngspice run, on a shared machine, so it varies by a few percent. Before the change
-of bottom-plate drivers, the deck at tt took 298 s with this ``conv_ctrl`` and 337 s with the
-first one (682 transistors) and the same ``dac_drv``, which gave the same codes and 21.0 ns.
+came out as 8 instead of 7, with either ``conv_ctrl``. The sampler's charge injection and the
+comparator's kickback leave a few mV of systematic error, and the bench does not count inputs that
+close to a threshold. With bs arriving at 20 ns, ``t_update_ns`` is set by bs and the decoder at
+every corner, and the SAR itself finishes well inside the 90 ns of the specification. The new
+``conv_ctrl`` adds 0.1 to 0.3 ns to ``t_update_ns`` and 0.2 to 0.5 ns to ``t_bits_ns``.
 
-The bench does not check hold, so a scratch copy of the fast deck also tracked every d bit from
-each falling edge to 0.5 ns before the next rising edge, and k from each rising edge to the next
-falling edge. No d bit moved by 10% of the supply in that window in any of the eight conversions,
-and k did not move while clk was high. With the first ``conv_ctrl`` in the same deck (before the
-driver change), d moved 0.37 ns after the falling edge.
+The bench does not check hold, so a copy of the fast deck also tracked every d bit from each
+falling edge to 0.5 ns before the next rising edge, and k from each rising edge to the next falling
+edge. With the new ``conv_ctrl``, no d bit moved by 10% of the supply in that window in any of the
+seven low phases that the deck covers, and k did not move while clk was high. The previous
+``conv_ctrl`` passed the same check in an earlier run. With the first ``conv_ctrl`` in the same
+deck (before the driver change), d moved 0.37 ns after the falling edge.
