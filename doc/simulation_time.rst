@@ -34,6 +34,10 @@ What we changed
 
 * The unit flip-flop went from 28 to 16 transistors (``doc/failures/dac_drv_size.rst``), and the
   conversion control from 682 to 492 (``doc/coarse_sar.rst``).
+* The conversion control then went from 492 to 368 transistors, with set-reset step flags in place
+  of its three flip-flops. In a copy of the ``sar`` deck at tt with ``rusage all`` (schematic), the
+  accepted time points fell from 6,932 to 6,273, the Newton iterations from 36,836 to 31,525 and
+  the CPU time from 465 s to 354 s, with both runs sharing the machine with other work.
 * KLU in place of the default sparse solver took 17% off pilot 3, but at the slow corner its
   operating point found a singular matrix on the DAC units' resistor nodes and failed, so the
   ``dc`` bench keeps the default solver.
