@@ -4,26 +4,33 @@ bathy-zoom whole converter on transistors, DC input
 .param vin=0
 .param tclk=195.3125n
 
+* Looser than the other benches, and KLU, which also finds the operating point at slow where the
+* default solver does not. Pilots of 10.5 periods at these settings and at reltol=1e-4 gave the
+* same k and bs every cycle and integrator outputs within 0.01 mV (doc/simulation_time.rst).
+.options reltol=3e-4 trtol=14 klu
+
 .include spice/int1.spice
 .include spice/int2.spice
 .include spice/dac.spice
 .include spice/coarse.spice
 .include spice/bathy_zoom.spice
 
-* supply and references, 5 ohm with 100 nF at each reference pin. Each capacitor has 200 mohm of
-* ESR and 1 nH of ESL: with an ideal capacitor, or with the ESR alone, runs stopped with "timestep
-* too small" on the reference nodes.
+* supply and references, 5 ohm with 100 nF at each reference pin, the capacitor with 1 nH of ESL
+* and 200 mohm of ESR
+* The capacitor goes to ground below its ESR and ESL. With the ESR below it, the node between them
+* sat near 0 V, where only vntol bounds its Newton steps, and once an edge had cut the time step
+* the 100 nF made that node fail every smaller step ("timestep too small").
 vsupply vdd 0 {vdd}
 vrefp_src vrefp_s 0 {vrefp}
 rrefp vrefp_s vrefp 5
-lrefp vrefp crefp_esl 1n
-crefp crefp_esl crefp_esr 100n
-resrp crefp_esr 0 200m
+lrefp vrefp crefp_l 1n
+resrp crefp_l crefp_top 200m
+crefp crefp_top 0 100n
 vrefn_src vrefn_s 0 {vrefn}
 rrefn vrefn_s vrefn 5
-lrefn vrefn crefn_esl 1n
-crefn crefn_esl crefn_esr 100n
-resrn crefn_esr 0 200m
+lrefn vrefn crefn_l 1n
+resrn crefn_l crefn_top 200m
+crefn crefn_top 0 100n
 
 * differential input from 50 ohm per side
 vinp_src vinp_s 0 {vcm + vin/2}

@@ -43,11 +43,19 @@ clk falls                  unit flip-flops load d, k opens to the result, the po
                            returns to 1000, while the result and d stay
 =========================  =======================================================================
 
-``rdy`` is ``outp | outn`` delayed by two long-channel inverters, which are skewed. Its rising edge
-comes about 0.8 ns (tt) after the decision, so that the result latch of the bit on trial has
-settled before ``rdy`` moves the trial pointer on. Its falling edge comes about 3 ns (tt) after the
-comparator has reset, which is the time the DAC gets to settle before the next comparison. At slow
-a cycle takes about 6 ns.
+``rdy`` is ``outp | outn`` through one skewed inverter and two plain ones. Its rising edge follows
+the decision within a few gate delays. Its falling edge is delayed by the long NMOS of the first
+inverter (0.3 um by 16 um), which discharges slowly after the comparator has reset, and this is the
+time the DAC gets to settle before the next comparison. The two plain inverters after it give the
+``cclk`` gate and the pointer sharp edges. The first cut had two long-channel inverters with four
+slow ramps a decision. A ramp of about 1.25 V/ns into the ``cclk`` gate was where the
+whole-converter runs stalled, and the four ramps set about a fifth of the time points of a period
+(``doc/simulation_time.rst``).
+
+The settling delay was sized on the ``dc`` deck at slow and +0.51 V, where the input lies 15 mV
+below the code-15 threshold. With the long NMOS at 4 um and 8 um the SAR returned k = 15, because
+the DAC had not settled, and from 12 um on it returned 14, as the first cut's delay did. The cell
+uses 16 um for margin.
 
 ``conv_ctrl`` has these ports and registers:
 
@@ -148,7 +156,8 @@ sampler                N 2/0.13, P 4/0.13    14 kohm at 0.6 V at slow, where nei
 comparator input pair  3/0.4 um              5 mV of offset sigma from the kit's 3.9 mV um
 bottom-plate drivers   P 12, 6, 3, 1.5 um    about 500 ohm on the MSB; PMOS bulk on vdd, 1.5 times
                                              wider for the body effect
-ready delay            0.3/3 um weak         3 ns (tt) of DAC settling before each comparison
+ready delay            N 0.3/16 um           DAC settling before each comparison; 12 um was the
+                                             shortest that decided +0.51 V right at slow
 =====================  ====================  ==========================================================
 
 Error budget

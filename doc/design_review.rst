@@ -108,6 +108,104 @@ Findings
        model's SNDR.
      - *later*: the model, and that planted fault, both in ``signoff/pending``.
 
+Review of the first landing
+---------------------------
+
+The first whole-converter cut was reviewed again from its files and runs, with short benches
+rerun on edited copies and the ``dc`` stall reproduced on a 6.5-period pilot. Rows R1 to R10 are
+its findings. Runs marked *later* belong to work that has not landed, and each of those items
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 7 22 25
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The whole-converter run stalls and is far over its CPU budget.
+     - A 6.5-period pilot at tt took 777 accepted time points a period at 48 ms each, so a 96-cycle
+       run took about 56 minutes of one core. Every stall was one event 13.6 ns after a rising
+       edge, as ``rdy`` fell slowly into the gate that raises ``cclk``. At slow and +0.51 V the
+       operating point failed on a unit flip-flop node that only leakage held.
+     - @R1FIX@
+     - @R1COVER@
+   * - R2
+     - ``sar`` cannot fail ``sar_time``.
+     - Its figure is the last move of any d bit, and bs moves d 20.5 ns after every rising edge,
+       so a SAR that never decides still prints about 21 ns. ``k_errors`` gates nothing.
+     - high
+     - *later*: time the SAR's own last decision and the decoder with bs settled, print the
+       figure only when every conversion gave its code, ``k_errors`` as a row.
+     - *later*: ``sar``, run once against a SAR that never decides. Until then ``sar_time`` is
+       listed in ``signoff/pending`` with this reason.
+   * - R3
+     - ``bias_startup`` passes a broken start-up.
+     - It times settling to whatever current the cell ends at and clips a negative time to 0. The
+       first-cut pull-down gave 9.32 uA instead of 4.99 uA and still read 0 us.
+     - medium
+     - *later*: a figure only while ibias1 is inside a stated window, and a case that starts the
+       core in its zero-current state.
+     - *later*: ``bias_startup``, run once against the first-cut pull-down.
+   * - R4
+     - Ideal stand-ins in two benches.
+     - ``int2_loop`` feeds OTA2 an ideal 2.5 uA where the bias cell gives 1.75 uA at slow and
+       3.5 uA at fast, and ``sar`` uses ideal 18 kohm resistors for R_in.
+     - medium
+     - *later*: bias and vcm from the bias cell, rppd resistors for R_in.
+     - *later*: ``int2_loop`` and ``sar``.
+   * - R5
+     - No estimated wire loads on the long nets.
+     - The ``dc`` bench has none on the summing nodes, y1, y2, clk across the unit array, d, vcm
+       or the reference rails.
+     - low
+     - *later*: the kit's ``cap_cpara`` on every long net in the leaves and the top netlist.
+     - *later*: every bench.
+   * - R6
+     - The coarse-error budget no longer closes.
+     - A hand-estimated offset sigma of 6 to 7 mV, 2.1% top-plate attenuation, the slope of a
+       full-scale 20 kHz sine over 1.5 T + 33 ns and 2 mV at slow sum to 0.76 to 0.80 LSB against
+       the 0.70 LSB that the window leaves.
+     - medium
+     - *later*: a comparator offset bench with mismatch samples at slow, and a larger pair or a
+       preamplifier if it misses.
+     - *later*: an offset row of the project's own configuration, then the model run with a
+       +3-sigma offset.
+   * - R7
+     - OTA2 compresses inside the swing that the loop needs.
+     - The half-gain swing is 128 mV (slow) and 140 mV (fast) per side against the 181 mV that
+       the behavioural loop needs at -1 dBFS.
+     - medium
+     - *later*: the second integrator rescaled so that y2 stays inside OTA2's linear range.
+     - *later*: ``int2_loop`` printing the gain at the loop's worst-case swing, as a row.
+   * - R8
+     - Reset release is not synchronised.
+     - If rst_n rises in the last nanoseconds of a high phase at slow, the units load L = 8 + 3 bs
+       whatever the input, and the hold releases on that same edge.
+     - medium
+     - *later*: reset and hold released on clock edges and a minimum reset width in the README.
+       The unit flip-flops now reset statically (R1), which removes the case of a short reset
+       leaving them at the wrong level.
+     - *later*: a short run releasing reset late in a high phase at slow and +0.51 V.
+   * - R9
+     - Overload recovery is never shown.
+     - Nothing shows that the loop comes back after an input beyond full scale.
+     - medium
+     - *later*: recovery within a stated number of periods.
+     - *later*: a short transistor run at tt as a row, and the model at every corner.
+   * - R10
+     - The trim aims at RC while the row measures the unity-gain frequency.
+     - At tt the nominal code gives -4.8% with R_in within 0.1% of nominal, so about 5% of the
+       error is not RC spread.
+     - medium
+     - *later*: find and remove that error, or aim the code at the integrator's own unity-gain
+       frequency.
+     - *later*: ``ugf_trimmed`` at every corner, with the trim procedure.
+
 Notes kept from the review
 --------------------------
 

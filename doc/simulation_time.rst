@@ -3,55 +3,85 @@ Whole-converter simulation time
 
 The ``dc`` bench simulates the whole converter on transistors for 96.5 clock periods (18.8 us),
 and the locked rows need twelve such runs (three inputs at three corners, and three mismatch
-samples). The plan gave each run 8 minutes of one core. Every time below is the CPU time of one
-ngspice run on one thread of this machine, from the schematic netlists, with other runs sharing the
-machine.
+samples). The plan gives each run 8 minutes of one core, and 20 minutes is the step on the way.
+Every time below is the CPU time of one ngspice run on one thread of this machine, from the
+schematic netlists. Most runs shared the 8 cores with seven to eleven others, which makes each
+of them slower than a lone run, so ratios between runs of one table are worth more than the
+seconds themselves.
+
+Where the time goes
+-------------------
+
+A time point costs about 4 Newton iterations, accepted or rejected, and an iteration costs about
+14 ms, of which 80% is the evaluation of the PSP devices (about 1,100 MOS with three internal nodes
+each, 4,900 equations). The time therefore scales with the iterations a period. The first cut
+spent 80% of its time points in the 20 ns after each rising edge, where the coarse SAR makes its
+four decisions. We found the nodes that set the step by taking, at every accepted point of three
+periods, the node with the largest second difference. The ready delay of the SAR (two
+long-channel inverters, four slow ramps a decision) set about 160 of the 800 points a period, the
+clock inverters of the three pointer flip-flops about 130, and the comparator and its DAC most of
+the rest. About 100 points a period fall at the falling edge, where the unit flip-flops load.
+
+The first-landing stall is in ``doc/failures/reference_timestep.rst``.
 
 Pilots
 ------
 
-=====  ==========================================  ========  ======  =================  ============
-pilot  netlist                                     MOS       cycles  CPU                per cycle
-=====  ==========================================  ========  ======  =================  ============
-1      first cut, 28-transistor unit drivers,      1,450     4.5     190 s (with        about 40 s
-       682-transistor conv_ctrl                                      start-up)
-2      same, eight cycles, ``rusage`` in the deck  1,450     8.5     401 s analysis     about 47 s
-3      16-transistor unit drivers, start-up hold,  1,240     3.5     114 s (94 s with   about 25 s
-       reference ESR                                                 KLU)
-4      as 3, 30 cycles, three runs sharing the     1,240     30.5    about 17.5 min     about 35 s
-       machine with four others
-=====  ==========================================  ========  ======  =================  ============
+Each pilot is the ``dc`` deck of the sign-off run at tt and vin = 0, with ``stop when`` after 6.5
+or 10.5 periods and ``rusage all``. Accepted points are given a period, split by phase of the
+period after the rising edge.
 
-Pilot 1 was ``signoff sim signoff/bathy_zoom.toml dc --corner tt --samples 0 --at vin=0.51`` with
-the transient cut to 4.5 periods. In pilot 2 about 70% of the accepted time points fell in the
-20 ns after each rising edge, where the coarse SAR makes its four decisions, and another 20% at the
-falling edge, where the unit flip-flops load. The PSP model costs about 6.6 us a transistor for
-each Newton iteration here (a 1,000-transistor test deck), so the time scales with the transistor
-count times the time points.
+=====  ====================================================  ======  ====  =====  ====  ====  ==========
+pilot  netlist and settings                                  length  SAR   high   fall  low   iterations
+                                                                     0-20  20-97  97-   117-  a period
+                                                                     ns    ns     117   195
+=====  ====================================================  ======  ====  =====  ====  ====  ==========
+1      first landing, reltol=1e-4                            6.5     stalled at 1.088 us (5.1 periods)
+2      unit flip-flop with static reset                      6.5     611   27     102   26    3,930
+3      as 2, ready delay with one slow stage                 6.5     513   22     102   26    3,460
+4      as 2, reltol=3e-4                                     6.5     402   23     70    22    3,240
+5      as 2, trtol=14                                        6.5     472   25     80    23    3,450
+6      as 2, KLU                                             6.5     611   27     101   26    3,910
+7      as 2, itl4=30                                         6.5     same points and iterations as 2
+8      as 3, reltol=1e-4 (reference for the settings)        10.5    513   22     100   25    3,540
+9      as 3, reltol=3e-4, trtol=14, KLU, references          10.5    227   20     57    21    2,130
+       reordered
+=====  ====================================================  ======  ====  =====  ====  ====  ==========
 
-What we changed
----------------
+KLU changes no time point but cuts the solve time of an iteration from about 3.7 ms to 1.5 ms
+(pilot 6 against 2, 13% of the CPU), and it finds the operating point at slow where the default
+solver falls back to a transient one. Pilot 7 shows that no time point is rejected for want of
+Newton iterations, so the rejected 30% are all truncation-error rejections. Pilot 9 against
+pilot 8 takes 40% fewer iterations and half the CPU (409 s against 845 s for 10.5 periods, both
+with ten runs on the machine).
 
-* The unit flip-flop went from 28 to 16 transistors (``doc/failures/dac_drv_size.rst``), and the
-  conversion control from 682 to 492 (``doc/coarse_sar.rst``).
-* The conversion control then went from 492 to 368 transistors, with set-reset step flags in place
-  of its three flip-flops. In a copy of the ``sar`` deck at tt with ``rusage all`` (schematic), the
-  accepted time points fell from 6,932 to 6,273, the Newton iterations from 36,836 to 31,525 and
-  the CPU time from 465 s to 354 s, with both runs sharing the machine with other work.
-* KLU in place of the default sparse solver took 17% off pilot 3, but at the slow corner its
-  operating point found a singular matrix on the DAC units' resistor nodes and failed, so the
-  ``dc`` bench keeps the default solver.
-* A looser tolerance (``reltol=1e-3``) cut the time points 2.6 times but gave wrong SAR codes
-  (``doc/failures/sar_tolerance.rst``), so the bench stays at ``reltol=1e-4``. A larger time-step
-  tolerance (``trtol=14``) and a larger maximum step did not cut the CPU time.
+The conversion control then went from 492 to 368 transistors, with set-reset step flags in place
+of its three pointer flip-flops (``doc/coarse_sar.rst``). In a copy of the ``sar`` deck at tt with
+``rusage all`` (schematic), the accepted time points fell from 6,932 to 6,273 and the Newton
+iterations from 36,836 to 31,525, with both runs sharing the machine with other work.
 
-The 96-cycle run
-----------------
+Settings checked against reltol=1e-4
+------------------------------------
 
-The first full sign-off run (``.ci/run`` in a fresh clone at commit 4d12524) started all twelve
-``dc`` runs at once on the 8 cores (``signoff run -j 16``). Seven of them stopped on the solver
-stall of ``doc/failures/reference_timestep.rst``; the others had used more than 65 minutes of CPU
-each when this note was written, about 40 s a cycle with every core busy. The 8-minute budget is
-missed by a factor of seven or more, and CI takes far longer than its 30-minute aim. The rest of the time points sit in
-the SAR's self-timed decisions, so the next step is the SAR logic itself (fewer internal edges a
-decision), and then a drawn and extracted netlist of the same size.
+The ``dc`` bench runs at ``reltol=3e-4 trtol=14`` with KLU. Each was checked on 10.5-period
+pilots against the same netlist at ``reltol=1e-4`` with the default solver (pilot 8), comparing
+k, bs and both integrator outputs T/8 before each rising edge:
+
+===============  ==================================  ===========================================
+case             k and bs, cycles 1 to 10            largest difference of y1p, y1n, y2p, y2n
+===============  ==================================  ===========================================
+tt, -0.48 V      equal every cycle (k = 1)           0.043 mV
+tt, +0.51 V      equal every cycle (k = 14)          0.031 mV
+slow, +0.51 V    equal every cycle (k = 15)          0.060 mV
+tt, 0 V          equal for cycles 1 to 4             up to 95 mV from cycle 5
+===============  ==================================  ===========================================
+
+At 0 V the sampled input sits exactly on the SAR's code-8 threshold, so its first decision is
+settled by numerical noise. Both runs agree until cycle 5, where one decided k = 7 and the other
+k = 8, and from there the loop takes another, equally valid path. Any change of the numerics does
+this at 0 V, so that case is judged by its averaged code in the 96-cycle runs instead.
+
+The 96-cycle runs
+-----------------
+
+@FULLRUN@

@@ -32,7 +32,7 @@ C {lab_pin.sym} 280 -200 0 0 {name=l10 lab=d}
 C {lab_pin.sym} 320 -170 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 320 -200 0 1 {name=l12 lab=vss}
 T {Second stage, cleared while clk is high and set after the falling edge when first is low} -160 -100 0 0 0.25 0.25 {}
-T {The clearing NMOS is 0.3 um long. Longer ones leak second away at ff and 85 C, and a minimum one beats the init device during reset} -160 -80 0 0 0.25 0.25 {}
+T {The clearing NMOS is 0.3 um long, because shorter ones leak second away at ff and 85 C. Reset opens its path} -160 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 0 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} -120 0 0 0 {name=l14 lab=clk}
@@ -46,8 +46,13 @@ C {lab_pin.sym} 120 0 0 1 {name=l20 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M6 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l21 lab=second}
 C {lab_pin.sym} 280 0 0 0 {name=l22 lab=clk}
-C {lab_pin.sym} 320 30 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 320 30 0 1 {name=l23 lab=second_tail}
 C {lab_pin.sym} 320 0 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 1 {name=l65 lab=second_tail}
+C {lab_pin.sym} 480 0 0 0 {name=l66 lab=rst_n}
+C {lab_pin.sym} 520 30 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 520 0 0 1 {name=l68 lab=vss}
 T {State stage, drives state = not second while clk is low and floats while clk is high} -160 100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 200 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 170 0 1 {name=l25 lab=vdd}
@@ -64,15 +69,14 @@ C {lab_pin.sym} 320 170 0 1 {name=l33 lab=state}
 C {lab_pin.sym} 280 200 0 0 {name=l34 lab=second}
 C {lab_pin.sym} 320 230 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 320 200 0 1 {name=l36 lab=vss}
-T {Reset: first is pulled high, second is pulled to init, and the state stage is kept driving whatever clk does} -160 300 0 0 0.25 0.25 {}
-T {The init device is 1 um wide so that it holds second near vdd against the clearing NMOS while clk is high} -160 320 0 0 0.25 0.25 {}
-T {With init on vss it pulls second only to about |Vtp|, and the next high clock phase clears it fully} -160 340 0 0 0.25 0.25 {}
+T {Reset: first is pulled high, second is driven to init through a transmission gate, and the state stage is kept driving} -160 300 0 0 0.25 0.25 {}
+T {Every node is then driven statically, whichever rail init is on and whatever clk does} -160 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 440 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 410 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} -120 440 0 0 {name=l38 lab=rst_n}
 C {lab_pin.sym} -80 470 0 1 {name=l39 lab=first}
 C {lab_pin.sym} -80 440 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 440 0 0 {name=M11 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 440 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 410 0 1 {name=l41 lab=init}
 C {lab_pin.sym} 80 440 0 0 {name=l42 lab=rst_n}
 C {lab_pin.sym} 120 470 0 1 {name=l43 lab=second}
@@ -82,6 +86,21 @@ C {lab_pin.sym} 320 410 0 1 {name=l45 lab=state_top}
 C {lab_pin.sym} 280 440 0 0 {name=l46 lab=rst_n}
 C {lab_pin.sym} 320 470 0 1 {name=l47 lab=state}
 C {lab_pin.sym} 320 440 0 1 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 440 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 410 0 1 {name=l69 lab=init}
+C {lab_pin.sym} 480 440 0 0 {name=l70 lab=rst}
+C {lab_pin.sym} 520 470 0 1 {name=l71 lab=second}
+C {lab_pin.sym} 520 440 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 440 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 410 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 680 440 0 0 {name=l74 lab=rst_n}
+C {lab_pin.sym} 720 470 0 1 {name=l75 lab=rst}
+C {lab_pin.sym} 720 440 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 440 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 410 0 1 {name=l77 lab=rst}
+C {lab_pin.sym} 880 440 0 0 {name=l78 lab=rst_n}
+C {lab_pin.sym} 920 470 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 920 440 0 1 {name=l80 lab=vss}
 T {Output drivers for the DAC unit switch gates. qb follows q by one stage, so its driver is the larger one} -160 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 640 0 0 {name=M13 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 610 0 1 {name=l49 lab=q}

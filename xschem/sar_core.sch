@@ -344,8 +344,8 @@ C {lab_pin.sym} 60 580 0 1 {name=l234 lab=dn}
 C {lab_pin.sym} 20 550 0 0 {name=l235 lab=cclk}
 C {lab_pin.sym} 60 550 0 1 {name=l236 lab=vdd}
 T {Outputs and ready} 260 340 0 0 0.3 0.3 {}
-T {rdy = outp | outn, delayed by two long-channel inverters: rising by about 0.8 ns at tt, so that outp is set up at the bit registers,} 260 370 0 0 0.2 0.2 {}
-T {and falling by about 3 ns at tt (M53, M54 are the weak ones), so that the DAC settles before cclk rises again} 260 390 0 0 0.2 0.2 {}
+T {rdy = outp | outn, its fall delayed by one long-channel NMOS (M53) so that the DAC settles before cclk rises again.} 260 370 0 0 0.2 0.2 {}
+T {Two plain inverters follow it, so that cclk's gate and the pointer see sharp edges. Slow edges there stalled the whole-converter run} 260 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 450 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 420 0 1 {name=l237 lab=vdd}
 C {lab_pin.sym} 320 480 0 1 {name=l238 lab=outp}
@@ -386,22 +386,22 @@ C {lab_pin.sym} 960 520 0 1 {name=l265 lab=rdyb}
 C {lab_pin.sym} 960 580 0 1 {name=l266 lab=vss}
 C {lab_pin.sym} 920 550 0 0 {name=l267 lab=outn}
 C {lab_pin.sym} 960 550 0 1 {name=l268 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 450 0 0 {name=M52 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 450 0 0 {name=M52 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 420 0 1 {name=l269 lab=vdd}
 C {lab_pin.sym} 1120 480 0 1 {name=l270 lab=rdyd1}
 C {lab_pin.sym} 1080 450 0 0 {name=l271 lab=rdyb}
 C {lab_pin.sym} 1120 450 0 1 {name=l272 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 550 0 0 {name=M53 l=3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 550 0 0 {name=M53 l=16u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 520 0 1 {name=l273 lab=rdyd1}
 C {lab_pin.sym} 1120 580 0 1 {name=l274 lab=vss}
 C {lab_pin.sym} 1080 550 0 0 {name=l275 lab=rdyb}
 C {lab_pin.sym} 1120 550 0 1 {name=l276 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 450 0 0 {name=M54 l=3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 450 0 0 {name=M54 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 420 0 1 {name=l277 lab=vdd}
 C {lab_pin.sym} 1280 480 0 1 {name=l278 lab=rdyd2}
 C {lab_pin.sym} 1240 450 0 0 {name=l279 lab=rdyd1}
 C {lab_pin.sym} 1280 450 0 1 {name=l280 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 550 0 0 {name=M55 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 550 0 0 {name=M55 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 520 0 1 {name=l281 lab=rdyd2}
 C {lab_pin.sym} 1280 580 0 1 {name=l282 lab=vss}
 C {lab_pin.sym} 1240 550 0 0 {name=l283 lab=rdyd1}

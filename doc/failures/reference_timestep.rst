@@ -1,27 +1,41 @@
 Solver stalls on the reference nodes
 ====================================
 
-Whole-converter pilots (``dc`` at tt, vin = -0.48 V and +0.51 V) and the ``sar`` bench at tt
-stopped with "timestep too small" on ``vrefp``, each time a few nanoseconds after a rising edge,
-while the SAR's bottom-plate drivers were switching. The bench models each reference as 5 ohm into
-100 nF. With an ideal capacitor, and with 20 mohm of ESR, the runs stopped between 0.1 and 1.5 us.
-In the ``sar`` bench a larger Newton iteration limit (``itl4=100``) left the stall at the same
-time, and a larger gmin brought it earlier. In the ``dc`` pilot at -0.48 V, 20 pF of on-chip
-decoupling on each reference brought it from 1.27 us to 0.11 us. With 200 mohm of ESR, which is in the range of
-a real 100 nF decoupling capacitor with its mounting, the ``sar`` bench ran through at every corner
-with the same figures as before (t_update 20.8 to 21.0 ns, no code errors). The whole converter
-still stopped at 3.8 us at vin = 0 V with the ESR alone. With 1 nH of ESL added in series, as a
-mounted capacitor has, the same run went through 4.2 us. The ``dc`` bench uses both, the ``sar``
-bench the ESR.
+The 96-cycle ``dc`` runs of the first landing stopped with "timestep too small" at random cycles,
+naming ``vrefp`` or ``crefp_esr``. The bench models each reference as 5 ohm into a 100 nF
+capacitor with 1 nH of ESL and 200 mohm of ESR, and it had the ESR between the capacitor and
+ground.
 
-The same pilots showed a bottom plate of the MSB array kicked to 1.05 V, 0.15 V above vrefp. The
-bottom-plate PMOS had their well on vrefp, so that junction would be forward-biased. Their bulk is
-now on vdd, and they are 1.5 times wider to make up for the body effect.
+Cause
+-----
 
-The ESL did not cure it. In the first full sign-off run (all twelve ``dc`` runs), tt at 0 V stopped
-at 1.09 us and slow at -0.48 V at 5.2 us, both on ``vrefp``, and slow at +0.51 V found no
-operating point at all (gmin and source stepping failed, then the transient start stalled). A
-rerun of the tt deck with ``itl4=100`` was stopped before it finished, so it says nothing.
-The cause is still open. Each cap_cmim carries a 55 mohm series resistor in the kit's model, which
-makes the SAR's capacitor array very stiff, and that is the next suspect. These runs stand in
-``signoff/pending``.
+We reproduced the stall of the sign-off run at tt and 0 V on the same deck (1.08785 us) and saved
+every node up to it. The last accepted step was a 186 ps Gear-2 step while ``rdy`` fell through
+0.8 V into the gate that raises ``cclk`` and into the clock inverters of the three pointer
+flip-flops. From there every smaller step failed, down to 6e-21 s. Two observations place the
+fault in the reference network rather than in a device:
+
+* The same deck, interrupted with ``stop`` just before that point and resumed, which changes the
+  step history there, ran on past it. The circuit's state at that point can be solved.
+* With looser tolerances and KLU, 10.5-period pilots stalled at 1.27 us and 1.66 us, and ngspice
+  named ``crefp_esr``, the node between the 100 nF and its ESR. The same two pilots with the ESR
+  and ESL moved above the capacitor, so that the capacitor goes straight to ground, ran through.
+
+With the ESR at the bottom, ``crefp_esr`` sits within microvolts of 0 V, where only ``vntol``
+(1 uV) bounds its Newton steps. Once an edge has cut the step, 100 nF over a step of femtoseconds
+is a conductance of 1e8 S and more on that node, and rounding alone moves it by more than 1 uV, so
+no smaller step can converge. The node above the ESR sits at the reference voltage, where the
+relative tolerance gives it 30 to 90 uV. The series ESR and ESL are the same physical capacitor in
+either order.
+
+Fix
+---
+
+The ``dc`` bench now has each capacitor to ground below its ESR and ESL. The ``sar`` bench already
+had that order, which is why it ran through at every corner once it had ESR. The earlier attempts
+(ESR alone, ESL, KLU, gmin, ``itl4``, 20 pF of on-chip decoupling) each moved the stall because
+they changed the step history, not its cause.
+
+Two circuit faults were found in the same runs and fixed with it: the slow ready edges into the
+``cclk`` gate (``doc/coarse_sar.rst``) and the unit flip-flop node held by leakage
+(``doc/failures/dac_drv_leakage_reset.rst``).
