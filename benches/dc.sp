@@ -4,10 +4,10 @@ bathy-zoom whole converter on transistors, DC input
 .param vin=0
 .param tclk=195.3125n
 
-* Looser than the other benches, and KLU, which also finds the operating point at slow where the
-* default solver does not. Pilots of 10.5 periods at these settings and at reltol=1e-4 gave the
-* same k and bs every cycle and integrator outputs within 0.01 mV (doc/simulation_time.rst).
-.options reltol=3e-4 trtol=14 klu
+* Looser than the other benches. Pilots of 10.5 periods at these settings and at reltol=1e-4 gave
+* the same k and bs every cycle and integrator outputs within 0.06 mV (doc/simulation_time.rst).
+* The default solver stays, because with KLU eight of twelve runs stopped on "timestep too small".
+.options reltol=3e-4 trtol=14
 
 .include spice/int1.spice
 .include spice/int2.spice

@@ -141,8 +141,9 @@ stands in ``signoff/pending``.
      - high
      - *later*: time the SAR's own last decision and the decoder with bs settled, print the
        figure only when every conversion gave its code, ``k_errors`` as a row.
-     - *later*: ``sar``, run once against a SAR that never decides. Until then ``sar_time`` is
-       listed in ``signoff/pending`` with this reason.
+     - *later*: ``sar``, run once against a SAR that never decides. Until then the ``sar_time``
+       figure in the README is read beside ``t_bits_ns``, the SAR's own last decision, which the
+       bench also prints.
    * - R3
      - ``bias_startup`` passes a broken start-up.
      - It times settling to whatever current the cell ends at and clips a negative time to 0. The

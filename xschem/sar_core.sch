@@ -345,7 +345,7 @@ C {lab_pin.sym} 20 550 0 0 {name=l235 lab=cclk}
 C {lab_pin.sym} 60 550 0 1 {name=l236 lab=vdd}
 T {Outputs and ready} 260 340 0 0 0.3 0.3 {}
 T {rdy = outp | outn, its fall delayed by one long-channel NMOS (M53) so that the DAC settles before cclk rises again.} 260 370 0 0 0.2 0.2 {}
-T {Two plain inverters follow it, so that cclk's gate and the pointer see sharp edges. Slow edges there stalled the whole-converter run} 260 390 0 0 0.2 0.2 {}
+T {Four plain inverters follow it, so that cclk's gate and the pointer see sharp edges. With slower edges there the whole-converter run stalled} 260 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 450 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 420 0 1 {name=l237 lab=vdd}
 C {lab_pin.sym} 320 480 0 1 {name=l238 lab=outp}
@@ -409,13 +409,33 @@ C {lab_pin.sym} 1280 550 0 1 {name=l284 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1420 450 0 0 {name=M56 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 420 0 1 {name=l285 lab=vdd}
 C {lab_pin.sym} 1440 480 0 1 {name=l286 lab=rdy}
-C {lab_pin.sym} 1400 450 0 0 {name=l287 lab=rdyd2}
+C {lab_pin.sym} 1400 450 0 0 {name=l287 lab=rdyd4}
 C {lab_pin.sym} 1440 450 0 1 {name=l288 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 550 0 0 {name=M57 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1440 520 0 1 {name=l289 lab=rdy}
 C {lab_pin.sym} 1440 580 0 1 {name=l290 lab=vss}
-C {lab_pin.sym} 1400 550 0 0 {name=l291 lab=rdyd2}
+C {lab_pin.sym} 1400 550 0 0 {name=l291 lab=rdyd4}
 C {lab_pin.sym} 1440 550 0 1 {name=l292 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 450 0 0 {name=M58 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 420 0 1 {name=l901 lab=vdd}
+C {lab_pin.sym} 1600 480 0 1 {name=l902 lab=rdyd3}
+C {lab_pin.sym} 1560 450 0 0 {name=l903 lab=rdyd2}
+C {lab_pin.sym} 1600 450 0 1 {name=l904 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 550 0 0 {name=M59 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 520 0 1 {name=l905 lab=rdyd3}
+C {lab_pin.sym} 1600 580 0 1 {name=l906 lab=vss}
+C {lab_pin.sym} 1560 550 0 0 {name=l907 lab=rdyd2}
+C {lab_pin.sym} 1600 550 0 1 {name=l908 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 450 0 0 {name=M60 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1760 420 0 1 {name=l909 lab=vdd}
+C {lab_pin.sym} 1760 480 0 1 {name=l910 lab=rdyd4}
+C {lab_pin.sym} 1720 450 0 0 {name=l911 lab=rdyd3}
+C {lab_pin.sym} 1760 450 0 1 {name=l912 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 550 0 0 {name=M61 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1760 520 0 1 {name=l913 lab=rdyd4}
+C {lab_pin.sym} 1760 580 0 1 {name=l914 lab=vss}
+C {lab_pin.sym} 1720 550 0 0 {name=l915 lab=rdyd3}
+C {lab_pin.sym} 1760 550 0 1 {name=l916 lab=vss}
 T {Estimated wire loads of the array} 260 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 300 -250 0 0 {name=C40 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 300 -280 0 1 {name=l293 lab=topp}

@@ -9,3 +9,8 @@ charge being conserved on its top plates, and the looser tolerance lets each ste
 than a coarse LSB can absorb. A coarser setting also stalled on the reference nodes with "timestep
 too small" unless ``chgtol`` was lowered. The whole-converter bench stays at ``reltol=1e-4``, and the
 reference capacitors carry 20 mohm of ESR, which keeps the solver off their nodes.
+
+The stall that the ESR seemed to fix came from the order of the reference capacitor and its ESR
+(``doc/failures/reference_timestep.rst``). With that order changed, the ``dc`` bench runs at
+``reltol=3e-4``, which gave the same k and bs as ``reltol=1e-4`` in every cycle of the pilots at
+-0.48 V and +0.51 V (``doc/simulation_time.rst``).
