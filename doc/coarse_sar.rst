@@ -43,19 +43,21 @@ clk falls                  unit flip-flops load d, k opens to the result, the po
                            returns to 1000, while the result and d stay
 =========================  =======================================================================
 
-``rdy`` is ``outp | outn`` through one skewed inverter and two plain ones. Its rising edge follows
+``rdy`` is ``outp | outn`` through one skewed inverter and four plain ones. Its rising edge follows
 the decision within a few gate delays. Its falling edge is delayed by the long NMOS of the first
 inverter (0.3 um by 16 um), which discharges slowly after the comparator has reset, and this is the
-time the DAC gets to settle before the next comparison. The two plain inverters after it give the
-``cclk`` gate and the pointer sharp edges. The first cut had two long-channel inverters with four
-slow ramps a decision. A ramp of about 1.25 V/ns into the ``cclk`` gate was where the
-whole-converter runs stalled, and the four ramps set about a fifth of the time points of a period
-(``doc/simulation_time.rst``).
+time the DAC gets to settle before the next comparison. The four plain inverters after it give the
+``cclk`` gate and the step flags sharp edges. The first cut had two long-channel inverters with four
+slow ramps a decision, and a slow fall of ``rdy`` into the ``cclk`` gate started each comparison
+inside one long simulator step, which is where the whole-converter runs stalled
+(``doc/failures/reference_timestep.rst``). Those four ramps also set about a fifth of the time points
+of a period (``doc/simulation_time.rst``). With two plain inverters the runs still stalled.
 
 The settling delay was sized on the ``dc`` deck at slow and +0.51 V, where the input lies 15 mV
 below the code-15 threshold. With the long NMOS at 4 um and 8 um the SAR returned k = 15, because
 the DAC had not settled, and from 12 um on it returned 14, as the first cut's delay did. The cell
-uses 16 um for margin.
+uses 16 um for margin. Those pilots ran with the first conversion control and two plain inverters
+after the slow stage, and the two inverters added since only lengthen the delay.
 
 ``conv_ctrl`` has these ports and registers:
 
@@ -197,7 +199,11 @@ slow    21.3           20.3         0         346
 fast    20.9           13.7         0         358      6,291
 ======  =============  ===========  ========  =======  ===============
 
-The same bench with the previous ``conv_ctrl`` (492 transistors) gave these figures:
+These runs had the first ready delay and the 16-transistor ``dac_drv``. With the final cells
+(ready delay with one 16 um stage and four plain inverters, 20-transistor ``dac_drv``) the bench
+at slow gave ``t_update_ns`` = 21.3, ``t_bits_ns`` = 17.4 and no code error, in the ``.ci/run`` at
+commit 02da9c6 (schematic). The same bench with the previous ``conv_ctrl`` (492 transistors) gave
+these figures:
 
 ======  =============  ===========  ========  =======  ===============
 corner  t_update (ns)  t_bits (ns)  k_errors  CPU (s)  accepted points

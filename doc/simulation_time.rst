@@ -63,9 +63,9 @@ iterations from 36,836 to 31,525, with both runs sharing the machine with other 
 Settings checked against reltol=1e-4
 ------------------------------------
 
-The ``dc`` bench runs at ``reltol=3e-4 trtol=14`` with KLU. Each was checked on 10.5-period
-pilots against the same netlist at ``reltol=1e-4`` with the default solver (pilot 8), comparing
-k, bs and both integrator outputs T/8 before each rising edge:
+The ``dc`` bench runs at ``reltol=3e-4 trtol=14`` with the default solver. These settings were
+first checked with KLU on 10.5-period pilots against the same netlist at ``reltol=1e-4`` with the
+default solver (pilot 8), comparing k, bs and both integrator outputs T/8 before each rising edge:
 
 ===============  ==================================  ===========================================
 case             k and bs, cycles 1 to 10            largest difference of y1p, y1n, y2p, y2n
@@ -81,7 +81,43 @@ settled by numerical noise. Both runs agree until cycle 5, where one decided k =
 k = 8, and from there the loop takes another, equally valid path. Any change of the numerics does
 this at 0 V, so that case is judged by its averaged code in the 96-cycle runs instead.
 
+After KLU was dropped, the same comparison was made on 6.5-period pilots of the final netlist:
+tt at -0.48 V and slow at -0.48 V at ``reltol=3e-4 trtol=14`` against ``reltol=1e-4`` (with two
+plain inverters in the ready delay in place of four) gave the same k and bs in every cycle and
+integrator outputs within 0.011 and 0.035 mV, and the tt mismatch sample 1 at 0 V with the default
+solver against KLU at ``reltol=1e-4`` gave the same k (7) and bs in every cycle and outputs within
+0.005 mV.
+
+Stalls in the first full runs
+------------------------------
+
+With the settings above and two plain inverters after the slow stage of the ready delay, the
+first 96-cycle sign-off runs still stalled: eight of twelve with KLU, and four within the first
+five periods with the default solver (``doc/failures/reference_timestep.rst``). We took the decks
+of those four early stalls and ran 6.5 periods of each with three changes:
+
+==========================  ==============  ============================  ===========================
+deck (stall time)           ``itl4=100``    ``reltol=1e-4``, two          ``reltol=3e-4``, four
+                                            inverters                     inverters
+==========================  ==============  ============================  ===========================
+slow, 0 V (0.10 us)         same stall      ran, 24,587 iterations        ran, 15,941 iterations
+tt, -0.48 V (0.69 us)       same stall      ran, 23,222                   ran, 15,811
+tt, sample 2 (0.88 us)      same stall      ran, 23,621                   ran, 16,310
+slow, -0.48 V (0.88 us)     same stall      ran, 24,595                   ran, 16,074
+==========================  ==============  ============================  ===========================
+
+The converter now has the four inverters and the ``dc`` bench keeps ``reltol=3e-4 trtol=14``, which
+takes about 2,450 iterations a period. A 3.5-period pilot with only one other run on the machine
+took 13.4 ms an iteration, so a 96.5-period run needs about 50 minutes of one core. That is the
+state of the record. It meets neither the 20-minute step nor the 8-minute budget.
+
 The 96-cycle runs
 -----------------
 
-@FULLRUN@
+The ``.ci/run`` at commit 02da9c6 started all twelve runs of the final netlist at once on the 8
+cores. Not one reached its 96 cycles: the tt runs stopped at 1.27, 1.67 and 4.80 us, the fast
+ones at 0.78 to 1.37 us and the mismatch samples at 0.30, 6.36 and 6.94 us, after at most about
+20 minutes of CPU each, and the slow ones failed their operating point. The whole CI run took
+23 minutes because of that. A run that reaches the end is estimated above at about 50 minutes of
+one core, so twelve of them would take 80 to 90 minutes on 8 cores, inside the 110 minutes that
+the configuration gives each run and close to the 120 minutes that CI gets.

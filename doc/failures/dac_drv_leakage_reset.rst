@@ -3,9 +3,9 @@ Unit flip-flop reset held by leakage
 
 The first reset of ``dac_drv`` pulled its ``second`` node to ``init`` through one PMOS. A unit
 reset to 0 has ``init`` on vss, and a PMOS passes vss only down to about |Vtp|, so ``second`` sat
-near 0.35 V and nothing drove it. In the operating point at slow and +0.51 V the solver could not
-settle that node (gmin and source stepping both failed), and in the transient the node sat at a level
-that only leakage set. The reset device also fought the clearing NMOS whenever clk was high during
+near 0.35 V with nothing driving it, at a level that only leakage set. The failed operating point
+of the first ``dc`` run at slow and +0.51 V (gmin and source stepping both failed) had been put
+down to that node. The reset device also fought the clearing NMOS whenever clk was high during
 reset, which is why it had to be 1 um wide.
 
 ``second`` is now driven to ``init`` through a transmission gate, with a minimum inverter in the
@@ -13,3 +13,6 @@ cell for the NMOS gate, and the clearing NMOS has a series NMOS on ``rst_n`` tha
 during reset. Every node of the cell is then driven by a conducting path during reset, whichever
 rail ``init`` is on and whatever clk does, and the reset PMOS is back at minimum size. The cell has
 20 transistors in place of 16.
+
+With the new cell the default solver still fails the operating point at slow (on a node not yet
+found), while KLU finds it (``doc/failures/reference_timestep.rst``).

@@ -1,41 +1,73 @@
-Solver stalls on the reference nodes
-====================================
+Solver stalls in the whole-converter run
+========================================
 
 The 96-cycle ``dc`` runs of the first landing stopped with "timestep too small" at random cycles,
-naming ``vrefp`` or ``crefp_esr``. The bench models each reference as 5 ohm into a 100 nF
-capacitor with 1 nH of ESL and 200 mohm of ESR, and it had the ESR between the capacitor and
-ground.
+naming ``vrefp``. Seven of the twelve runs of the first sign-off run stopped this way.
 
 Cause
 -----
 
 We reproduced the stall of the sign-off run at tt and 0 V on the same deck (1.08785 us) and saved
 every node up to it. The last accepted step was a 186 ps Gear-2 step while ``rdy`` fell through
-0.8 V into the gate that raises ``cclk`` and into the clock inverters of the three pointer
-flip-flops. From there every smaller step failed, down to 6e-21 s. Two observations place the
-fault in the reference network rather than in a device:
+0.8 V at 1.25 V/ns into the gate that raises ``cclk``. The next step failed Newton, and so did
+every smaller one down to 6e-21 s. Later stalls, with other settings, fell at other events of
+the period. The two that we traced node by node (this one, and slow at 0 V at 0.10 us) both began
+with a step of 180 to 280 ps in which ``rdy`` fell slowly and ``cclk`` rose, so that a comparator
+decision started inside one long step.
 
-* The same deck, interrupted with ``stop`` just before that point and resumed, which changes the
-  step history there, ran on past it. The circuit's state at that point can be solved.
-* With looser tolerances and KLU, 10.5-period pilots stalled at 1.27 us and 1.66 us, and ngspice
-  named ``crefp_esr``, the node between the 100 nF and its ESR. The same two pilots with the ESR
-  and ESL moved above the capacitor, so that the capacitor goes straight to ground, ran through.
+Two facts of ngspice explain why no smaller step recovers. After a failed Newton solve it cuts the
+step by 8 and solves again starting from the last iterate of the failed attempt, not from the last
+accepted point (``dctran.c``). The built-in device models predict their own starting voltages from
+their stored states, but the OSDI devices, which include every PSP transistor and rppd resistor
+here, are evaluated at that iterate (``osdiload.c``). Once one attempt has diverged, every retry
+starts from the diverged point. ``vrefp`` is simply the first node in numbering order that fails
+the convergence test.
 
-With the ESR at the bottom, ``crefp_esr`` sits within microvolts of 0 V, where only ``vntol``
-(1 uV) bounds its Newton steps. Once an edge has cut the step, 100 nF over a step of femtoseconds
-is a conductance of 1e8 S and more on that node, and rounding alone moves it by more than 1 uV, so
-no smaller step can converge. The node above the ESR sits at the reference voltage, where the
-relative tolerance gives it 30 to 90 uV. The series ESR and ESL are the same physical capacitor in
-either order.
+These runs on the same decks agree with that:
 
-Fix
----
+* Interrupted with ``stop`` just before the stall and resumed, which restarts from the accepted
+  point, the run went on past it.
+* ``itl4=50`` and ``itl4=100`` stopped at exactly the same time, so more iterations from the
+  diverged point do not help.
+* With ``reltol=1e-4`` in place of ``3e-4`` the steps stay shorter, and four runs that had stalled
+  early (slow 0 V at 0.10 us, tt -0.48 V at 0.69 us, a tt mismatch sample at 0.88 us and slow
+  -0.48 V at 0.88 us) ran 6.5 periods.
+* With four plain inverters after the slow stage of the ready delay, in place of two, the same
+  four runs ran 6.5 periods at ``reltol=3e-4``.
 
-The ``dc`` bench now has each capacitor to ground below its ESR and ESL. The ``sar`` bench already
-had that order, which is why it ran through at every corner once it had ESR. The earlier attempts
-(ESR alone, ESL, KLU, gmin, ``itl4``, 20 pF of on-chip decoupling) each moved the stall because
-they changed the step history, not its cause.
+What is fixed and what is not
+-----------------------------
 
-Two circuit faults were found in the same runs and fixed with it: the slow ready edges into the
-``cclk`` gate (``doc/coarse_sar.rst``) and the unit flip-flop node held by leakage
-(``doc/failures/dac_drv_leakage_reset.rst``).
+The ready delay of ``sar_core`` keeps one slow stage for the DAC settling time and drives ``rdy``
+through four plain inverters (``doc/coarse_sar.rst``). A sharp ``rdy`` makes the step control
+shorten the step before ``cclk`` rises, so that no decision starts inside a long step.
+
+Along the way the bench's reference capacitors were also moved below their ESR and ESL, so that
+no node of the reference network sits near 0 V, where only ``vntol`` (1 uV) bounds its Newton
+steps. That alone did not stop the stalls. The earlier attempts (ESR alone, ESL, KLU, gmin,
+``itl4``, 20 pF of on-chip decoupling) each moved the stall because they changed the step history,
+not its cause. KLU made it worse: eight of twelve runs stopped, so the bench keeps the default
+solver.
+
+The unit flip-flop node held by leakage was fixed at the same time
+(``doc/failures/dac_drv_leakage_reset.rst``). The slow operating point still fails with the default
+solver, and we have not found the node that it fails on. KLU finds it.
+
+The sharper ``rdy`` did not end the stalls. In the ``.ci/run`` of the commit that added it, nine
+of the twelve ``dc`` runs stopped again: the fast runs at 0.78 to 1.37 us, three of them at the
+falling clock edge, the tt runs at 0 V and +0.51 V at 1.27 and 1.67 us and the first mismatch
+sample at 0.30 us, all on ``vrefp``, and all three slow runs could not find their operating point
+with the default solver. The phases of these stalls show that other events of the period, the
+falling clock edge among them, fail the same way. On the decks of those runs we tried two more settings for 3.5 to 9.5 periods:
+
+* ``cshunt=1e-17`` (10 aF from each of the 906 netlist nodes to ground, which moved k, bs and the
+  integrator outputs by under 0.01 mV) passed the 0.30 us stall, but with the default solver four
+  other decks stopped earlier than before.
+* ``cshunt=1e-17`` with KLU found the slow operating point and ran three decks for 6.5 periods,
+  but three of six others stopped within 0.9 us.
+
+So the runs still depend on every Newton solve of a fast event converging, and at
+``reltol=3e-4 trtol=14`` enough of them fail that most 96-cycle runs stop. ``reltol=1e-4`` fails
+less often but takes 1.5 times the iterations, which the CI time cannot take with twelve runs of
+about 50 minutes each. The ``dc`` rows stay in ``signoff/pending`` until the run is made robust,
+for instance with steps kept short wherever a comparator can fire, or with a smaller netlist.

@@ -42,16 +42,17 @@ DAC level.
 
 ## Status
 
-This is the first whole-converter cut: every block is a transistor schematic, the conversion
-control is synthesised to the kit's standard cells and simulated as their transistors, and the
-whole converter is simulated at the typical corner. Nothing is drawn yet. What is not met or not
+Every block is a transistor schematic, the conversion control is synthesised to the kit's standard
+cells and simulated as their transistors, and the whole converter runs on transistors at tt, slow
+and fast. Nothing is drawn yet. The whole-converter `dc` runs still stop on a solver stall before
+most of them reach their 96 cycles, so the four `dc` rows have no figure yet. What is not met or not
 built is listed in `signoff/pending`, which CI prints.
 
 ### Results
 
-Every figure below is from the schematic netlists on transistors, from one `signoff run -j 16
-signoff/bathy_zoom.toml` in a fresh clone (`.ci/run` at commit 4d12524). Noise is an estimate from
-`.noise`. Rows of the model, the logic and the flow are not built yet.
+Every figure below is from the schematic netlists on transistors, from `.ci/run` in a fresh clone
+at commit 02da9c6 (`signoff run -j 16 signoff/bathy_zoom.toml`). Noise is an estimate from `.noise`.
+Rows of the model, the logic and the flow are not built yet.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -64,37 +65,24 @@ signoff/bathy_zoom.toml` in a fresh clone (`.ci/run` at commit 4d12524). Noise i
 | int2_pm_dm, phase margin (deg) | >= 55 | 94.5 | 93.5 | 96.0 | met |
 | int2_pm_cm, CMFB phase margin (deg) | >= 55 | 71.6 | 71.6 | 72.8 | met |
 | bias_startup, start-up time (us) | <= 5 | 0 | 0 | 0 | met (within 10% before the ramp ends) |
-| sar_time, conversion and D settled (ns) | <= 90 | | 21.0 | | met on the schematic; the row asks for the drawn core |
+| sar_time, conversion and D settled (ns) | <= 90 | | 21.3 | | met on the schematic; the row asks for the drawn core |
 | dc_typical, error of the averaged code (LSB) | <= 0.25 | stopped | | | pending: ngspice stalls (below) |
-| dc_corners, the same at every corner (LSB) | <= 0.25 | stopped | stopped | stopped | pending: ngspice stalls |
+| dc_corners, the same at every corner (LSB) | <= 0.25 | stopped | no operating point | stopped | pending: ngspice stalls |
 | dc_mismatch, three mismatch samples (LSB) | <= 0.25 | stopped | | | pending: ngspice stalls |
 | power_typical, supply and references (uW) | <= 600 | stopped | | | pending: ngspice stalls |
 
-The whole converter converts on transistors: in 30-cycle pilots at tt (`dc` deck cut to 30.5
-periods, schematic) k settled at 1 and 14 for -0.48 V and +0.51 V, bs toggled, and the plain
-average of cycles 6 to 28 came to 1.70 and 14.83 LSB against 1.6 and 14.8. The 96-cycle runs of
-the sign-off run, however, stop with ngspice's "timestep too small" on the reference node `vrefp`
-at a random cycle (tt 0 V at 1.09 us, tt +0.51 V at 7.7 us, slow -0.48 V at 5.2 us, fast 0 V at
-9.5 us, mismatch samples at 12.2 and 14.6 us), and slow +0.51 V finds no operating point, so the
-four `dc` rows have no figure yet (`doc/failures/reference_timestep.rst`). The charges that the first
-mismatch sample at tt measured from 4.8 us until it stopped at 12.2 us give about 380 uW from the
-supply and both references.
+The `sar` bench at slow also prints the SAR's own last decision, `t_bits_ns`, at 17.4 ns, and no code
+error. The same run printed OTA1 at 322 uW (tt), 201 uW (slow) and 503 uW (fast), OTA2 at 23, 19
+and 26 uW, the bias cell at 16, 10 and 25 uW, and OTA2's output common mode at 605, 603 and 609 mV.
+The noise splits into OTA1 flicker (6.6, 6.3, 7.2 uVrms) and the resistors with OTA1's thermal
+noise (6.1, 5.9, 6.3 uVrms).
 
-Four runs of that sign-off run reached the end. Their samples, averaged by `scripts/dc_post.tcl`
-(the bench's own post script, run by hand on each run's folder, because the configuration of that
-run did not yet call it), give:
-
-| run | averaged code (LSB) | ideal (LSB) | error (LSB) | power (uW) |
-|---|---|---|---|---|
-| tt, -0.48 V | 1.6104 | 1.6 | 0.010 | 389 |
-| tt, 0 V, mismatch sample 2 | 8.0000 | 8.0 | 0.000 | 383 |
-| fast, -0.48 V | 1.6081 | 1.6 | 0.008 | 599 |
-| fast, +0.51 V | 14.786 | 14.8 | 0.014 | 598 |
-
-The same run printed OTA1 at 322 uW (tt), 201 uW (slow) and 503 uW (fast), OTA2 at 23, 19 and 26 uW,
-the bias cell at 16, 10 and 25 uW, and OTA2's output common mode at 605, 603 and 609 mV with a
-half-gain swing of 180, 128 and 140 mV per side. The noise splits into OTA1 flicker (6.6, 6.3,
-7.2 uVrms) and the resistors with OTA1's thermal noise (6.1, 5.9, 6.3 uVrms).
+The `dc` runs of that CI run stopped with "timestep too small" at tt 0 V (1.27 us), tt +0.51 V
+(1.67 us), tt -0.48 V (4.80 us), fast -0.48, 0 and +0.51 V (1.37, 1.08 and 0.78 us) and in the three
+mismatch samples (0.30, 6.36 and 6.94 us), and all three slow runs found no operating point with the
+default solver. The cause, a Newton failure on a fast event from which ngspice cannot recover, and what
+has been tried, are in `doc/failures/reference_timestep.rst`, and the simulation time in
+`doc/simulation_time.rst`.
 
 ## Running it
 
@@ -103,7 +91,8 @@ Yosys with `read_slang`, Tcl 8.6, make, and `signoff`, the project's sign-off co
 a tool the project needs but does not contain. Only a run whose last line reads SIGNOFF PASS is
 signed off; SIGNOFF OPEN means every failure is on the pending list.
 
-One DC conversion of the whole converter on transistors (about an hour of CPU, see `doc/simulation_time.rst`; the run can stop on the solver stall described above):
+One DC conversion of the whole converter on transistors (about 50 minutes of CPU, see
+`doc/simulation_time.rst`; the run can stop on the solver stall described above):
 
     make dc VIN=0.25 CORNER=tt
 
