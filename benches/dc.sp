@@ -4,10 +4,11 @@ bathy-zoom whole converter on transistors, DC input
 .param vin=0
 .param tclk=195.3125n
 
-* Looser than the other benches. Pilots of 10.5 periods at these settings and at reltol=1e-4 gave
-* the same k and bs every cycle and integrator outputs within 0.06 mV (doc/simulation_time.rst).
-* The default solver stays, because with KLU eight of twelve runs stopped on "timestep too small".
-.options reltol=3e-4 trtol=14
+* Trapezoidal integration and looser tolerances than the other benches. With Gear-2 most runs
+* stopped on "timestep too small", and with KLU more of them. Pilots at these settings against
+* Gear-2 at reltol=1e-4 gave the same k and bs every cycle and integrator outputs within 0.13 mV
+* (doc/simulation_time.rst).
+.options reltol=3e-4 trtol=14 method=trap
 
 .include spice/int1.spice
 .include spice/int2.spice
@@ -17,9 +18,8 @@ bathy-zoom whole converter on transistors, DC input
 
 * supply and references, 5 ohm with 100 nF at each reference pin, the capacitor with 1 nH of ESL
 * and 200 mohm of ESR
-* The capacitor goes to ground below its ESR and ESL. With the ESR below it, the node between them
-* sat near 0 V, where only vntol bounds its Newton steps, and once an edge had cut the time step
-* the 100 nF made that node fail every smaller step ("timestep too small").
+* The capacitor goes to ground below its ESR and ESL, so that no node of the network sits near
+* 0 V, where only vntol bounds its Newton steps.
 vsupply vdd 0 {vdd}
 vrefp_src vrefp_s 0 {vrefp}
 rrefp vrefp_s vrefp 5

@@ -53,12 +53,13 @@ The unit flip-flop node held by leakage was fixed at the same time
 (``doc/failures/dac_drv_leakage_reset.rst``). The slow operating point still fails with the default
 solver, and we have not found the node that it fails on. KLU finds it.
 
-The sharper ``rdy`` did not end the stalls. In the ``.ci/run`` of the commit that added it, nine
-of the twelve ``dc`` runs stopped again: the fast runs at 0.78 to 1.37 us, three of them at the
-falling clock edge, the tt runs at 0 V and +0.51 V at 1.27 and 1.67 us and the first mismatch
-sample at 0.30 us, all on ``vrefp``, and all three slow runs could not find their operating point
-with the default solver. The phases of these stalls show that other events of the period, the
-falling clock edge among them, fail the same way. On the decks of those runs we tried two more settings for 3.5 to 9.5 periods:
+The sharper ``rdy`` did not end the stalls. In the ``.ci/run`` of the commit that added it, all
+twelve ``dc`` runs stopped again: the fast runs at 0.78 to 1.37 us, two of them at the falling
+clock edge, the tt runs at 1.27, 1.67 and 4.80 us and the mismatch samples at 0.30, 6.36 and
+6.94 us, all on ``vrefp``, and all three slow runs could not find their operating point with the
+default solver. The phases of these stalls show that other events of the period, the falling
+clock edge among them, fail the same way. On the decks of those runs we tried two more settings
+for 3.5 to 9.5 periods:
 
 * ``cshunt=1e-17`` (10 aF from each of the 906 netlist nodes to ground, which moved k, bs and the
   integrator outputs by under 0.01 mV) passed the 0.30 us stall, but with the default solver four
