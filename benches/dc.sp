@@ -4,11 +4,11 @@ bathy-zoom whole converter on transistors, DC input
 .param vin=0
 .param tclk=195.3125n
 
-* Trapezoidal integration and looser tolerances than the other benches. With Gear-2 most runs
-* stopped on "timestep too small", and with KLU more of them. Pilots at these settings against
-* Gear-2 at reltol=1e-4 gave the same k and bs every cycle and integrator outputs within 0.13 mV
-* (doc/simulation_time.rst).
-.options reltol=3e-4 trtol=14 method=trap
+* Looser than the other benches. Pilots at these settings and at reltol=1e-4 gave the same k and
+* bs every cycle and integrator outputs within 0.06 mV (doc/simulation_time.rst). The default
+* solver stays, because with KLU eight of twelve runs stopped on "timestep too small", and so does
+* Gear-2, because trapezoidal integration stopped as often.
+.options reltol=3e-4 trtol=14
 
 .include spice/int1.spice
 .include spice/int2.spice

@@ -142,7 +142,8 @@ stands in ``signoff/pending``.
        at ``reltol=3e-4 trtol=14``, checked against ``reltol=1e-4``, with each reference
        capacitor below its ESR and ESL.
      - Not closed. The twelve ``dc`` runs of the ``.ci/run`` at commit 02da9c6 all stopped on the
-       same kind of stall, the slow ones already in the operating point, so the ``dc`` rows stay in
+       same kind of stall, the slow ones already in the operating point, and so did ten of twelve with
+       trapezoidal integration (commit 7fc44a0), so the ``dc`` rows stay in
        ``signoff/pending``. Pilots before and after each change, the settings checks and the
        estimated 50 minutes of one core a run are in ``doc/simulation_time.rst``.
    * - R2

@@ -63,8 +63,8 @@ iterations from 36,836 to 31,525, with both runs sharing the machine with other 
 Settings checked against reltol=1e-4
 ------------------------------------
 
-The ``dc`` bench runs at ``reltol=3e-4 trtol=14`` with the default solver. These settings were
-first checked with KLU on 10.5-period pilots against the same netlist at ``reltol=1e-4`` with the
+The ``dc`` bench runs at ``reltol=3e-4 trtol=14`` with the default solver and trapezoidal
+integration (below). The tolerances were first checked with KLU on 10.5-period pilots against the same netlist at ``reltol=1e-4`` with the
 default solver (pilot 8), comparing k, bs and both integrator outputs T/8 before each rising edge:
 
 ===============  ==================================  ===========================================
@@ -106,18 +106,48 @@ tt, sample 2 (0.88 us)      same stall      ran, 23,621                   ran, 1
 slow, -0.48 V (0.88 us)     same stall      ran, 24,595                   ran, 16,074
 ==========================  ==============  ============================  ===========================
 
-The converter now has the four inverters and the ``dc`` bench keeps ``reltol=3e-4 trtol=14``, which
-takes about 2,450 iterations a period. A 3.5-period pilot with only one other run on the machine
-took 13.4 ms an iteration, so a 96.5-period run needs about 50 minutes of one core. That is the
-state of the record. It meets neither the 20-minute step nor the 8-minute budget.
+The converter now has the four inverters. With Gear-2 at ``reltol=3e-4 trtol=14`` it takes about
+2,450 iterations a period. A 3.5-period pilot with only one other run on the machine took 13.4 ms
+an iteration, so a 96.5-period run would need about 50 minutes of one core.
+
+Trapezoidal integration
+-----------------------
+
+The decks of the runs that had stalled in the CI run at commit 02da9c6 (below) were run again
+with other settings. A 96.5-period run of fast +0.51 V at Gear-2 and ``reltol=1e-4`` stopped at
+1.67 us, so the tighter tolerance alone is no cure. Trapezoidal integration at ``reltol=3e-4
+trtol=14`` ran every deck that we tried through 6.5 periods, and with fewer iterations than
+Gear-2:
+
+==========================  ==========================  =====================================
+deck                        Gear-2 (CI run)             trapezoidal, 6.5 periods
+==========================  ==========================  =====================================
+tt, mismatch sample 1       stalled at 0.30 us          ran, 12,417 iterations
+fast, +0.51 V               stalled at 0.78 us          ran, 9,993
+fast, 0 V                   stalled at 1.08 us          ran, 15,268
+tt, 0 V                     stalled at 1.27 us          ran, 12,904
+==========================  ==========================  =====================================
+
+Against the 1e-4 Gear-2 run of fast +0.51 V the trapezoidal run gave the same k and bs in cycles
+1 to 6 and integrator outputs within 0.13 mV. Trapezoidal integration with KLU stalled in three
+of six decks (tt 0 V at 0.50 us, fast -0.48 V at 0.30 us, slow +0.51 V at 0.69 us), so the bench
+keeps the default solver. At about 2,000 iterations a period a 96.5-period run would take about
+43 minutes of one core.
+
+The ``.ci/run`` of commit 7fc44a0, with trapezoidal integration, then stopped as often as Gear-2:
+ten of the twelve runs stalled within 1.7 us (the tt runs at 0.59, 1.17 and 1.66 us, fast -0.48
+and 0 V at 0.49 and 1.47 us, mismatch samples 2 and 3 at 0.30 and 0.68 us) and the three slow
+runs failed their operating point. The other two had run about 6 minutes of CPU when we ended
+the run. The pilots had passed by chance, and the bench went back to Gear-2.
 
 The 96-cycle runs
 -----------------
 
-The ``.ci/run`` at commit 02da9c6 started all twelve runs of the final netlist at once on the 8
-cores. Not one reached its 96 cycles: the tt runs stopped at 1.27, 1.67 and 4.80 us, the fast
-ones at 0.78 to 1.37 us and the mismatch samples at 0.30, 6.36 and 6.94 us, after at most about
-20 minutes of CPU each, and the slow ones failed their operating point. The whole CI run took
-23 minutes because of that. A run that reaches the end is estimated above at about 50 minutes of
-one core, so twelve of them would take 80 to 90 minutes on 8 cores, inside the 110 minutes that
-the configuration gives each run and close to the 120 minutes that CI gets.
+The ``.ci/run`` at commit 02da9c6, which has the netlists and the ``dc`` deck of the final
+commit, started all twelve runs at once on the 8 cores. Not one reached its 96 cycles: the tt
+runs stopped at 1.27, 1.67 and 4.80 us, the fast ones at 0.78 to 1.37 us and the mismatch samples
+at 0.30, 6.36 and 6.94 us, after at most about 20 minutes of CPU each, and the slow ones failed
+their operating point. The whole CI run took 23 minutes because of that. A run that reaches the
+end is estimated above at about 50 minutes of one core, so twelve of them would take 80 to 90
+minutes on 8 cores, inside the 110 minutes that the configuration gives each run and close to the
+120 minutes that CI gets. Neither the 20-minute step nor the 8-minute budget is met.

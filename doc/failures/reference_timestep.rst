@@ -39,8 +39,8 @@ What is fixed and what is not
 -----------------------------
 
 The ready delay of ``sar_core`` keeps one slow stage for the DAC settling time and drives ``rdy``
-through four plain inverters (``doc/coarse_sar.rst``). A sharp ``rdy`` makes the step control
-shorten the step before ``cclk`` rises, so that no decision starts inside a long step.
+through four plain inverters (``doc/coarse_sar.rst``). A sharp ``rdy`` is meant to make the step
+control shorten the step before ``cclk`` rises, so that no decision starts inside a long step.
 
 Along the way the bench's reference capacitors were also moved below their ESR and ESL, so that
 no node of the reference network sits near 0 V, where only ``vntol`` (1 uV) bounds its Newton
@@ -67,8 +67,11 @@ for 3.5 to 9.5 periods:
 * ``cshunt=1e-17`` with KLU found the slow operating point and ran three decks for 6.5 periods,
   but three of six others stopped within 0.9 us.
 
-So the runs still depend on every Newton solve of a fast event converging, and at
-``reltol=3e-4 trtol=14`` enough of them fail that most 96-cycle runs stop. ``reltol=1e-4`` fails
-less often but takes 1.5 times the iterations, which the CI time cannot take with twelve runs of
-about 50 minutes each. The ``dc`` rows stay in ``signoff/pending`` until the run is made robust,
-for instance with steps kept short wherever a comparator can fire, or with a smaller netlist.
+A 96.5-period run of fast +0.51 V at ``reltol=1e-4`` stopped at 1.67 us as well. Trapezoidal
+integration at ``reltol=3e-4 trtol=14`` ran the four decks that had stopped at 0.30 to 1.27 us
+under Gear-2 through 6.5 periods, but in the CI run that followed ten of the twelve runs stopped
+within 1.7 us and the slow ones failed their operating point (``doc/simulation_time.rst``). Each
+change moves the stalls, and none removes them. The runs still depend on every Newton solve of a
+fast event converging, and the ``dc`` rows stay in ``signoff/pending`` until the run is made
+robust. The next candidates are a smaller netlist, steps kept short wherever a comparator can
+fire, and an operating point that the default solver finds at slow.

@@ -51,7 +51,8 @@ built is listed in `signoff/pending`, which CI prints.
 ### Results
 
 Every figure below is from the schematic netlists on transistors, from `.ci/run` in a fresh clone
-at commit 02da9c6 (`signoff run -j 16 signoff/bathy_zoom.toml`). Noise is an estimate from `.noise`.
+at commit 02da9c6 (`signoff run -j 16 signoff/bathy_zoom.toml`), whose netlists and benches
+simulate exactly as those of the present commit. Noise is an estimate from `.noise`.
 Rows of the model, the logic and the flow are not built yet.
 
 | row | limit | tt | slow | fast | status |
