@@ -4,8 +4,9 @@ bathy-zoom whole converter on transistors, DC input
 .param vin=0
 .param tclk=195.3125n
 
-* Looser than the other benches. Pilots at these settings and at reltol=1e-4 gave the same k and
-* bs every cycle and integrator outputs within 0.06 mV (doc/simulation_time.rst). The default
+* Looser than the other benches. Pilots at -0.48 and +0.51 V at these settings and at reltol=1e-4
+* gave the same k and bs every cycle and integrator outputs within 0.06 mV (doc/simulation_time.rst),
+* while 0 V, which sits on an MSB threshold, takes another path after a few cycles. The default
 * solver stays, because with KLU eight of twelve runs stopped on "timestep too small", and so does
 * Gear-2, because trapezoidal integration stopped as often.
 .options reltol=3e-4 trtol=14

@@ -53,7 +53,7 @@ inside one long simulator step, which is where the whole-converter runs stalled
 (``doc/failures/reference_timestep.rst``). Those four ramps also set about a fifth of the time points
 of a period (``doc/simulation_time.rst``). With two plain inverters the runs still stalled.
 
-The settling delay was sized on the ``dc`` deck at slow and +0.51 V, where the input lies 15 mV
+The settling delay was sized on pilots of the ``dc`` deck (schematic) at slow and +0.51 V, where the input lies 15 mV
 below the code-15 threshold. With the long NMOS at 4 um and 8 um the SAR returned k = 15, because
 the DAC had not settled, and from 12 um on it returned 14, as the first cut's delay did. The cell
 uses 16 um for margin. Those pilots ran with the first conversion control and two plain inverters

@@ -113,8 +113,9 @@ Review of the first landing
 
 The first whole-converter cut was reviewed again from its files and runs, with short benches
 rerun on edited copies and the ``dc`` stall reproduced on a 6.5-period pilot. Rows R1 to R10 are
-its findings. Runs marked *later* belong to work that has not landed, and each of those items
-stands in ``signoff/pending``.
+its findings, and the figures of their failing cases come from that review's runs of the schematic
+netlists. Runs marked *later* belong to work that has not landed, and each of those items stands
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -201,8 +202,8 @@ stands in ``signoff/pending``.
        whatever the input, and the hold releases on that same edge.
      - medium
      - *later*: reset and hold released on clock edges and a minimum reset width in the README.
-       The unit flip-flops now reset statically (R1), which removes the case of a short reset
-       leaving them at the wrong level.
+       The unit flip-flops now reset statically (R1), which should remove the case of a short
+       reset leaving them at the wrong level, but no short-reset run has been made.
      - *later*: a short run releasing reset late in a high phase at slow and +0.51 V.
    * - R9
      - Overload recovery is never shown.

@@ -345,7 +345,7 @@ C {lab_pin.sym} 20 550 0 0 {name=l235 lab=cclk}
 C {lab_pin.sym} 60 550 0 1 {name=l236 lab=vdd}
 T {Outputs and ready} 260 340 0 0 0.3 0.3 {}
 T {rdy = outp | outn, its fall delayed by one long-channel NMOS (M53) so that the DAC settles before cclk rises again.} 260 370 0 0 0.2 0.2 {}
-T {Four plain inverters follow it, so that cclk's gate and the pointer see sharp edges. With slower edges there the whole-converter run stalled} 260 390 0 0 0.2 0.2 {}
+T {Four plain inverters follow it, so that cclk's gate and the step flags see sharp edges} 260 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 450 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 420 0 1 {name=l237 lab=vdd}
 C {lab_pin.sym} 320 480 0 1 {name=l238 lab=outp}

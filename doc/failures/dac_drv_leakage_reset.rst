@@ -4,7 +4,7 @@ Unit flip-flop reset held by leakage
 The first reset of ``dac_drv`` pulled its ``second`` node to ``init`` through one PMOS. A unit
 reset to 0 has ``init`` on vss, and a PMOS passes vss only down to about |Vtp|, so ``second`` sat
 near 0.35 V with nothing driving it, at a level that only leakage set. The failed operating point
-of the first ``dc`` run at slow and +0.51 V (gmin and source stepping both failed) had been put
+of the first ``dc`` run (schematic) at slow and +0.51 V (gmin and source stepping both failed) had been put
 down to that node. The reset device also fought the clearing NMOS whenever clk was high during
 reset, which is why it had to be 1 um wide.
 
@@ -16,3 +16,7 @@ rail ``init`` is on and whatever clk does, and the reset PMOS is back at minimum
 
 With the new cell the default solver still fails the operating point at slow (on a node not yet
 found), while KLU finds it (``doc/failures/reference_timestep.rst``).
+
+``dac_levels`` with the new cell (schematic, ``signoff sim ... dac_levels`` at tt, slow and fast)
+gave the three DAC levels within 0.13 mV, 0.29, 0.48 and 0.19 ns from clock to output and 56, 101
+and 36 ps between ``q`` and ``qb``, the figures of the 16-transistor cell.

@@ -1,8 +1,9 @@
 Solver stalls in the whole-converter run
 ========================================
 
-The 96-cycle ``dc`` runs of the first landing stopped with "timestep too small" at random cycles,
-naming ``vrefp``. Seven of the twelve runs of the first sign-off run stopped this way.
+Every run in this note is of the schematic netlists. The 96-cycle ``dc`` runs of the first
+landing stopped with "timestep too small" at random cycles, naming ``vrefp``. Seven of the twelve
+runs of the first sign-off run stopped this way.
 
 Cause
 -----

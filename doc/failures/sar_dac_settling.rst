@@ -14,6 +14,6 @@ slow before ``cclk`` rises again, while the rising edge stays short for the bit 
 time. All eight conversions of the bench are then right at tt and slow.
 
 The same fault came back when the ready delay was cut to one slow stage, so that ``cclk`` would get
-sharp edges. With a 0.3 um by 4 um NMOS in that stage the ``dc`` deck at slow and +0.51 V, 15 mV
-below the code-15 threshold, returned k = 15 where the first cut returned 14, and 8 um did the
-same. From 12 um on it returned 14, and the cell now uses 16 um.
+sharp edges. With a 0.3 um by 4 um NMOS in that stage, pilots of the ``dc`` deck (schematic) at
+slow and +0.51 V, 15 mV below the code-15 threshold, returned k = 15 where the first cut returned
+14, and 8 um did the same. From 12 um on it returned 14, and the cell now uses 16 um.

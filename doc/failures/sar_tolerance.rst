@@ -12,5 +12,5 @@ reference capacitors carry 20 mohm of ESR, which keeps the solver off their node
 
 The stall that the ESR seemed to fix came from the order of the reference capacitor and its ESR
 (``doc/failures/reference_timestep.rst``). With that order changed, the ``dc`` bench runs at
-``reltol=3e-4``, which gave the same k and bs as ``reltol=1e-4`` in every cycle of the pilots at
+``reltol=3e-4``, which gave the same k and bs as ``reltol=1e-4`` in every cycle of the schematic pilots at
 -0.48 V and +0.51 V (``doc/simulation_time.rst``).
