@@ -6,10 +6,11 @@ bathy-zoom whole converter on transistors, DC input
 
 * Looser than the other benches. Pilots at -0.48 and +0.51 V at these settings and at reltol=1e-4
 * gave the same k and bs every cycle and integrator outputs within 0.06 mV (doc/simulation_time.rst),
-* while 0 V, which sits on an MSB threshold, takes another path after a few cycles. The default
-* solver stays, because with KLU eight of twelve runs stopped on "timestep too small", and so does
-* Gear-2, because trapezoidal integration stopped as often.
-.options reltol=3e-4 trtol=14
+* while 0 V, which sits on an MSB threshold, takes another path after a few cycles.
+* KLU: on 4.5-period pilots it gave the same k and bs and integrator outputs within 1e-6 mV of the
+* default solver, 16% less CPU, and it finds the operating point at slow, where the default solver
+* does not (doc/failures/reference_timestep.rst).
+.options reltol=3e-4 trtol=14 klu
 
 .include spice/int1.spice
 .include spice/int2.spice
@@ -66,6 +67,24 @@ xloadb bs_b bs vdd 0 sg13g2_inv_1
 * 96 cycles; outputs read T/8 before each rising edge on a T/8 grid. The charges are
 * taken from the rising edge of cycle 24 (24.5 T) to that of cycle 96 (96.5 T).
 .tran {tclk/8} {96.5*tclk} 0 {tclk/40}
+
+* Step bound where a comparator can fire. A failed Newton solve is retried by ngspice from the
+* diverged iterate, so one over-long step at a comparator or flip-flop edge ends the run
+* (doc/failures/reference_timestep.rst). Two behavioural sources, each into its own 1 pF to
+* ground and connected to nothing in the converter, carry a 1 GHz sine and cosine from 2 ns
+* before each rising edge to 25 ns after it (the SAR) and from 2 ns before to 6 ns after each
+* falling edge (the unit flip-flops), with 1 ns raised-cosine ramps. The truncation-error control
+* on their capacitors holds every step there to about 60 to 70 ps, well under the 150 to 280 ps
+* steps on which every traced stall began; outside the windows both sources sit at 0 V and bound
+* nothing. On 4.5-period pilots k, bs and the integrator outputs moved by under 0.03 mV.
+.param fstep=1g
+.func qph(t) {t - tclk/2 + 2n - tclk*floor((t - tclk/2 + 2n)/tclk)}
+.func rampw(p,a,b) {(p<a-1n || p>b+1n) ? 0 : (p<a ? 0.5-0.5*cos(pi*(p-a+1n)/1n) : (p>b ? 0.5+0.5*cos(pi*(p-b)/1n) : 1))}
+.func stepwin(t) {rampw(qph(t),0,27n) + rampw(qph(t),97.5n,105.5n)}
+bstep1 nstep1 0 v = stepwin(time)*sin(2*pi*fstep*time)
+bstep2 nstep2 0 v = stepwin(time)*cos(2*pi*fstep*time)
+cstep1 nstep1 0 1p
+cstep2 nstep2 0 1p
 
 .control
 set wr_singlescale

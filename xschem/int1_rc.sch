@@ -212,3 +212,34 @@ C {lab_pin.sym} 820 2830 0 1 {name=lMH6d lab=holdb}
 C {lab_pin.sym} 780 2860 0 0 {name=lMH6g lab=hold}
 C {lab_pin.sym} 820 2890 0 1 {name=lMH6s lab=vdd}
 C {lab_pin.sym} 820 2860 0 1 {name=lMH6b lab=vdd}
+T {Deselected trim plates: a minimum NMOS ties each free plate to its own output, so the cap is shorted, carries no charge and no plate is left floating at DC} -60 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3260 0 0 {name=MTP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3230 0 1 {name=lMTP2d lab=tp2}
+C {lab_pin.sym} -20 3260 0 0 {name=lMTP2g lab=trimb2}
+C {lab_pin.sym} 20 3290 0 1 {name=lMTP2s lab=outn}
+C {lab_pin.sym} 20 3260 0 1 {name=lMTP2b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3260 0 0 {name=MTP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3230 0 1 {name=lMTP1d lab=tp1}
+C {lab_pin.sym} 180 3260 0 0 {name=lMTP1g lab=trimb1}
+C {lab_pin.sym} 220 3290 0 1 {name=lMTP1s lab=outn}
+C {lab_pin.sym} 220 3260 0 1 {name=lMTP1b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3260 0 0 {name=MTP0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 3230 0 1 {name=lMTP0d lab=tp0}
+C {lab_pin.sym} 380 3260 0 0 {name=lMTP0g lab=trimb0}
+C {lab_pin.sym} 420 3290 0 1 {name=lMTP0s lab=outn}
+C {lab_pin.sym} 420 3260 0 1 {name=lMTP0b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3260 0 0 {name=MTN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 3230 0 1 {name=lMTN2d lab=tn2}
+C {lab_pin.sym} 580 3260 0 0 {name=lMTN2g lab=trimb2}
+C {lab_pin.sym} 620 3290 0 1 {name=lMTN2s lab=outp}
+C {lab_pin.sym} 620 3260 0 1 {name=lMTN2b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3260 0 0 {name=MTN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 3230 0 1 {name=lMTN1d lab=tn1}
+C {lab_pin.sym} 780 3260 0 0 {name=lMTN1g lab=trimb1}
+C {lab_pin.sym} 820 3290 0 1 {name=lMTN1s lab=outp}
+C {lab_pin.sym} 820 3260 0 1 {name=lMTN1b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3260 0 0 {name=MTN0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3230 0 1 {name=lMTN0d lab=tn0}
+C {lab_pin.sym} 980 3260 0 0 {name=lMTN0g lab=trimb0}
+C {lab_pin.sym} 1020 3290 0 1 {name=lMTN0s lab=outp}
+C {lab_pin.sym} 1020 3260 0 1 {name=lMTN0b lab=vss}
