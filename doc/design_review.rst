@@ -26,7 +26,7 @@ Findings
      - high
      - ``bs`` is an input of ``conv_ctrl``, and D_i = (i < k) | ((i < k + 3) & bs) is loaded at the
        falling edge.
-     - Row ``dc_typical`` at vin = +0.51 V (k = 14), from ``signoff run`` (schematic): no figure yet, because the 96-cycle run stops with a solver stall on ``vrefp`` (``doc/failures/reference_timestep.rst``). A 30-cycle pilot at +0.51 V settled at k = 14 with bs toggling and averaged 14.83 LSB against 14.8, and the 96-cycle run at fast and +0.51 V of the first sign-off run (commit 4d12524) reached the end with an error of 0.014 LSB. The logic bench that checks D against k and bs, and the flow's constraint on bs, come *later*.
+     - Row ``dc_typical`` at vin = +0.51 V (k = 14): 14.7883 against 14.8, an error of 0.0117 LSB (schematic, ``.ci/run`` at commit ec4fd61). A 30-cycle pilot at +0.51 V settled at k = 14 with bs toggling and averaged 14.83 LSB against 14.8, and the 96-cycle run at fast and +0.51 V of the first sign-off run (commit 4d12524) reached the end with an error of 0.014 LSB. The logic bench that checks D against k and bs, and the flow's constraint on bs, come *later*.
    * - 2
      - OTA2's output common mode had no reference.
      - A resistive CMFB with no vcm input sets the outputs at vdd - Vsg,p, about 0.40 V at 1.08 V,
@@ -41,7 +41,7 @@ Findings
      - high
      - A budget of 8 minutes a run on one core, one run shared by every ``dc`` row, and a
        four-cycle pilot timed before the blocks are frozen.
-     - Pilots and the 96-cycle time in ``doc/simulation_time.rst``. The 8-minute budget is missed by far (about 50 minutes of CPU a run, see R1), and that note keeps the record.
+     - Pilots and the 96-cycle time in ``doc/simulation_time.rst``. The 8-minute budget is missed by far (about 70 minutes of CPU for each 96-cycle run at tt in the ``.ci/run`` at commit ec4fd61, see R1), and that note keeps the record.
    * - 4
      - The noise row rested on an unsized input pair and an unstated R_in.
      - A 100 um2 NMOS pair gives 12.6 uVrms of flicker noise alone, and a 40 kohm DAC 8.7 uVrms of
@@ -141,12 +141,17 @@ in ``signoff/pending``.
        transmission gate with its clearing path opened, and the conversion control has 368
        transistors with set-reset step flags in place of its three flip-flops. The bench runs
        at ``reltol=3e-4 trtol=14``, checked against ``reltol=1e-4``, with each reference
-       capacitor below its ESR and ESL.
-     - Not closed. The twelve ``dc`` runs of the ``.ci/run`` at commit 02da9c6 all stopped on the
-       same kind of stall, the slow ones already in the operating point, and so did ten of twelve with
-       trapezoidal integration (commit 7fc44a0), so the ``dc`` rows stay in
-       ``signoff/pending``. Pilots before and after each change, the settings checks and the
-       estimated 50 minutes of one core a run are in ``doc/simulation_time.rst``.
+       capacitor below its ESR and ESL, with KLU, and with the step bounded to about 65 ps where
+       a comparator or the unit flip-flops can switch. The deselected trim plates of ``int1_rc``
+       are tied to their outputs, so no plate floats at DC.
+     - Partly closed. With KLU and a step bound from 2 ns before to 25 ns after each rising edge
+       and around each falling edge (``doc/failures/reference_timestep.rst``), the six tt runs of
+       the ``.ci/run`` at commit ec4fd61 reached their 96 cycles (``dc_typical`` 0.0117 LSB,
+       ``dc_mismatch`` 0.0068 LSB, ``power_typical`` 388 uW, schematic), and the slow operating
+       point converges. The run at fast and +0.51 V still stopped at 10.26 us, inside the bound,
+       so the stall is rarer but not removed, and ``dc_corners`` stays in ``signoff/pending``.
+       Each tt run took about 70 minutes of CPU, against the 20-minute step. Pilots before and
+       after each change are in ``doc/simulation_time.rst``.
    * - R2
      - ``sar`` cannot fail ``sar_time``.
      - Its figure is the last move of any d bit, and bs moves d 20.5 ns after every rising edge,

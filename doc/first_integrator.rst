@@ -38,7 +38,9 @@ Trim switches
   The switches sit between each trim plate and the summing node. At 1.08 V and -20 C an NMOS at
   0.6 V barely conducts, so the PMOS side carries the switch there. Each bit is a transmission gate
   of 40 um PMOS and 10 um NMOS per unit plate, which is about 1.5 kohm per unit at slow and gives
-  R C of about 1.5 ns for every bit.
+  R C of about 1.5 ns for every bit. A minimum NMOS driven by the bit's complement ties each
+  deselected plate to the output on its own side, so the unused capacitor is shorted and no plate
+  floats at DC.
 
 Input stage
   M1 and M2 are 260 um by 2 um (520 um2) and run at 20 uA in weak inversion, with gm of 0.54 mS

@@ -63,9 +63,10 @@ iterations from 36,836 to 31,525, with both runs sharing the machine with other 
 Settings checked against reltol=1e-4
 ------------------------------------
 
-The ``dc`` bench runs at ``reltol=3e-4 trtol=14`` with the default solver and trapezoidal
-integration (below). The tolerances were first checked with KLU on 10.5-period pilots against the same netlist at ``reltol=1e-4`` with the
-default solver (pilot 8), comparing k, bs and both integrator outputs T/8 before each rising edge:
+The ``dc`` bench runs Gear-2 at ``reltol=3e-4 trtol=14`` with KLU and a step bound at the
+comparator events (below). The tolerances were first checked with KLU on 10.5-period pilots
+against the same netlist at ``reltol=1e-4`` with the default solver (pilot 8), comparing k, bs and
+both integrator outputs T/8 before each rising edge:
 
 ===============  ==================================  ===========================================
 case             k and bs, cycles 1 to 10            largest difference of y1p, y1n, y2p, y2n
@@ -140,6 +141,41 @@ and 0 V at 0.49 and 1.47 us, mismatch samples 2 and 3 at 0.30 and 0.68 us) and t
 runs failed their operating point. The other two had run about 6 minutes of CPU when we ended
 the run. The pilots had passed by chance, and the bench went back to Gear-2.
 
+Step bound and KLU
+------------------
+
+The bench now bounds the step from 2 ns before each rising edge to 25 ns after it (SAR) and from
+2 ns before to 6 ns after each falling edge (fall), with two behavioural sources that connect to
+nothing in the converter (``doc/failures/reference_timestep.rst``). These pilots ran 4.5 periods
+of two ``dc`` decks, tt mismatch sample 1 at 0 V and fast at +0.51 V, with eight runs on the
+machine at once. Points are accepted time points a period after the first half period, split by
+those windows, and iterations and CPU are for the whole pilot.
+
+=========================  =========  ====  ====  ====  ==========  ==========
+settings                   deck       SAR   fall  rest  iterations  CPU (s)
+=========================  =========  ====  ====  ====  ==========  ==========
+no bound, default solver   sample 1   309   53    33    12,306      211
+no bound, default solver   fast 0.51  308   62    33    15,363      261
+0.7 GHz, default solver    sample 1   468   116   104   15,249      264
+0.7 GHz, default solver    fast 0.51  480   121   104   15,584      260
+0.7 GHz, KLU               sample 1   468   116   104   15,248      221
+0.7 GHz, KLU               fast 0.51  480   121   104   15,553      219
+1 GHz, default solver      sample 1   560   148   115   17,119      282
+1 GHz, default solver      fast 0.51  581   152   115   17,910      294
+=========================  =========  ====  ====  ====  ==========  ==========
+
+None of these stalled. Both decks had stalled at 0.30 and 0.78 us in our earlier pilots, before
+the ``int1_rc`` trim plates were tied, so the unbounded runs passing here shows once more that a
+change of the netlist moves the stalls. The rest column grows with the bound because the steps
+grow back only by a factor of two a step after each window. At 0.7 GHz KLU gave the same k, bs and
+integrator outputs as the default solver to within 1e-6 mV, and the 1 GHz bound moved them by
+under 0.03 mV against the unbounded run. The bench takes 1 GHz with KLU, about 1.1 times the CPU
+of the unbounded run. In our earlier pilots of the previous netlist, 1.6 GHz took 1.8 times the
+iterations of the unbounded run and a 50 ps bound on every step about 4,000 points a period.
+
+With KLU the operating point converges at slow for all three inputs (gmin stepping, then one
+period of transient on each).
+
 The 96-cycle runs
 -----------------
 
@@ -151,3 +187,11 @@ their operating point. The whole CI run took 23 minutes because of that. A run t
 end is estimated above at about 50 minutes of one core, so twelve of them would take 80 to 90
 minutes on 8 cores, inside the 110 minutes that the configuration gives each run and close to the
 120 minutes that CI gets. Neither the 20-minute step nor the 8-minute budget is met.
+
+The ``.ci/run`` at commit ec4fd61 ran the twelve decks with KLU and the 1 GHz step bound, all
+started at once on the 8 cores. After 31 minutes each run had about 20 minutes of CPU. The run
+at fast and +0.51 V stopped at 10.26 us. At about 47 minutes of CPU the slow runs and fast -0.48
+and 0 V, which had not stalled, were ended, and the six tt runs went on alone. They reached the
+end 93 to 95 minutes after they started, at about 70 minutes of CPU each (a figure read from
+``ps`` 2 to 3 minutes before each ended). That is 3.5 times the 20-minute step and nearly nine
+times the 8-minute budget.

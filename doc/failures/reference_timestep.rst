@@ -72,7 +72,50 @@ A 96.5-period run of fast +0.51 V at ``reltol=1e-4`` stopped at 1.67 us as well.
 integration at ``reltol=3e-4 trtol=14`` ran the four decks that had stopped at 0.30 to 1.27 us
 under Gear-2 through 6.5 periods, but in the CI run that followed ten of the twelve runs stopped
 within 1.7 us and the slow ones failed their operating point (``doc/simulation_time.rst``). Each
-change moves the stalls, and none removes them. The runs still depend on every Newton solve of a
-fast event converging, and the ``dc`` rows stay in ``signoff/pending`` until the run is made
-robust. The next candidates are a smaller netlist, steps kept short wherever a comparator can
-fire, and an operating point that the default solver finds at slow.
+change moved the stalls, and none removed them.
+
+How far a failed solve goes
+---------------------------
+
+We dumped every node of the failed slow operating point and of a transient stall. Every node was
+NaN, and before that the rppd models warned that their internal nodes stood more than their
+``vmax`` (about 1e10 V) from the body. So the failed Newton solve does not stop near the answer.
+It runs away to voltages that no device model can evaluate, and every retry then starts from NaN.
+No setting that acts on the retries (``itl4``, ``gmin``, ``chgtol``) can help. What helps is a
+first step short enough that its Newton solve converges.
+
+Step bound where a comparator can fire
+--------------------------------------
+
+A hard bound of 50 ps on every step (``.tran`` maximum step) ran the four decks that had stalled
+earliest past their stall times (3 to 6.5 periods), but took about 4,000 time points a period,
+ten times the unbounded run. The events that stall are few and sit at known phases of the period:
+the fine comparator and the SAR's decisions from the rising edge to about 20 ns after it, and
+the unit flip-flops, which load at the falling edge. The ``dc`` bench therefore bounds the step only
+there. Two behavioural sources, each into its own 1 pF capacitor to ground and connected to
+nothing in the converter, carry a sine and a cosine from 2 ns before each rising edge to 25 ns
+after it and from 2 ns before to 6 ns after each falling edge, and are 0 V elsewhere. The
+truncation-error control of their capacitors then limits every step in those windows to about
+0.06 periods of the sine, whatever the converter does. On a calibration deck the largest step
+was 35 ps at 2 GHz and 44 ps at 1.6 GHz, and it scales as one over the frequency.
+
+At 1.6 GHz both decks that had stalled first in our earlier pilots (tt mismatch sample 1 at
+0.30 us, fast +0.51 V at 0.78 us) ran 5 periods, at 1.8 times the iterations of the unbounded run.
+The bench uses 1 GHz, which bounds the steps at about 65 ps, and KLU, which gave the same k, bs and
+integrator outputs as the default solver (within 1e-6 mV over 4.5 periods) in 16% less CPU and
+finds the operating point at slow, where the default solver fails. Together they cost about 1.1
+times the unbounded run with the default solver (``doc/simulation_time.rst``). The bound moved k,
+bs and the integrator outputs by under 0.03 mV on 4.5-period pilots.
+
+The deselected trim plates of ``int1_rc`` were also left floating at DC, as those of ``int2_rc``
+had been (``doc/failures/int2_trim_floating.rst``). A minimum NMOS driven by the bit's complement
+now ties each free plate to the output on its own side, so the unused capacitor is shorted and
+holds no charge. That change alone did not make the default solver find the slow operating point.
+
+In the ``.ci/run`` of commit ec4fd61, with the bound and KLU, the six tt runs (three inputs and
+three mismatch samples) reached their 96 cycles, and the slow runs found their operating point.
+The run at fast and +0.51 V stopped at 10.26 us, 52.5 periods in and 7 ns after a rising edge,
+inside the bound. So steps of about 65 ps make the stall rarer but do not remove it, and the
+over-long step is not the whole cause. The slow runs and fast -0.48 and 0 V were ended after
+about 47 minutes of CPU without a stall, to give the cores to the tt runs. ``dc_corners`` stays
+in ``signoff/pending`` until every run at every corner ends.

@@ -44,14 +44,15 @@ DAC level.
 
 Every block is a transistor schematic, the conversion control is synthesised to the kit's standard
 cells and simulated as their transistors, and the whole converter runs on transistors at tt, slow
-and fast. Nothing is drawn yet. The whole-converter `dc` runs still stop on a solver stall before
-most of them reach their 96 cycles, so the four `dc` rows have no figure yet. What is not met or not
-built is listed in `signoff/pending`, which CI prints.
+and fast. Nothing is drawn yet. The whole-converter `dc` runs at tt reach their 96 cycles and meet
+`dc_typical`, `dc_mismatch` and `power_typical`. The run at fast and +0.51 V still stops on a solver
+stall, so `dc_corners` has no figure there. What is not met or not built is listed in
+`signoff/pending`, which CI prints.
 
 ### Results
 
 Every figure below is from the schematic netlists on transistors, from `.ci/run` in a fresh clone
-at commit 02da9c6 (`signoff run -j 16 signoff/bathy_zoom.toml`), whose netlists and benches
+at commit ec4fd61 (`signoff run -j 16 signoff/bathy_zoom.toml`), whose netlists and benches
 simulate exactly as those of the present commit. Noise is an estimate from `.noise`.
 Rows of the model, the logic and the flow are not built yet.
 
@@ -67,10 +68,10 @@ Rows of the model, the logic and the flow are not built yet.
 | int2_pm_cm, CMFB phase margin (deg) | >= 55 | 71.6 | 71.6 | 72.8 | met |
 | bias_startup, start-up time (us) | <= 5 | 0 | 0 | 0 | met (within 10% before the ramp ends) |
 | sar_time, conversion and D settled (ns) | <= 90 | | 21.3 | | met on the schematic; the row asks for the drawn core |
-| dc_typical, error of the averaged code (LSB) | <= 0.25 | stopped | | | pending: ngspice stalls (below) |
-| dc_corners, the same at every corner (LSB) | <= 0.25 | stopped | no operating point | stopped | pending: ngspice stalls |
-| dc_mismatch, three mismatch samples (LSB) | <= 0.25 | stopped | | | pending: ngspice stalls |
-| power_typical, supply and references (uW) | <= 600 | stopped | | | pending: ngspice stalls |
+| dc_typical, error of the averaged code (LSB) | <= 0.25 | 0.0117 | | | met (worst of three inputs, below) |
+| dc_corners, the same at every corner (LSB) | <= 0.25 | 0.0117 | no figure | stopped at +0.51 V | pending: ngspice stalls (below) |
+| dc_mismatch, three mismatch samples (LSB) | <= 0.25 | 0.0068 | | | met |
+| power_typical, supply and references (uW) | <= 600 | 388 | | | met |
 
 The `sar` bench at slow also prints the SAR's own last decision, `t_bits_ns`, at 17.4 ns, and no code
 error. The same run printed OTA1 at 322 uW (tt), 201 uW (slow) and 503 uW (fast), OTA2 at 23, 19
@@ -78,11 +79,23 @@ and 26 uW, the bias cell at 16, 10 and 25 uW, and OTA2's output common mode at 6
 The noise splits into OTA1 flicker (6.6, 6.3, 7.2 uVrms) and the resistors with OTA1's thermal
 noise (6.1, 5.9, 6.3 uVrms).
 
-The `dc` runs of that CI run stopped with "timestep too small" at tt 0 V (1.27 us), tt +0.51 V
-(1.67 us), tt -0.48 V (4.80 us), fast -0.48, 0 and +0.51 V (1.37, 1.08 and 0.78 us) and in the three
-mismatch samples (0.30, 6.36 and 6.94 us), and all three slow runs found no operating point with the
-default solver. The cause, a Newton failure on a fast event from which ngspice cannot recover, and what
-has been tried, are in `doc/failures/reference_timestep.rst`, and the simulation time in
+The `dc` runs at tt gave these averaged codes over cycles 24 to 95, where the ideal code is
+8 + vin / 75 mV:
+
+| run | code | error (LSB) | power (uW) | supply, references (uW) |
+|---|---|---|---|---|
+| tt, -0.48 V | 1.6104 | 0.0104 | 388.05 | 372.45, 15.60 |
+| tt, 0 V | 8.0015 | 0.0015 | 386.29 | 372.20, 14.09 |
+| tt, +0.51 V | 14.7883 | 0.0117 | 386.51 | 372.40, 14.11 |
+| tt, 0 V, mismatch sample 1 | 7.9932 | 0.0068 | 375.71 | 361.67, 14.04 |
+| tt, 0 V, mismatch sample 2 | 8.0000 | 0.0000 | 386.56 | 371.02, 15.53 |
+| tt, 0 V, mismatch sample 3 | 8.0000 | 0.0000 | 384.53 | 368.89, 15.64 |
+
+The run at fast and +0.51 V stopped with "timestep too small" at 10.26 us (52.5 periods), 7 ns
+after a rising edge. The slow runs and fast -0.48 and 0 V were ended after about 47 minutes of CPU,
+to give the cores to the tt runs, so they have no figure yet. The stall, a Newton failure on a fast
+event from which ngspice cannot recover, the step bound and KLU that the bench now uses, and what
+else has been tried, are in `doc/failures/reference_timestep.rst`, and the simulation time in
 `doc/simulation_time.rst`.
 
 ## Running it
@@ -92,7 +105,7 @@ Yosys with `read_slang`, Tcl 8.6, make, and `signoff`, the project's sign-off co
 a tool the project needs but does not contain. Only a run whose last line reads SIGNOFF PASS is
 signed off; SIGNOFF OPEN means every failure is on the pending list.
 
-One DC conversion of the whole converter on transistors (about 50 minutes of CPU, see
+One DC conversion of the whole converter on transistors (about 70 minutes of CPU, see
 `doc/simulation_time.rst`; the run can stop on the solver stall described above):
 
     make dc VIN=0.25 CORNER=tt
