@@ -149,7 +149,9 @@ in ``signoff/pending``.
        the ``.ci/run`` at commit ec4fd61 reached their 96 cycles (``dc_typical`` 0.0117 LSB,
        ``dc_mismatch`` 0.0068 LSB, ``power_typical`` 388 uW, schematic), and the slow operating
        point converges. The run at fast and +0.51 V still stopped at 10.26 us, inside the bound,
-       so the stall is rarer but not removed, and ``dc_corners`` stays in ``signoff/pending``.
+       so the stall is rarer but not removed, and ``dc_corners`` stays in ``signoff/pending``. In
+       the ``.ci/run`` at commit 61a1a4b the other eight ``dc_corners`` runs ended (worst 0.0117
+       LSB) and fast +0.51 V stopped at the same time.
        Each tt run took about 70 minutes of CPU, against the 20-minute step. Pilots before and
        after each change are in ``doc/simulation_time.rst``.
    * - R2

@@ -195,3 +195,8 @@ and 0 V, which had not stalled, were ended, and the six tt runs went on alone. T
 end 93 to 95 minutes after they started, at about 70 minutes of CPU each (a figure read from
 ``ps`` 2 to 3 minutes before each ended). That is 3.5 times the 20-minute step and nearly nine
 times the 8-minute budget.
+
+In the ``.ci/run`` at commit 61a1a4b, with the same netlists and deck, all twelve started at once
+again. Fast +0.51 V stopped at 10.26 us as before, and the other eleven ended 88 to 97 minutes
+after the start. The two that ended last had 62 minutes of CPU 7 minutes before their end. The
+whole CI run took 97 minutes on the 8 cores.

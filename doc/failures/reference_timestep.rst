@@ -117,5 +117,6 @@ three mismatch samples) reached their 96 cycles, and the slow runs found their o
 The run at fast and +0.51 V stopped at 10.26 us, 52.5 periods in and 7 ns after a rising edge,
 inside the bound. So steps of about 65 ps make the stall rarer but do not remove it, and the
 over-long step is not the whole cause. The slow runs and fast -0.48 and 0 V were ended after
-about 47 minutes of CPU without a stall, to give the cores to the tt runs. ``dc_corners`` stays
-in ``signoff/pending`` until every run at every corner ends.
+about 47 minutes of CPU without a stall, to give the cores to the tt runs. In the ``.ci/run`` of commit 61a1a4b,
+with the same netlists and deck, all eleven other runs ended, and fast +0.51 V stopped at exactly
+10.26 us again. ``dc_corners`` stays in ``signoff/pending`` until every run at every corner ends.

@@ -52,7 +52,7 @@ stall, so `dc_corners` has no figure there. What is not met or not built is list
 ### Results
 
 Every figure below is from the schematic netlists on transistors, from `.ci/run` in a fresh clone
-at commit ec4fd61 (`signoff run -j 16 signoff/bathy_zoom.toml`), whose netlists and benches
+at commit 61a1a4b (`signoff run -j 16 signoff/bathy_zoom.toml`), whose netlists and benches
 simulate exactly as those of the present commit. Noise is an estimate from `.noise`.
 Rows of the model, the logic and the flow are not built yet.
 
@@ -69,7 +69,7 @@ Rows of the model, the logic and the flow are not built yet.
 | bias_startup, start-up time (us) | <= 5 | 0 | 0 | 0 | met (within 10% before the ramp ends) |
 | sar_time, conversion and D settled (ns) | <= 90 | | 21.3 | | met on the schematic; the row asks for the drawn core |
 | dc_typical, error of the averaged code (LSB) | <= 0.25 | 0.0117 | | | met (worst of three inputs, below) |
-| dc_corners, the same at every corner (LSB) | <= 0.25 | 0.0117 | no figure | stopped at +0.51 V | pending: ngspice stalls (below) |
+| dc_corners, the same at every corner (LSB) | <= 0.25 | 0.0117 | 0.0059 | 0.0104, stopped at +0.51 V | pending: ngspice stalls (below) |
 | dc_mismatch, three mismatch samples (LSB) | <= 0.25 | 0.0068 | | | met |
 | power_typical, supply and references (uW) | <= 600 | 388 | | | met |
 
@@ -79,7 +79,7 @@ and 26 uW, the bias cell at 16, 10 and 25 uW, and OTA2's output common mode at 6
 The noise splits into OTA1 flicker (6.6, 6.3, 7.2 uVrms) and the resistors with OTA1's thermal
 noise (6.1, 5.9, 6.3 uVrms).
 
-The `dc` runs at tt gave these averaged codes over cycles 24 to 95, where the ideal code is
+The `dc` runs gave these averaged codes over cycles 24 to 95, where the ideal code is
 8 + vin / 75 mV:
 
 | run | code | error (LSB) | power (uW) | supply, references (uW) |
@@ -90,13 +90,17 @@ The `dc` runs at tt gave these averaged codes over cycles 24 to 95, where the id
 | tt, 0 V, mismatch sample 1 | 7.9932 | 0.0068 | 375.71 | 361.67, 14.04 |
 | tt, 0 V, mismatch sample 2 | 8.0000 | 0.0000 | 386.56 | 371.02, 15.53 |
 | tt, 0 V, mismatch sample 3 | 8.0000 | 0.0000 | 384.53 | 368.89, 15.64 |
+| slow, -0.48 V | 1.6059 | 0.0059 | 248.71 | 233.86, 14.85 |
+| slow, 0 V | 7.9977 | 0.0023 | 246.48 | 233.41, 13.07 |
+| slow, +0.51 V | 14.7995 | 0.0005 | 246.77 | 233.68, 13.10 |
+| fast, -0.48 V | 1.6104 | 0.0104 | 597.44 | 581.05, 16.39 |
+| fast, 0 V | 8.0000 | 0.0000 | 595.66 | 580.68, 14.98 |
 
 The run at fast and +0.51 V stopped with "timestep too small" at 10.26 us (52.5 periods), 7 ns
-after a rising edge. The slow runs and fast -0.48 and 0 V were ended after about 47 minutes of CPU,
-to give the cores to the tt runs, so they have no figure yet. The stall, a Newton failure on a fast
-event from which ngspice cannot recover, the step bound and KLU that the bench now uses, and what
-else has been tried, are in `doc/failures/reference_timestep.rst`, and the simulation time in
-`doc/simulation_time.rst`.
+after a rising edge, at exactly the same time in two CI runs. The whole `.ci/run` took 97 minutes
+on 8 cores. The stall, a Newton failure on a fast event from which ngspice cannot recover, the
+step bound and KLU that the bench now uses, and what else has been tried, are in
+`doc/failures/reference_timestep.rst`, and the simulation time in `doc/simulation_time.rst`.
 
 ## Running it
 
