@@ -69,14 +69,16 @@ xloadb bs_b bs vdd 0 sg13g2_inv_1
 .tran {tclk/8} {96.5*tclk} 0 {tclk/40}
 
 * Step bound where a comparator can fire. A failed Newton solve is retried by ngspice from the
-* diverged iterate, so one over-long step at a comparator or flip-flop edge ends the run
-* (doc/failures/reference_timestep.rst). Two behavioural sources, each into its own 1 pF to
-* ground and connected to nothing in the converter, carry a 1 GHz sine and cosine from 2 ns
-* before each rising edge to 25 ns after it (the SAR) and from 2 ns before to 6 ns after each
-* falling edge (the unit flip-flops), with 1 ns raised-cosine ramps. The truncation-error control
-* on their capacitors holds every step there to about 60 to 70 ps, well under the 150 to 280 ps
-* steps on which every traced stall began; outside the windows both sources sit at 0 V and bound
-* nothing. On 4.5-period pilots k, bs and the integrator outputs moved by under 0.03 mV.
+* diverged iterate, so one failed solve at a comparator or flip-flop edge ends the run, and
+* shorter steps there make that rarer without removing it (doc/failures/reference_timestep.rst).
+* Two behavioural sources, each into its own 1 pF to ground and connected to nothing in the
+* converter, carry a 1 GHz sine and cosine from 2 ns before each rising edge to 25 ns after it
+* (the SAR) and from 2 ns before to 6 ns after each falling edge (the unit flip-flops), with 1 ns
+* raised-cosine ramps. On 4.5-period pilots the truncation-error control on their capacitors held
+* the steps there to a median of 57 ps and about 80 ps at most, except one step a period of 150 to
+* 570 ps ending on the clock source's corner 0.5 ns before the rising edge. The traced stalls
+* began on steps of 150 to 280 ps inside the SAR. Outside the windows both sources sit at 0 V and
+* bound nothing. On the same pilots k, bs and the integrator outputs moved by under 0.03 mV.
 .param fstep=1g
 .func qph(t) {t - tclk/2 + 2n - tclk*floor((t - tclk/2 + 2n)/tclk)}
 .func rampw(p,a,b) {(p<a-1n || p>b+1n) ? 0 : (p<a ? 0.5-0.5*cos(pi*(p-a+1n)/1n) : (p>b ? 0.5+0.5*cos(pi*(p-b)/1n) : 1))}

@@ -141,8 +141,9 @@ in ``signoff/pending``.
        transmission gate with its clearing path opened, and the conversion control has 368
        transistors with set-reset step flags in place of its three flip-flops. The bench runs
        at ``reltol=3e-4 trtol=14``, checked against ``reltol=1e-4``, with each reference
-       capacitor below its ESR and ESL, with KLU, and with the step bounded to about 65 ps where
-       a comparator or the unit flip-flops can switch. The deselected trim plates of ``int1_rc``
+       capacitor below its ESR and ESL, with KLU, and with the step bounded (median 57 ps, about 80 ps at
+       most but for one longer step a period before the rising edge) where a comparator or the
+       unit flip-flops can switch. The deselected trim plates of ``int1_rc``
        are tied to their outputs, so no plate floats at DC.
      - Partly closed. With KLU and a step bound from 2 ns before to 25 ns after each rising edge
        and around each falling edge (``doc/failures/reference_timestep.rst``), the six tt runs of

@@ -166,15 +166,17 @@ no bound, default solver   fast 0.51  308   62    33    15,363      261
 
 None of these stalled. Both decks had stalled at 0.30 and 0.78 us in our earlier pilots, before
 the ``int1_rc`` trim plates were tied, so the unbounded runs passing here shows once more that a
-change of the netlist moves the stalls. The rest column grows with the bound because the steps
-grow back only by a factor of two a step after each window. At 0.7 GHz KLU gave the same k, bs and
+change of the netlist moves the stalls. We have not traced why the rest column grows with the
+bound. At 0.7 GHz KLU gave the same k, bs and
 integrator outputs as the default solver to within 1e-6 mV, and the 1 GHz bound moved them by
-under 0.03 mV against the unbounded run. The bench takes 1 GHz with KLU, about 1.1 times the CPU
-of the unbounded run. In our earlier pilots of the previous netlist, 1.6 GHz took 1.8 times the
+under 0.03 mV against the unbounded run. The bench takes 1 GHz with KLU, which we estimate
+at about 1.1 times the CPU of the unbounded run (1 GHz with KLU was not piloted). In our earlier pilots of the previous netlist, 1.6 GHz took 1.8 times the
 iterations of the unbounded run and a 50 ps bound on every step about 4,000 points a period.
 
-With KLU the operating point converges at slow for all three inputs (gmin stepping, then one
-period of transient on each).
+With KLU and the 1 GHz bound the operating point converges at slow for all three inputs (gmin
+stepping, then one period of transient on each). In the 1 GHz pilots the steps in the windows
+had a median of 57 ps and were about 80 ps at most, except one step a period of 150 to 570 ps
+ending on the clock source's corner 0.5 ns before the rising edge.
 
 The 96-cycle runs
 -----------------

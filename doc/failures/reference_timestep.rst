@@ -81,8 +81,8 @@ We dumped every node of the failed slow operating point and of a transient stall
 NaN, and before that the rppd models warned that their internal nodes stood more than their
 ``vmax`` (about 1e10 V) from the body. So the failed Newton solve does not stop near the answer.
 It runs away to voltages that no device model can evaluate, and every retry then starts from NaN.
-No setting that acts on the retries (``itl4``, ``gmin``, ``chgtol``) can help. What helps is a
-first step short enough that its Newton solve converges.
+More iterations for the retries (``itl4``) did not help, and we expect a first step short enough
+for its Newton solve to converge to help more.
 
 Step bound where a comparator can fire
 --------------------------------------
@@ -95,17 +95,20 @@ the unit flip-flops, which load at the falling edge. The ``dc`` bench therefore 
 there. Two behavioural sources, each into its own 1 pF capacitor to ground and connected to
 nothing in the converter, carry a sine and a cosine from 2 ns before each rising edge to 25 ns
 after it and from 2 ns before to 6 ns after each falling edge, and are 0 V elsewhere. The
-truncation-error control of their capacitors then limits every step in those windows to about
-0.06 periods of the sine, whatever the converter does. On a calibration deck the largest step
-was 35 ps at 2 GHz and 44 ps at 1.6 GHz, and it scales as one over the frequency.
+truncation-error control of their capacitors then limits the steps in those windows to a fraction
+of the sine's period. On a calibration deck the largest step was 35 ps at 2 GHz and 44 ps at
+1.6 GHz, and it scales as one over the frequency.
 
-At 1.6 GHz both decks that had stalled first in our earlier pilots (tt mismatch sample 1 at
-0.30 us, fast +0.51 V at 0.78 us) ran 5 periods, at 1.8 times the iterations of the unbounded run.
-The bench uses 1 GHz, which bounds the steps at about 65 ps, and KLU, which gave the same k, bs and
-integrator outputs as the default solver (within 1e-6 mV over 4.5 periods) in 16% less CPU and
-finds the operating point at slow, where the default solver fails. Together they cost about 1.1
-times the unbounded run with the default solver (``doc/simulation_time.rst``). The bound moved k,
-bs and the integrator outputs by under 0.03 mV on 4.5-period pilots.
+At 1.6 GHz both decks that had stalled first in our earlier pilots (tt mismatch sample 1 at 0.30
+us, fast +0.51 V at 0.78 us) ran 5 periods, at 1.8 times the iterations of the unbounded run. The
+bench uses 1 GHz and KLU. On the 4.5-period 1 GHz pilots the steps in the windows had a median of
+57 ps and were about 80 ps at most, except one step a period of 150 to 570 ps that ended on the
+clock source's corner 0.5 ns before the rising edge. KLU gave the same k, bs and integrator outputs
+as the default solver (within 1e-6 mV over 4.5 periods) in 16% less CPU and finds the operating
+point at slow, where the default solver fails. We estimate the two together at about 1.1 times the
+CPU of the unbounded run with the default solver, from the 1 GHz pilot and the KLU saving measured
+at 0.7 GHz; 1 GHz with KLU was not piloted (``doc/simulation_time.rst``). The bound moved k, bs and
+the integrator outputs by under 0.03 mV on 4.5-period pilots.
 
 The deselected trim plates of ``int1_rc`` were also left floating at DC, as those of ``int2_rc``
 had been (``doc/failures/int2_trim_floating.rst``). A minimum NMOS driven by the bit's complement
@@ -113,10 +116,10 @@ now ties each free plate to the output on its own side, so the unused capacitor 
 holds no charge. That change alone did not make the default solver find the slow operating point.
 
 In the ``.ci/run`` of commit ec4fd61, with the bound and KLU, the six tt runs (three inputs and
-three mismatch samples) reached their 96 cycles, and the slow runs found their operating point.
-The run at fast and +0.51 V stopped at 10.26 us, 52.5 periods in and 7 ns after a rising edge,
-inside the bound. So steps of about 65 ps make the stall rarer but do not remove it, and the
-over-long step is not the whole cause. The slow runs and fast -0.48 and 0 V were ended after
-about 47 minutes of CPU without a stall, to give the cores to the tt runs. In the ``.ci/run`` of commit 61a1a4b,
-with the same netlists and deck, all eleven other runs ended, and fast +0.51 V stopped at exactly
-10.26 us again. ``dc_corners`` stays in ``signoff/pending`` until every run at every corner ends.
+three mismatch samples) reached their 96 cycles, and the slow runs found their operating point. The
+run at fast and +0.51 V stopped at 10.26 us, 52.5 periods in and 7 ns after a rising edge, inside
+the bound. So the bounded steps make the stall rarer but do not remove it, and the over-long step
+is not the whole cause. The slow runs and fast -0.48 and 0 V were ended after about 47 minutes of
+CPU without a stall, to give the cores to the tt runs. In the ``.ci/run`` of commit 61a1a4b, with
+the same netlists and deck, all eleven other runs ended, and fast +0.51 V stopped at exactly 10.26
+us again. ``dc_corners`` stays in ``signoff/pending`` until every run at every corner ends.
