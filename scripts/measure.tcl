@@ -176,3 +176,87 @@ proc measure::cycle_outputs {table vdd first_read period first last} {
     }
     return $outputs
 }
+
+# Differences plus - minus of two columns at the read time of cycles first..last, as for
+# cycle_outputs
+proc measure::cycle_differences {table plus minus first_read period first last} {
+    lassign $table names rows
+    set columns {}
+    foreach name [list $plus $minus] {
+        set column [lsearch -exact $names $name]
+        if {$column < 0} {
+            error "cycle_differences: no column $name"
+        }
+        lappend columns $column
+    }
+    lassign $columns high low
+    set values {}
+    set row 0
+    for {set cycle $first} {$cycle <= $last} {incr cycle} {
+        set when [expr {$first_read + $cycle * $period}]
+        while {$row < [llength $rows] && [lindex $rows $row 0] < $when - 1e-12} {
+            incr row
+        }
+        if {$row >= [llength $rows] || abs([lindex $rows $row 0] - $when) > 1e-12} {
+            error "cycle_differences: no sample at [format %.4g $when] s for cycle $cycle"
+        }
+        lappend values [expr {[lindex $rows $row $high] - [lindex $rows $row $low]}]
+    }
+    return $values
+}
+
+# Largest |plus - minus| over the rows from start to stop (both in seconds)
+proc measure::peak_difference {table plus minus start stop} {
+    lassign $table names rows
+    set high [lsearch -exact $names $plus]
+    set low [lsearch -exact $names $minus]
+    if {$high < 0 || $low < 0} {
+        error "peak_difference: no column $plus or $minus"
+    }
+    if {$stop <= $start} {
+        error "peak_difference: empty window $start to $stop"
+    }
+    set peak -1
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time < $start || $time > $stop} {
+            continue
+        }
+        set value [expr {abs([lindex $row $high] - [lindex $row $low])}]
+        if {$value > $peak} {
+            set peak $value
+        }
+    }
+    if {$peak < 0} {
+        error "peak_difference: no rows between $start and $stop"
+    }
+    if {[lindex $rows end 0] < $stop - 1e-12} {
+        error "peak_difference: the table ends at [lindex $rows end 0] s, before $stop s"
+    }
+    return $peak
+}
+
+# Cycles after the start of a list until the loop is back: from that cycle on every output lies
+# within tolerance of target and every first-integrator difference within swing. The last
+# cycle must qualify, or the loop never came back in the record.
+proc measure::recovery_cycles {outputs differences target tolerance swing} {
+    if {[llength $outputs] == 0 || [llength $outputs] != [llength $differences]} {
+        error "recovery_cycles: [llength $outputs] outputs against [llength $differences] differences"
+    }
+    set back [llength $outputs]
+    for {set index [expr {[llength $outputs] - 1}]} {$index >= 0} {incr index -1} {
+        set output [lindex $outputs $index]
+        set difference [lindex $differences $index]
+        if {![string is double -strict $output] || ![string is double -strict $difference]} {
+            error "recovery_cycles: '$output' or '$difference' is not a number"
+        }
+        if {abs($output - $target) > $tolerance || abs($difference) > $swing} {
+            break
+        }
+        set back $index
+    }
+    if {$back == [llength $outputs]} {
+        error "recovery_cycles: not back by the last cycle"
+    }
+    return $back
+}

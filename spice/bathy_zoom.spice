@@ -2,28 +2,78 @@
 .subckt bathy_zoom vdd vss vinp vinn vrefp vrefn clk rst_n
 + trim1[2] trim1[1] trim1[0] trim2[2] trim2[1] trim2[0] k[3] k[2] k[1] k[0] bs
 
+* Reset release on a rising edge
+* rst_n clears everything at once, but the converter leaves reset only on the rising edge after
+* rst_n returns, so the SAR always gets a whole high phase for its first conversion, wherever in
+* the period rst_n rises.
+xclkinv clkb clk vdd vss sg13g2_inv_1
+xsync clkb rst_n vdd vss rst_sync rst_syncb vdd vss dac_drv
+
 * bias currents and common mode
 xbias vrefp vrefn ibias1 ibias2 vcm vdd vss bias
 
 * first integrator; the DAC array with L units on vrefn feeds sump
 xint1 vinp vinn sump sumn y1p y1n trim1[2] trim1[1] trim1[0] hold vcm ibias1 vdd vss int1
-xdac clk rst_n d[17] d[16] d[15] d[14] d[13] d[12] d[11] d[10] d[9] d[8] d[7] d[6] d[5] d[4]
+xdac clk rst_sync d[17] d[16] d[15] d[14] d[13] d[12] d[11] d[10] d[9] d[8] d[7] d[6] d[5] d[4]
 + d[3] d[2] d[1] d[0] vrefp vrefn sumn sump vdd vss dac
 
 * second integrator and feed-forward summer
 xint2 y1p y1n y2p y2n trim2[2] trim2[1] trim2[0] hold vcm ibias2 vdd vss int2
 xsummer y1p y1n y2p y2n bsb bs qp qn vss summer
 
-* Both integrators are held, their capacitors shorted, until the first falling edge after reset
-* loads a converted D, so the loop never integrates the reset level's residue
-xrun clk rst_n vdd vss run hold vdd vss dac_drv
+* Both integrators are held, their capacitors shorted, until one period after the first falling
+* edge that loads a converted D, so the loop starts from the same state after any reset
+xrun1 clk rst_sync vdd vss run1 run1b vdd vss dac_drv
+xrun2 clk rst_sync run1 vss run hold vdd vss dac_drv
 
 * fine comparator, and the direct-path flip-flop that also gives bs
 xcomp clk qp qn bsf bsfb vdd vss fine_comp
-xdirect clk rst_n bsf vss bs bsb vdd vss dac_drv
+xdirect clk rst_sync bsf vss bs bsb vdd vss dac_drv
 
 * coarse SAR and conversion control
-xcoarse vinp vinn vrefp vrefn vcm clk rst_n bsf k[3] k[2] k[1] k[0]
+xcoarse vinp vinn vrefp vrefn vcm clk rst_sync bsf k[3] k[2] k[1] k[0]
 + d[17] d[16] d[15] d[14] d[13] d[12] d[11] d[10] d[9] d[8] d[7] d[6] d[5] d[4] d[3] d[2] d[1] d[0]
 + vdd vss coarse
+
+* Estimated wire loads of the long nets, 0.1 fF per um of route, until the top level is drawn.
+* The unit array is taken as 36 units of four folded 694 um segments, about 0.6 by 0.7 mm, with
+* the flip-flops along its top edge and the integrators, SAR and control beside it.
+* summing nodes across the array, 0.8 mm
+xw_sump sump vss cparasitic C=80f
+xw_sumn sumn vss cparasitic C=80f
+* reference rails along the array, 1 mm
+xw_vrefp vrefp vss cparasitic C=100f
+xw_vrefn vrefn vss cparasitic C=100f
+* clock to the SAR, comparator, control and the 22 flip-flops, 1.2 mm
+xw_clk clk vss cparasitic C=120f
+* unit data from the control to each flip-flop, 0.3 mm
+xw_d0 d[0] vss cparasitic C=30f
+xw_d1 d[1] vss cparasitic C=30f
+xw_d2 d[2] vss cparasitic C=30f
+xw_d3 d[3] vss cparasitic C=30f
+xw_d4 d[4] vss cparasitic C=30f
+xw_d5 d[5] vss cparasitic C=30f
+xw_d6 d[6] vss cparasitic C=30f
+xw_d7 d[7] vss cparasitic C=30f
+xw_d8 d[8] vss cparasitic C=30f
+xw_d9 d[9] vss cparasitic C=30f
+xw_d10 d[10] vss cparasitic C=30f
+xw_d11 d[11] vss cparasitic C=30f
+xw_d12 d[12] vss cparasitic C=30f
+xw_d13 d[13] vss cparasitic C=30f
+xw_d14 d[14] vss cparasitic C=30f
+xw_d15 d[15] vss cparasitic C=30f
+xw_d16 d[16] vss cparasitic C=30f
+xw_d17 d[17] vss cparasitic C=30f
+* integrator outputs to the next stage and the summer, 0.25 mm
+xw_y1p y1p vss cparasitic C=25f
+xw_y1n y1n vss cparasitic C=25f
+xw_y2p y2p vss cparasitic C=25f
+xw_y2n y2n vss cparasitic C=25f
+* common mode and bias lines from the bias cell, 0.5 mm
+xw_vcm vcm vss cparasitic C=50f
+xw_ibias1 ibias1 vss cparasitic C=30f
+xw_ibias2 ibias2 vss cparasitic C=50f
+* fine bit to the control and the direct path, 0.2 mm
+xw_bsf bsf vss cparasitic C=20f
 .ends bathy_zoom

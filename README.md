@@ -31,14 +31,18 @@ The top cell is `bathy_zoom` in `spice/bathy_zoom.spice`.
 | vinp, vinn | input | differential input, 1.2 Vpp full scale at 0.6 V common mode |
 | vrefp, vrefn | input | references, 0.9 V and 0.3 V, decoupled at the pins |
 | clk | input | 5.12 MHz clock; the SAR samples and the fine comparator fires on the rising edge |
-| rst_n | input | asynchronous reset, low active: DAC level 8, both integrators held |
+| rst_n | input | reset, low active: DAC level 8, both integrators held; asserted at once, released on the rising edge after rst_n rises |
 | trim1[2:0], trim2[2:0] | input | static trim codes of C1 and C2, nominal code 3 |
 | k[3:0] | output | coarse code, changes at the falling edge |
 | bs | output | fine bit, changes at the falling edge together with k |
 
-The output sample is y = k - 1 + 3 bs, read as a pair (k, bs) before the next rising edge. Both
-integrators are held until the first falling edge after reset, which loads the first converted
-DAC level.
+The output sample is y = k - 1 + 3 bs, read as a pair (k, bs) before the next rising edge.
+
+Reset takes effect as soon as rst_n falls, and the converter leaves it on the first rising edge of
+clk after rst_n has risen, so the SAR always has a whole high phase for its first conversion. The
+falling edge that follows loads the first converted DAC level, and both integrators are released
+one period later. Hold rst_n low for at least one clock period (195.3 ns). Shorter pulses have not
+been simulated.
 
 ## Status
 
