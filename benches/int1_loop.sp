@@ -1,5 +1,7 @@
 int1_loop: differential and CMFB loop gain of the first integrator with its real load
 
+.param trim1_code=3 trim2_code=3
+
 * Both loops are broken with Tian's two-injection method, which keeps the operating point and
 * accounts for loading on both sides. The differential probe sits between OTA1's outputs and
 * the integrator network. The CM loop is inside OTA1, so its probe replaces the cell's RG
@@ -23,12 +25,13 @@ vin_src vin_s 0 {vcm}
 rinp vin_s vinp 50
 rinn vin_s vinn 50
 
-* trim at the nominal code 3
-vtrim_hi trim_hi 0 {vdd}
-vtrim_lo trim_lo 0 0
+* trim bits
+vtrim1_2 trim1_2 0 {vdd * floor(trim1_code / 4)}
+vtrim1_1 trim1_1 0 {vdd * (floor(trim1_code / 2) - 2 * floor(trim1_code / 4))}
+vtrim1_0 trim1_0 0 {vdd * (trim1_code - 2 * floor(trim1_code / 2))}
 
 * first integrator, OTA outputs opened by the probes
-xrc vinp vinn sump sumn outp_l outn_l trim_lo trim_hi trim_hi 0 vdd 0 int1_rc
+xrc vinp vinn sump sumn outp_l outn_l trim1_2 trim1_1 trim1_0 0 vdd 0 int1_rc
 xota sump sumn outp outn vcm ibias1 vdd_ota 0 ota1
 vdd_ota vdd_ota 0 {vdd}
 vprobe_p outp_l outp dc 0 ac 0

@@ -1,5 +1,7 @@
 int1_noise: input-referred noise of the first integrator, 20 Hz to 20 kHz
 
+.param trim1_code=3 trim2_code=3
+
 * An estimate from .noise with the default sparse solver (KLU breaks .noise). R_in, the 18+18
 * DAC units and OTA1 all contribute. The split prints OTA1's flicker noise apart from the rest,
 * which is the thermal noise of the resistors and of OTA1.
@@ -23,12 +25,13 @@ vinn_src vinn_s 0 {vcm}
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
-* trim at the nominal code 3
-vtrim_hi trim_hi 0 {vdd}
-vtrim_lo trim_lo 0 0
+* trim bits
+vtrim1_2 trim1_2 0 {vdd * floor(trim1_code / 4)}
+vtrim1_1 trim1_1 0 {vdd * (floor(trim1_code / 2) - 2 * floor(trim1_code / 4))}
+vtrim1_0 trim1_0 0 {vdd * (trim1_code - 2 * floor(trim1_code / 2))}
 
 * first integrator
-xrc vinp vinn sump sumn outp outn trim_lo trim_hi trim_hi 0 vdd 0 int1_rc
+xrc vinp vinn sump sumn outp outn trim1_2 trim1_1 trim1_0 0 vdd 0 int1_rc
 xota sump sumn outp outn vcm ibias1 vdd 0 ota1
 
 * DAC at level 9, half the units on each reference, ctl held by sources

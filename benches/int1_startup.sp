@@ -2,6 +2,8 @@ int1_startup: output common mode of the first integrator after a supply ramp
 
 .include spice/int1.spice
 
+.param trim1_code=3 trim2_code=3
+
 * supply and references ramp from 0 V in 1 us, the references behind their 5 ohm and 100 nF
 vdd vdd 0 pwl(0 0 1u {vdd})
 vrefp_src vrefp_s 0 pwl(0 0 1u {vrefp})
@@ -20,9 +22,11 @@ vin_src vin_s 0 pwl(0 0 1u {vcm})
 rinp vin_s vinp 50
 rinn vin_s vinn 50
 
-* trim at the nominal code 3
-vtrim_lo trim_lo 0 0
-xint1 vinp vinn sump sumn outp outn trim_lo vdd vdd 0 vcm ibias1 vdd 0 int1
+* trim bits, ramping with the supply
+vtrim1_2 trim1_2 0 pwl(0 0 1u {vdd * floor(trim1_code / 4)})
+vtrim1_1 trim1_1 0 pwl(0 0 1u {vdd * (floor(trim1_code / 2) - 2 * floor(trim1_code / 4))})
+vtrim1_0 trim1_0 0 pwl(0 0 1u {vdd * (trim1_code - 2 * floor(trim1_code / 2))})
+xint1 vinp vinn sump sumn outp outn trim1_2 trim1_1 trim1_0 0 vcm ibias1 vdd 0 int1
 
 * DAC at level 9, half the units on each reference, ctl held by sources
 vctl_lo ctl_lo 0 0

@@ -1,5 +1,7 @@
 * Second integrator: loop phase margins, output common mode and swing
 
+.param trim1_code=3 trim2_code=3
+
 * Supplies, bias and the first integrator's outputs
 vdd vdd 0 {vdd}
 vddota vddota 0 {vdd}
@@ -14,8 +16,11 @@ vint1 v1 0 {vcm}
 
 * Integrator under test, built from its two cells as in spice/int2.spice so that the loop can be
 * broken between the RC network and the OTA gates
-* trim code 3 (nominal)
-xrc v1 v1 sump sumn outp outn 0 vdd vdd 0 vdd 0 int2_rc
+* trim bits
+vtrim2_2 trim2_2 0 {vdd * floor(trim2_code / 4)}
+vtrim2_1 trim2_1 0 {vdd * (floor(trim2_code / 2) - 2 * floor(trim2_code / 4))}
+vtrim2_0 trim2_0 0 {vdd * (trim2_code - 2 * floor(trim2_code / 2))}
+xrc v1 v1 sump sumn outp outn trim2_2 trim2_1 trim2_0 0 vdd 0 int2_rc
 vinjp gp sump dc 0 ac 0
 vinjn gn sumn dc 0 ac 0
 iinjp 0 gp dc 0 ac 0

@@ -1,6 +1,8 @@
-trim: unity-gain frequency of the first integrator at the nominal trim code
+trim: unity-gain frequency of the first integrator at the picked trim code and at the nominal one
 
 .include spice/int1.spice
+
+.param trim1_code=3 trim2_code=3
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -21,12 +23,14 @@ vinn_src vinn_s 0 dc {vcm} ac -0.5
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
-* No trim search exists yet, so this bench runs at the nominal code 3.
-vtrim_hi trim_hi 0 {vdd}
+* trim bits
+vtrim1_2 trim1_2 0 {vdd * floor(trim1_code / 4)}
+vtrim1_1 trim1_1 0 {vdd * (floor(trim1_code / 2) - 2 * floor(trim1_code / 4))}
+vtrim1_0 trim1_0 0 {vdd * (trim1_code - 2 * floor(trim1_code / 2))}
 vtrim_lo trim_lo 0 0
 
 * first integrator
-xint1 vinp vinn sump sumn outp outn trim_lo trim_hi trim_hi 0 vcm ibias1 vdd 0 int1
+xint1 vinp vinn sump sumn outp outn trim1_2 trim1_1 trim1_0 0 vcm ibias1 vdd 0 int1
 
 * DAC at level 9, half the units on each reference, ctl held by sources
 vctl_hi ctl_hi 0 {vdd}
@@ -104,16 +108,26 @@ echo r_in_kohm = $&r_in_kohm
 echo rin_ratio_p_pct = $&rin_ratio_p_pct
 echo rin_ratio_n_pct = $&rin_ratio_n_pct
 
-* The UGF is read from the AC transfer, so a step-response fit can later take its place.
+* UGF at the picked code, then the spread at the nominal code 3
 save outp outn
-ac dec 100 100k 3meg
+ac dec 200 100k 3meg
 let gain = abs(v(outp) - v(outn))
 meas ac f_ugf when gain=1 fall=1
-let ugf_spread_pct = (f_ugf / 552.6e3 - 1) * 100
-let ugf_err_pct = abs(ugf_spread_pct)
+let ugf_err_signed_pct = (f_ugf / 552.6e3 - 1) * 100
+let ugf_err_pct = abs(ugf_err_signed_pct)
 let ugf_khz = f_ugf / 1e3
 echo ugf_err_pct = $&ugf_err_pct
-echo ugf_spread_pct = $&ugf_spread_pct
+echo ugf_err_signed_pct = $&ugf_err_signed_pct
 echo ugf_khz = $&ugf_khz
+
+alterparam trim1_code = 3
+reset
+ac dec 200 100k 3meg
+let gain_nominal = abs(v(outp) - v(outn))
+meas ac f_ugf_nominal when gain_nominal=1 fall=1
+let ugf_spread_pct = (f_ugf_nominal / 552.6e3 - 1) * 100
+let ugf_nominal_khz = f_ugf_nominal / 1e3
+echo ugf_spread_pct = $&ugf_spread_pct
+echo ugf_nominal_khz = $&ugf_nominal_khz
 .endc
 .end
