@@ -186,19 +186,47 @@ proc trim::pick {tau} {
 }
 
 # Picks a code for each fitted tau, given as a dict name -> tau. Returns a dict name -> {code
-# error} and the name of the worst one, which the order of the dict must not change.
+# error} and the name of the worst one.
 proc trim::pick_all {taus} {
     if {[dict size $taus] == 0} {
         error "pick_all: no fits"
     }
     set picks [dict create]
     set worst {}
-    foreach name [lsort [dict keys $taus]] {
-        set pick [pick [dict get $taus $name]]
+    dict for {name tau} $taus {
+        set pick [pick $tau]
         dict set picks $name $pick
         if {$worst eq {} || abs([lindex $pick 1]) > abs([lindex [dict get $picks $worst] 1])} {
             set worst $name
         }
     }
     return [list $picks $worst]
+}
+
+# Fits and picks from saved step waveforms, one line a file, then the worst
+proc trim::main {paths} {
+    variable step_time
+    variable step_volts
+    if {[llength $paths] == 0} {
+        error "usage: tclsh scripts/trim.tcl STEP_FILE..."
+    }
+    set taus [dict create]
+    foreach path $paths {
+        set fit [fit_lag [measure::read_table $path] vout $step_time $step_volts]
+        dict set taus $path [dict get $fit tau]
+    }
+    lassign [pick_all $taus] picks worst
+    dict for {path pick} $picks {
+        lassign $pick code error
+        puts [format "%s: tau %.2f ns, code %d, predicted UGF error %+.2f%%" \
+            $path [expr {1e9 * [dict get $taus $path]}] $code [expr {100 * $error}]]
+    }
+    puts "worst: $worst"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {trim::main $argv} message]} {
+        puts stderr "trim: $message"
+        exit 1
+    }
 }
