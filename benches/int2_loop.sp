@@ -56,7 +56,7 @@ vrin rin 0 dc {vcm+0.1}
 vrsum rsum 0 dc {vcm} ac 0
 vrout rout 0 dc {vcm} ac 1
 vrfix rfix 0 {vcm}
-xrcw rin rfix rsum rfix rfix rout 0 vdd vdd 0 vdd 0 int2_rc
+xrcw rin rfix rsum rfix rfix rout trim2_2 trim2_1 trim2_0 0 vdd 0 int2_rc
 
 * The integrating capacitors leave the outputs open-loop at DC
 .nodeset v(outp)=0.6 v(outn)=0.6 v(olop)=0.6 v(olon)=0.6
@@ -159,7 +159,7 @@ echo rs1_kohm = $&rs1_kohm
 echo rs2_over_rs1 = $&rs2_ratio
 echo rs0_over_rs1 = $&rs0_ratio
 
-* R2 from 100 mV across it, C2 at code 3 from the current into the summing node
+* R2 from 100 mV across it, C2 at trim2_code from the current into the summing node
 let r2 = 0.1/(-i(vrin))
 set r2 = $&r2
 ac lin 1 100k 100k
