@@ -71,7 +71,7 @@ Findings
      - medium
      - C = Cfix (1 + 0.075 n) with Cfix = 0.8163 Cnom, so codes 0 to 7 span 0.816 to 1.245 and code 3
        is nominal.
-     - ``trim`` at the nominal code: -4.8, -21.1 and +16.2% at tt, slow and fast, and codes 0 and 7 move the unity-gain frequency by +22.5% and -20% (schematic). Row ``ugf_trimmed`` waits for the trim procedure (*later*).
+     - ``trim`` at the nominal code: -4.8, -21.1 and +16.2% at tt, slow and fast, and codes 0 and 7 move the unity-gain frequency by +22.5% and -20% (schematic). Row ``ugf_trimmed`` with the trim procedure in front: 1.10, 4.28 and 1.22% at codes 2, 0 and 6 (schematic, ``signoff sim ... trim`` at each corner).
    * - 8
      - The quantisation share was too small.
      - A behavioural run of the ideal loop gave 5.3 uVrms in band at -1 dBFS, not the 1.55 uVrms of
@@ -224,9 +224,13 @@ in ``signoff/pending``.
      - At tt the nominal code gives -4.8% with R_in within 0.1% of nominal, so about 5% of the
        error is not RC spread.
      - medium
-     - *later*: find and remove that error, or aim the code at the integrator's own unity-gain
-       frequency.
-     - *later*: ``ugf_trimmed`` at every corner, with the trim procedure.
+     - The error is OTA1's finite gain-bandwidth against the resistors on the summing node. With
+       an ideal amplifier in its place the ``trim`` bench reads -0.1% at tt, and OTA1's gain of
+       47.8 at 552 kHz accounts for 4.4%. It is taken into the target: the step fit of R_in C1
+       already carries most of it, and the procedure aims at 0.982 of 1 / (2 pi tau), the ratio
+       that the ``trim`` bench gave at every corner within 0.2% (``doc/first_integrator.rst``).
+     - Row ``ugf_trimmed``: 1.10, 4.28 and 1.22% at tt, slow and fast, at codes 2, 0 and 6
+       (schematic, ``signoff sim signoff/bathy_zoom.toml trim --corner CORNER``).
 
 Notes kept from the review
 --------------------------

@@ -76,30 +76,103 @@ Bias
 Power at tt is 322 uW for OTA1 with its CMFB (``int1_loop``) and 16 uW for the bias cell
 (``bias_startup``). Both follow the constant-gm current, so they rise to 503 uW and 25 uW at fast.
 
+Trim
+----
+
+One 3-bit code trims both integrators. R_in, R2 and the DAC units are all rppd and C1 and C2 are
+cap_cmim, so both time constants move together over process and temperature. Before any bench that
+holds an integrator runs, ``scripts/run_bench.tcl`` measures the first integrator at that bench's
+own corner and mismatch sample, picks the code and runs the deck with it. Every such deck carries
+exactly one line ``.param trim1_code=3 trim2_code=3`` and drives its trim pins from those two
+parameters (bit b is ``floor(code / 2^b)`` mod 2), and the entry point replaces that line with the
+picked code for both. Code 3 is nominal, so each deck still runs as a plain deck.
+
+Step bench
+  ``benches/int1_step.sp`` is the circuit of the ``trim`` bench (bias cell, 18 units a side at
+  level 9, the next stages' resistors, wire loads) with one more rppd of R_in's size (2.5 um by
+  173.4 um) across each C1. The integrator becomes a lag of gain about 1 whose time constant is
+  R_in C1. A 50 mV differential step is applied at 1 us and the differential output is written
+  up to 5 us, which is 14 time constants at slow.
+
+Fit
+  ``trim::fit_lag`` (``scripts/trim.tcl``) takes the baseline from before the step and the final
+  value from the last tenth of the record, and fits a straight line to the log of the fraction
+  still to go, between 60% and 5%. Above 60% the response is bent by OTA1's own delay. A record
+  is refused when it has not settled at its end (the two halves of its last tenth differ by more
+  than 0.1% of the step), ends less than 8 time constants after the step, leaves more than 0.02 of
+  log residue, or is missing or garbled.
+
+Pick
+  The capacitance of each code follows from the plates of ``int1_rc``: two fixed plates of
+  65.9 um and unit plates of 25.53 um (0.98 pF), with the kit's area and edge capacitance. Codes 0
+  to 7 give 0.816 to 1.246 of code 3 in steps of 6.1%. ``int2_rc`` has the same ratios within
+  0.1%. For a fitted tau the predicted UGF of code n is 0.982 / (2 pi tau C(n)/C(3)), and
+  the code closest to 552.6 kHz (1 / (2 pi x 18 kohm x 16 pF)) is picked. The step is about 15
+  seconds of one core, and the ``dc`` bench can use the same entry point with
+  ``--post "tclsh scripts/dc_post.tcl"``.
+
+The UGF error at the nominal code
+  At tt the nominal code gives 525.9 kHz, 4.8% under nominal, although R_in is within 0.1%. With
+  OTA1 replaced by an ideal amplifier of gain 5e5 (two controlled sources in a copy of the
+  ``trim`` bench at tt, not committed) the same bench read 552.0 kHz, so the trim switches, the
+  plates' parasitics, the 50 ohm sources and the bench's nominal account for only 0.1%. The rest
+  is OTA1's finite gain-bandwidth against the summing node's load. The integrator's gain is
+  divided by 1 + (1 + Z_C Y)/A, where Y is all that hangs on a summing node. At the UGF, R_in and
+  the 18 units (16 kohm together) make Z_C Y = -2.1j, and the node's 8 pF add 0.5. OTA1's gain
+  there is 47.8 at -90 degrees (a scratch run of ``int1_loop`` at tt and code 3, a unity-gain
+  frequency of about 26 MHz), which turns the -2.1j into a real 2.1/47.8 and lowers the gain by
+  4.4%. Removing it at its cause would take several times OTA1's gain-bandwidth, which its power
+  share does not allow, so we take it into the target instead.
+
+  The same finite gain stretches the lag of the step bench (its time constant reads 297.4 ns at
+  tt against 287.5 ns of R_in C1), so the fit already sees most of the error. What remains is
+  nearly a constant. At code 3 the ``trim`` bench's UGF is 0.9826, 0.9834 and 0.9803 of
+  1 / (2 pi tau) from the fit at tt, slow and fast, so the procedure aims at 0.982. The factor
+  moves by less than 0.2% over the corners, and the prediction at the picked code was within
+  0.9% of the measured UGF in every run below.
+
 Results
 -------
 
-These runs were made before the start-up hold switches were added across C1 (see
-``doc/failures/startup_overload.rst``). Their figures in the full sign-off run are in the README.
-
 Every figure below is from the schematic, from ``signoff sim signoff/bathy_zoom.toml BENCH
---corner CORNER`` with the bench and corner named in the table.
+--corner CORNER`` with the bench and corner named in the table, each run with the trim procedure
+in front. The code, the fitted tau and the predicted UGF error are printed by every bench and
+were the same in all four.
 
 ==========================  ===================  ========  ========  ========  =========
 figure                      bench                tt        slow      fast      limit
 ==========================  ===================  ========  ========  ========  =========
-pm_dm_deg                   int1_loop            63.8      66.0      61.5      55 min
-pm_cm_deg                   int1_loop            61.1      63.3      58.5      55 min
-fc_dm_mhz                   int1_loop            15.5      12.1      19.1
-fc_cm_mhz                   int1_loop            1.92      1.60      2.21
-ota_gain_db (at 10 Hz)      int1_loop            82.4      80.7      82.9      60 min
+trim1_code, trim2_code      every bench          2         0         6
+trim_tau_ns                 every bench          297.37    358.88    242.93
+trim_predicted_pct          every bench          +1.33     -3.41     -1.68
+ugf_err_pct                 trim                 1.10      4.28      1.22      8 max
+ugf_err_signed_pct          trim                 +1.10     -4.28     -1.22
+ugf_spread_pct (code 3)     trim                 -4.84     -21.07    +16.23    reported
+rin_ratio_n_pct             trim                 -0.04     -0.17     -0.01     1 max
+pm_dm_deg                   int1_loop            64.4      68.3      59.7      55 min
+pm_cm_deg                   int1_loop            61.2      63.7      58.2      55 min
+fc_dm_mhz                   int1_loop            15.4      11.8      19.3
+fc_cm_mhz                   int1_loop            1.93      1.62      2.19
+ota_gain_db (at 10 Hz)      int1_loop            83.0      82.5      82.9      60 min
 ota1_power_uw               int1_loop            322       201       503
 cm_err_mv                   int1_startup         7.8       6.5       14.3      20 max
-vn_uv                       int1_noise           9.02      8.67      9.61      12 max
-vn_ota_flicker_uv           int1_noise           6.62      6.31      7.22
-vn_thermal_uv               int1_noise           6.13      5.94      6.34
-ugf_spread_pct (code 3)     trim                 -4.8      -21.1     +16.2
-rin_ratio_n_pct             trim                 -0.04     -0.17     -0.01     1 max
+vn_uv                       int1_noise           9.01      8.64      9.64      12 max
+vn_ota_flicker_uv           int1_noise           6.61      6.29      7.24
+vn_thermal_uv               int1_noise           6.12      5.93      6.36
+tau2_ns                     int2_loop            336.6     351.3     348.1
+==========================  ===================  ========  ========  ========  =========
+
+At slow the range ends at code 0, so 4.3% is left there. The larger C1 at fast (code 6) costs
+1.8 degrees of differential phase margin against code 3. ``tau2_ns`` is R2 C2 at the picked code
+against 360 ns nominal (-6.5, -2.4 and -3.3%), because the code aims at the first integrator's
+UGF and not at R2 C2.
+
+The bias cell's figures are from runs made before the start-up hold switches were added across
+C1 (see ``doc/failures/startup_overload.rst``).
+
+==========================  ===================  ========  ========  ========  =========
+figure                      bench                tt        slow      fast      limit
+==========================  ===================  ========  ========  ========  =========
 t_start_us                  bias_startup         0         0         0         5 max
 ibias1_ua                   bias_startup         4.99      3.50      7.05
 bias_power_uw               bias_startup         16.0      10.1      24.6
@@ -122,12 +195,6 @@ ideal resistor shows that the kit's poly resistors make noise.
 
 Open points
 -----------
-
-The ``trim`` bench runs at the nominal code because the trim procedure does not exist yet, so
-``ugf_err_pct`` fails at slow and fast. The spread at code 3 is -21% to +16%, and codes 0 and 7
-move the UGF by +22.5% and -20%, so the trim range covers it. About 5% of the shortfall at tt
-comes from OTA1's finite loop gain at 550 kHz (about 14), where the summing node's resistors
-leave only 0.4 of the output as feedback. The loop model should carry this pole.
 
 The DM crossover is 12 MHz at slow against the 15 MHz aim, because the constant-gm bias lowers the
 current at the cold corner.

@@ -1,12 +1,11 @@
-# Trim procedure of the loop filter: R_in C1 from a step response, and the code of both integrators
+# Trim of the loop filter: R_in C1 from a step response, and the code of both integrators
 
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval trim {
-    # C1 per side in cap_cmim plates of xschem/int1_rc.sch: two fixed plates of 65.9 um square
-    # and unit plates of 25.53 um square, bit b switching in 2^b units. C2 of int2_rc follows
-    # the same ratios. A plate is 1.5 fF/um2 of area and 0.04 fF/um of edge, the kit's typical
-    # values.
+    # C1 of xschem/int1_rc.sch: two fixed cap_cmim plates of 65.9 um and unit plates of
+    # 25.53 um, 2^b units for bit b, at the kit's 1.5 fF/um2 and 0.04 fF/um. The plates of
+    # int2_rc give the same ratios within 0.1%.
     variable fixed_pf [expr {2 * (1.5 * 65.9 ** 2 + 0.04 * 4 * 65.9) / 1000}]
     variable unit_pf  [expr {(1.5 * 25.53 ** 2 + 0.04 * 4 * 25.53) / 1000}]
     variable nominal_code 3
