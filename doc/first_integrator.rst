@@ -162,6 +162,12 @@ vn_thermal_uv               int1_noise           6.12      5.93      6.36
 tau2_ns                     int2_loop            336.6     351.3     348.1
 ==========================  ===================  ========  ========  ========  =========
 
+Two mismatch samples at tt (``signoff sim signoff/bathy_zoom.toml trim --corner tt --samples 2``)
+also picked code 2 and read 1.11 to 1.18%. The locked rows ask for no mismatch samples of the
+``trim`` bench. The step deck of a sample gets the same header as the bench deck, so the same
+corner and seed, but its draws are not necessarily those of the bench's devices, because the two
+netlists differ.
+
 At slow the range ends at code 0, so 4.3% is left there. The larger C1 at fast (code 6) costs
 1.8 degrees of differential phase margin against code 3. ``tau2_ns`` is R2 C2 at the picked code
 against 360 ns nominal (-6.5, -2.4 and -3.3%), because the code aims at the first integrator's
