@@ -131,6 +131,7 @@ proc bench::main {argv} {
     set nominal [list $trim::nominal_code $trim::nominal_code]
     set step_text [read_file [file join $root benches int1_step.sp]]
     write_file [file join $directory int1_step.sp] [compose_deck $step_text $header $netlist $nominal]
+    file delete [file join $directory int1_step.txt]
     simulate $directory int1_step
     set table [measure::read_table [file join $directory int1_step.txt]]
     set fit [trim::fit_lag $table vout $trim::step_time $trim::step_volts]
