@@ -98,9 +98,21 @@ Fit
   ``trim::fit_lag`` (``scripts/trim.tcl``) takes the baseline from before the step and the final
   value from the last tenth of the record, and fits a straight line to the log of the fraction
   still to go, between 60% and 5%. Above 60% the response is bent by OTA1's own delay. A record
-  is refused when it has not settled at its end (the two halves of its last tenth differ by more
-  than 0.1% of the step), ends less than 8 time constants after the step, leaves more than 0.02 of
-  log residue, or is missing or garbled.
+  is refused, and the bench fails, when it is missing or garbled, when it has not settled at its
+  end (the two halves of its last tenth differ by more than 0.01% of the step, or 0.1% of the
+  output's move), when it ends less than 8 time constants after the step, or when the fit leaves
+  more than 0.02 of log residue.
+
+Broken integrator
+  The lag's gain is close to R_lag / R_in. The step benches read 0.986 to 0.987, and every bench
+  prints it as ``step_gain``. A settled step whose gain lies outside 0.9 to 1.1 comes from an integrator that
+  does not work, so no code can be picked. The deck then runs at code 3 and prints its figures,
+  so that its own rows judge the broken circuit, and the rows ``step_gain_*`` of the project's
+  configuration fail. With OTA1's CMFB pair swapped (the planted fault, run by ``signoff run
+  --only faults`` on a scratch configuration holding only ``int1_startup`` and that fault) the
+  step gain is -0.0027 at tt and slow and 0.024 at fast, and ``int1_startup`` reads 587, 470 and
+  702 mV, so the fault is caught. Before this check, the fast run fitted a 132 ns lag to that response and picked code 7, and a bench that
+  stopped at the fit gave signoff no figure, which its fault check counts as no catch.
 
 Pick
   The capacitance of each code follows from the plates of ``int1_rc``: two fixed plates of
@@ -145,6 +157,7 @@ figure                      bench                tt        slow      fast      l
 trim1_code, trim2_code      every bench          2         0         6
 trim_tau_ns                 every bench          297.37    358.88    242.93
 trim_predicted_pct          every bench          +1.33     -3.41     -1.68
+step_gain                   every bench          0.987     0.987     0.986     0.9 to 1.1
 ugf_err_pct                 trim                 1.10      4.28      1.22      8 max
 ugf_err_signed_pct          trim                 +1.10     -4.28     -1.22
 ugf_spread_pct (code 3)     trim                 -4.84     -21.07    +16.23    reported

@@ -134,8 +134,18 @@ proc bench::main {argv} {
     file delete [file join $directory int1_step.txt]
     simulate $directory int1_step
     set table [measure::read_table [file join $directory int1_step.txt]]
-    set fit [trim::fit_lag $table vout $trim::step_time $trim::step_volts]
-    lassign [trim::pick [dict get $fit tau]] code predicted
+    set response [trim::step_response $table vout $trim::step_time $trim::step_volts]
+    set gain [dict get $response gain]
+
+    # A settled step of the wrong gain is a measurement of a broken integrator, not a failed
+    # run. The deck then runs at code 3 so that its own rows judge the circuit, and the
+    # step_gain rows fail on the gain.
+    set fit {}
+    set code $trim::nominal_code
+    if {[trim::gain_ok $gain]} {
+        set fit [trim::fit_lag $table vout $trim::step_time $trim::step_volts]
+        lassign [trim::pick [dict get $fit tau]] code predicted
+    }
 
     # bench at the picked code, the same for both integrators
     write_file [file join $directory run.sp] [compose_deck $deck_text $header $netlist [list $code $code]]
@@ -145,8 +155,11 @@ proc bench::main {argv} {
     }
     puts "trim1_code = $code"
     puts "trim2_code = $code"
-    puts [format "trim_tau_ns = %.2f" [expr {1e9 * [dict get $fit tau]}]]
-    puts [format "trim_predicted_pct = %.2f" [expr {100 * $predicted}]]
+    puts [format "step_gain = %.4f" $gain]
+    if {$fit ne {}} {
+        puts [format "trim_tau_ns = %.2f" [expr {1e9 * [dict get $fit tau]}]]
+        puts [format "trim_predicted_pct = %.2f" [expr {100 * $predicted}]]
+    }
 
     # The post command starts in the project's root, as signoff starts one.
     if {$post ne {}} {

@@ -22,18 +22,28 @@ namespace eval trim {
     # the same corner (0.9826 at tt, 0.9834 at slow, 0.9803 at fast), because OTA1's finite
     # gain-bandwidth lowers the integrator's UGF more than it stretches the lag.
     variable ugf_factor 0.982
+
+    # The lag's gain is close to R_lag / R_in (0.986 to 0.987 at the corners). Outside this
+    # window the integrator is not working and no code can be picked.
+    variable gain_window {0.9 1.1}
 }
 
-# Samples of one waveform column after the step, checked for length and settling.
-# Returns the fitted lag as a dict: tau (s), gain, baseline, final, points, rms (of log residue).
-proc trim::fit_lag {table column t_step step} {
+proc trim::gain_ok {gain} {
+    variable gain_window
+    lassign $gain_window low high
+    return [expr {[string is double -strict $gain] && $gain >= $low && $gain <= $high}]
+}
+
+# Baseline, final value and gain of a step record. The record must hold enough samples on both
+# sides of the step, and its last tenth must be flat within 1e-4 of the step.
+proc trim::step_response {table column t_step step} {
     lassign $table names rows
     set index [lsearch -exact $names $column]
     if {$index < 0} {
-        error "fit_lag: no column $column"
+        error "step_response: no column $column"
     }
     if {![string is double -strict $step] || $step == 0} {
-        error "fit_lag: step of '$step' V"
+        error "step_response: step of '$step' V"
     }
 
     # baseline over the second half of the time before the step
@@ -51,19 +61,19 @@ proc trim::fit_lag {table column t_step step} {
         }
     }
     if {[llength $before] < 5} {
-        error "fit_lag: only [llength $before] samples before the step at $t_step s"
+        error "step_response: only [llength $before] samples before the step at $t_step s"
     }
     if {[llength $after] < 50} {
-        error "fit_lag: only [llength $after] samples after the step"
+        error "step_response: only [llength $after] samples after the step"
     }
     set baseline [mean $before]
 
-    # final value over the last tenth of the record, which must be flat
+    # final value over the last tenth
     set t_end [lindex $after end 0]
     set t_tail [expr {$t_end - 0.1 * ($t_end - $t_step)}]
+    set t_mid [expr {0.5 * ($t_tail + $t_end)}]
     set early {}
     set late {}
-    set t_mid [expr {0.5 * ($t_tail + $t_end)}]
     foreach sample $after {
         lassign $sample time value
         if {$time >= $t_mid} {
@@ -73,16 +83,29 @@ proc trim::fit_lag {table column t_step step} {
         }
     }
     if {[llength $early] < 2 || [llength $late] < 2} {
-        error "fit_lag: too few samples in the last tenth of the record"
+        error "step_response: too few samples in the last tenth of the record"
+    }
+    set drift [expr {[mean $late] - [mean $early]}]
+    if {abs($drift) > 1e-4 * abs($step)} {
+        error "step_response: output still moving at the end of the record, truncated or unsettled"
     }
     set final [expr {0.5 * ([mean $early] + [mean $late])}]
+    return [dict create baseline $baseline final $final drift $drift after $after \
+        gain [expr {($final - $baseline) / $step}]]
+}
+
+# Lag fitted to a step record: tau (s), gain, points and rms (of the log residue)
+proc trim::fit_lag {table column t_step step} {
+    set response [step_response $table $column $t_step $step]
+    dict with response {}
     set amplitude [expr {$final - $baseline}]
     if {abs($amplitude) < 1e-3 * abs($step)} {
         error "fit_lag: output moved [format %.3g $amplitude] V for a $step V step"
     }
-    if {abs([mean $late] - [mean $early]) > 1e-3 * abs($amplitude)} {
+    if {abs($drift) > 1e-3 * abs($amplitude)} {
         error "fit_lag: output still moving at the end of the record, truncated or unsettled"
     }
+    set t_end [lindex $after end 0]
 
     # straight line through ln of the remaining fraction, between 60% and 5% left
     set xs {}
@@ -109,8 +132,7 @@ proc trim::fit_lag {table column t_step step} {
     if {$t_end - $t_step < 8 * $tau} {
         error "fit_lag: record ends [format %.2f [expr {($t_end - $t_step) / $tau}]] tau after the step, 8 needed"
     }
-    return [dict create tau $tau gain [expr {$amplitude / $step}] baseline $baseline \
-        final $final points [llength $xs] rms $rms]
+    return [dict create tau $tau gain $gain points [llength $xs] rms $rms]
 }
 
 proc trim::mean {values} {

@@ -43,6 +43,25 @@ for {set i 0} {$i <= 500} {incr i} {
 }
 harness::fails fit_ramp {trim::fit_lag [list {time vout} $ramp_rows] vout 1e-6 0.05} "*still moving*"
 
+# Gain of a settled step, and the window in which a code is picked
+harness::near gain_300 {dict get [trim::step_response [measure::read_table [file join $cases step_tau300.txt]] vout 1e-6 0.05] gain} 0.98 1e-3
+harness::near gain_falling {dict get [trim::step_response [measure::read_table [file join $cases step_falling_tau250.txt]] vout 1e-6 0.05] gain} -0.5 1e-3
+harness::fails gain_truncated {trim::step_response [measure::read_table [file join $cases step_truncated.txt]] vout 1e-6 0.05} "*still moving*"
+harness::equal gain_ok_lag {trim::gain_ok 0.987} 1
+harness::equal gain_ok_inverted {trim::gain_ok -0.987} 0
+harness::equal gain_ok_dead {trim::gain_ok -0.0027} 0
+harness::equal gain_ok_double {trim::gain_ok 1.97} 0
+harness::equal gain_ok_garbled {trim::gain_ok 0.98V} 0
+
+# A dead integrator: 0.13 mV for the 50 mV step, settled, so it gives a gain but no code
+set dead_rows {}
+for {set i 0} {$i <= 500} {incr i} {
+    set time [expr {$i * 10e-9}]
+    set value [expr {$time > 1e-6 ? -1.35e-4 * (1 - exp(-($time - 1e-6) / 100e-9)) : 0.0}]
+    lappend dead_rows [list $time $value]
+}
+harness::near gain_dead {dict get [trim::step_response [list {time vout} $dead_rows] vout 1e-6 0.05] gain} -0.0027 1e-4
+
 # Array of xschem/int1_rc.sch: 0.816 and 1.246 of nominal at codes 0 and 7, 6.1% a unit
 harness::near ratio_code0 {trim::capacitance_ratio 0} 0.8159 2e-4
 harness::near ratio_code7 {trim::capacitance_ratio 7} 1.2455 2e-4
