@@ -105,14 +105,15 @@ Fit
 
 Broken integrator
   The lag's gain is close to R_lag / R_in. The step benches read 0.986 to 0.987, and every bench
-  prints it as ``step_gain``. A settled step whose gain lies outside 0.9 to 1.1 comes from an integrator that
-  does not work, so no code can be picked. The deck then runs at code 3 and prints its figures,
-  so that its own rows judge the broken circuit, and the rows ``step_gain_*`` of the project's
-  configuration fail. With OTA1's CMFB pair swapped (the planted fault, run by ``signoff run
-  --only faults`` on a scratch configuration holding only ``int1_startup`` and that fault) the
-  step gain is -0.0027 at tt and slow and 0.024 at fast, and ``int1_startup`` reads 587, 470 and
-  702 mV, so the fault is caught. Before this check, the fast run fitted a 132 ns lag to that response and picked code 7, and a bench that
-  stopped at the fit gave signoff no figure, which its fault check counts as no catch.
+  prints it as ``step_gain``. A settled step whose gain lies outside 0.9 to 1.1 comes from an
+  integrator that does not work, so no code can be picked. The deck then runs at code 3 and
+  prints its figures, so that its own rows judge the broken circuit, and the rows
+  ``step_gain_*`` of the project's configuration fail. With OTA1's CMFB pair swapped (the planted
+  fault, run by ``signoff run --only faults`` on a scratch configuration holding only
+  ``int1_startup`` and that fault) the step gain is -0.0027 at tt and slow and 0.024 at fast, and
+  ``int1_startup`` reads 587, 470 and 702 mV, so the fault is caught. Before this check, the fast
+  run fitted a 132 ns lag to that response and picked code 7, and a bench that stopped at the fit
+  gave signoff no figure, which its fault check counts as no catch.
 
 Pick
   The capacitance of each code follows from the plates of ``int1_rc``: two fixed plates of
@@ -131,9 +132,9 @@ The UGF error at the nominal code
   is OTA1's finite gain-bandwidth against the summing node's load. The integrator's gain is
   divided by 1 + (1 + Z_C Y)/A, where Y is all that hangs on a summing node. At the UGF, R_in and
   the 18 units (16 kohm together) make Z_C Y = -2.1j, and the node's 8 pF add 0.5. OTA1's gain
-  there is 47.8 at -90 degrees (a scratch run of ``int1_loop`` at tt and code 3, a unity-gain
-  frequency of about 26 MHz), which turns the -2.1j into a real 2.1/47.8 and lowers the gain by
-  4.4%. Removing it at its cause would take several times OTA1's gain-bandwidth, which its power
+  there is 47.8 (a scratch run of ``int1_loop`` at tt and code 3, so about 26 MHz of
+  gain-bandwidth). Far above its dominant pole its phase is close to -90 degrees, which turns the
+  -2.1j into a real 2.1/47.8 and lowers the gain by 4.4%. Removing it at its cause would take several times OTA1's gain-bandwidth, which its power
   share does not allow, so we take it into the target instead.
 
   The same finite gain stretches the lag of the step bench (its time constant reads 297.4 ns at
@@ -148,8 +149,9 @@ Results
 
 Every figure below is from the schematic, from ``signoff sim signoff/bathy_zoom.toml BENCH
 --corner CORNER`` with the bench and corner named in the table, each run with the trim procedure
-in front. The code, the fitted tau and the predicted UGF error are printed by every bench and
-were the same in all four.
+in front. The code, the fitted tau, the predicted UGF error and the step gain are printed by
+every bench and were the same in all five (``int1_loop``, ``int1_startup``, ``int1_noise``,
+``trim`` and ``int2_loop``).
 
 ==========================  ===================  ========  ========  ========  =========
 figure                      bench                tt        slow      fast      limit
