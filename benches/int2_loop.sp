@@ -1,21 +1,34 @@
-* Second integrator: loop phase margins, output common mode and swing
+* Second integrator: loop phase margins, output common mode, swing and gain at the loop's swing
 
-* Supplies, bias and the first integrator's outputs
+.param trim1_code=3 trim2_code=3
+
+* Supply, references and bias. Each OTA copy has its own bias cell, and the other output of each
+* cell goes into a copy of OTA1's bias diode.
 vdd vdd 0 {vdd}
 vddota vddota 0 {vdd}
-* stand-in for the bias cell's PMOS output, which sources ibias2 into the OTA
-ib vdd ibias 2.5u
-* vcm as the bias cell gives it: an rppd divider of about 100 kohm with decoupling
-vcmsrc vcmref 0 {vcm}
-rcm vcmref vcmd 100k
-ccm vcmd 0 10p
-* the first integrator's outputs are low impedance at 0.6 V
-vint1 v1 0 {vcm}
+vrefp_src vrefp_s 0 {vrefp}
+rrefp vrefp_s vrefp 5
+crefp vrefp 0 100n
+vrefn_src vrefn_s 0 {vrefn}
+rrefn vrefn_s vrefn 5
+crefn vrefn 0 100n
+xbias vrefp vrefn ibias1 ibias vcmd vdd 0 bias
+xota1_diode ibias1 ibias1 0 0 sg13_lv_nmos w=8u l=4u ng=2 m=1
+xbias_ol vrefp vrefn ibias1_ol ibias2 vcm_ol vdd 0 bias
+xota1_diode_ol ibias1_ol ibias1_ol 0 0 sg13_lv_nmos w=8u l=4u ng=2 m=1
+
+* The first integrator's outputs at rest, on the bias cell's vcm. In differential mode both
+* sides of R2 and of the summer meet at this one node, so it carries no differential signal.
+vint1 v1 vcmd 0
+
+* Trim pins of the second integrator, bit by bit from the code
+vt2b2 t2b2 0 {vdd*floor(trim2_code/4)}
+vt2b1 t2b1 0 {vdd*(floor(trim2_code/2)-2*floor(trim2_code/4))}
+vt2b0 t2b0 0 {vdd*(trim2_code-2*floor(trim2_code/2))}
 
 * Integrator under test, built from its two cells as in spice/int2.spice so that the loop can be
 * broken between the RC network and the OTA gates
-* trim code 3 (nominal)
-xrc v1 v1 sump sumn outp outn 0 vdd vdd 0 vdd 0 int2_rc
+xrc v1 v1 sump sumn outp outn t2b2 t2b1 t2b0 0 vdd 0 int2_rc
 vinjp gp sump dc 0 ac 0
 vinjn gn sumn dc 0 ac 0
 iinjp 0 gp dc 0 ac 0
@@ -32,10 +45,9 @@ xclkbuf clk clkin vdd 0 sg13g2_buf_4
 xcmp clk cmpp cmpn bs bsb vdd 0 fine_comp
 
 * Open-loop copy for the swing, with the same summer load; the flip-flop outputs sit at the rails
-vol olp 0 dc {vcm}
-xol olp v1 olop olon vcmd ibias2 vdd 0 ota2
-ib2 vdd ibias2 2.5u
-xsum2 v1 v1 olop olon vdd 0 olsp olsn 0 summer
+vol olp vcm_ol dc 0
+xol olp vcm_ol olop olon vcm_ol ibias2 vdd 0 ota2
+xsum2 vcm_ol vcm_ol olop olon vdd 0 olsp olsn 0 summer
 
 * Summer weights and R2 C2, each cell alone between ideal sources
 vw1p w1p 0 0
@@ -51,7 +63,7 @@ vrin rin 0 dc {vcm+0.1}
 vrsum rsum 0 dc {vcm} ac 0
 vrout rout 0 dc {vcm} ac 1
 vrfix rfix 0 {vcm}
-xrcw rin rfix rsum rfix rfix rout 0 vdd vdd 0 vdd 0 int2_rc
+xrcw rin rfix rsum rfix rfix rout t2b2 t2b1 t2b0 0 vdd 0 int2_rc
 
 * The integrating capacitors leave the outputs open-loop at DC
 .nodeset v(outp)=0.6 v(outn)=0.6 v(olop)=0.6 v(olon)=0.6
@@ -111,18 +123,19 @@ echo pm_cm_deg = $&pmcm
 let ugfcm = ugf_cm/1e6
 echo ugf_cm_mhz = $&ugfcm
 
-* Swing: per-side output range over which the open-loop gain stays at least half its peak
-dc vol 0.5 0.7 0.0002
+* Swing: per-side output range over which the open-loop gain stays at least half its peak.
+* The loop's own worst case is 40 mV per side of y2 (80 mV differential).
+dc vol -0.1 0.1 0.0001
 let vod = v(olop)-v(olon)
 let gain = deriv(vod)
 let gpk = vecmax(gain)
 let gth = gpk/2
 meas dc vod_lo find vod when gain=gth cross=1
 meas dc vod_hi find vod when gain=gth cross=last
-meas dc g_pos find gain when vod=0.5
-meas dc g_neg find gain when vod=-0.5
-let g250_db = db(min(g_pos, g_neg))
-echo gain_at_250mv_db = $&g250_db
+meas dc g_pos find gain when vod=0.08
+meas dc g_neg find gain when vod=-0.08
+let gsw_db = db(min(g_pos, g_neg))
+echo gain_at_swing_db = $&gsw_db
 let gpk_db = db(gpk)
 let swing = 1000*min(abs(vod_lo), abs(vod_hi))/2
 echo gain_peak_db = $&gpk_db

@@ -17,17 +17,25 @@ proc loop::coefficients {d1 d2} {
     return [list $c0 $c1 $c2]
 }
 
-# Both integrators over a time hold (in periods) with a constant residue e
-proc loop::integrate {y1 y2name e hold} {
+# Both integrators over a time hold (in periods) with a constant residue e. leak is the second
+# integrator's pole in units of 1/T, T / (A tau2) for an OTA of DC gain A, solved exactly.
+proc loop::integrate {y1 y2name e hold {leak 0.0}} {
     upvar 1 $y2name y2
-    set y2 [expr {$y2 + $y1 * $hold + $e * $hold * $hold / 2.0}]
+    if {$leak == 0.0} {
+        set y2 [expr {$y2 + $y1 * $hold + $e * $hold * $hold / 2.0}]
+    } else {
+        set decay [expr {exp(-$leak * $hold)}]
+        set a [expr {(1.0 - $decay) / $leak}]
+        set b [expr {($hold - $a) / $leak}]
+        set y2 [expr {$y2 * $decay + $y1 * $a + $e * $b}]
+    }
     return [expr {$y1 + $e * $hold}]
 }
 
 # One run of the ideal zoom loop. inputs: x per cycle in coarse LSB (0 at negative full
-# scale). rc scales both integrators' RC; delay adds loop delay beyond T/2, in periods.
-# Returns {outputs max|y1| max|y2|} with states in units of the half window (1.5 LSB).
-proc loop::run {inputs coefficients rc delay} {
+# scale). rc scales both integrators' RC; delay adds loop delay beyond T/2, in periods; leak as
+# in integrate. Returns {outputs max|y1| max|y2|} with states in units of the half window (1.5 LSB).
+proc loop::run {inputs coefficients rc delay {leak 0.0}} {
     lassign $coefficients c0 c1 c2
     set y1 0.0
     set y2 0.0
@@ -42,9 +50,9 @@ proc loop::run {inputs coefficients rc delay} {
         set q [expr {$c1 * $y1 + $c2 * $y2 - $c0 * (2 * $previous - 1)}]
         set bs [expr {$q > 0}]
         set k [expr {max(0, min(15, int(floor($x))))}]
-        set y1 [integrate $y1 y2 [expr {($x - ($level - 1)) / 1.5}] $first]
+        set y1 [integrate $y1 y2 [expr {($x - ($level - 1)) / 1.5}] $first $leak]
         set level [expr {$k + 3 * $bs}]
-        set y1 [integrate $y1 y2 [expr {($x - ($level - 1)) / 1.5}] $second]
+        set y1 [integrate $y1 y2 [expr {($x - ($level - 1)) / 1.5}] $second $leak]
         set peak1 [expr {max($peak1, abs($y1))}]
         set peak2 [expr {max($peak2, abs($y2))}]
         lappend outputs [expr {$k - 1 + 3 * $bs}]
@@ -67,7 +75,7 @@ proc loop::dc_error {x coefficients rc delay} {
 }
 
 # In-band SQNR of a -1 dBFS sine near 1 kHz, Hann window, direct DFT of the band only
-proc loop::sqnr {coefficients rc delay count} {
+proc loop::sqnr {coefficients rc delay count {leak 0.0}} {
     variable period
     set pi [expr {acos(-1)}]
     set bin [expr {int(round(1e3 * $count * $period)) | 1}]
@@ -76,7 +84,7 @@ proc loop::sqnr {coefficients rc delay count} {
     for {set n 0} {$n < $count} {incr n} {
         lappend inputs [expr {8.0 + $amplitude * sin(2 * $pi * $bin * $n / $count)}]
     }
-    lassign [run $inputs $coefficients $rc $delay] outputs
+    lassign [run $inputs $coefficients $rc $delay $leak] outputs
     set mean [expr {[tcl::mathop::+ {*}$outputs] / double($count)}]
     set windowed {}
     set n 0

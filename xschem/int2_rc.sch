@@ -16,28 +16,28 @@ C {iopin.sym} -400 -60 0 0 {name=p9 lab=trim[0]}
 C {iopin.sym} -400 -45 0 0 {name=p12 lab=hold}
 C {iopin.sym} -400 -30 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -400 0 0 0 {name=p11 lab=vss}
-T {R2 of 600 kohm per side in two segments, tau2 = 360 ns with C2 at code 3} -160 -410 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -100 -300 0 0 {name=R1 w=0.5e-6 l=589e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R2 of 1.2 Mohm per side in two segments, tau2 = 2.16 us with C2 at code 3} -160 -410 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -100 -300 0 0 {name=R1 w=0.5e-6 l=1178e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -330 0 1 {name=l1 lab=inp}
 C {lab_pin.sym} -100 -270 0 1 {name=l2 lab=midp}
-C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=R2 w=0.5e-6 l=589e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=R2 w=0.5e-6 l=1178e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -330 0 1 {name=l3 lab=midp}
 C {lab_pin.sym} 100 -270 0 1 {name=l4 lab=sump}
-C {sg13g2_pr/rppd.sym} 300 -300 0 0 {name=R3 w=0.5e-6 l=589e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -300 0 0 {name=R3 w=0.5e-6 l=1178e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -330 0 1 {name=l5 lab=inn}
 C {lab_pin.sym} 300 -270 0 1 {name=l6 lab=midn}
-C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=R4 w=0.5e-6 l=589e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=R4 w=0.5e-6 l=1178e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -330 0 1 {name=l7 lab=midn}
 C {lab_pin.sym} 500 -270 0 1 {name=l8 lab=sumn}
-T {C2 fixed part, 0.816 of nominal (489 fF)} -160 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -100 -50 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {C2 fixed part, 0.816 of nominal (1.47 pF)} -160 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -100 -50 0 0 {name=C1 model=cap_cmim w=31.3u l=31.3u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -80 0 1 {name=l9 lab=sump}
 C {lab_pin.sym} -100 -20 0 1 {name=l10 lab=outn}
-C {sg13g2_pr/cap_cmim.sym} 100 -50 0 0 {name=C2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 -50 0 0 {name=C2 model=cap_cmim w=31.3u l=31.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -80 0 1 {name=l11 lab=sumn}
 C {lab_pin.sym} 100 -20 0 1 {name=l12 lab=outp}
-T {Trim bit 2: 147 fF step. At slow the switch gates get only 0.48 V (NMOS) and 0.6 V (PMOS) of drive at the virtual ground, so both are kept. An unused step is tied to vss, since a floating plate stops the operating point} -160 90 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -100 200 0 0 {name=C3 model=cap_cmim w=9.84u l=9.84u m=1 spiceprefix=X}
+T {Trim bit 2: 441 fF step. At slow the switch gates get only 0.48 V (NMOS) and 0.6 V (PMOS) of drive at the virtual ground, so both are kept. An unused step is tied to vss, since a floating plate stops the operating point} -160 90 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -100 200 0 0 {name=C3 model=cap_cmim w=17.04u l=17.04u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 170 0 1 {name=l13 lab=t2p}
 C {lab_pin.sym} -100 230 0 1 {name=l14 lab=outn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 520 170 0 1 {name=l23 lab=t2p}
 C {lab_pin.sym} 480 200 0 0 {name=l24 lab=trimb2}
 C {lab_pin.sym} 520 230 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 520 200 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=C4 model=cap_cmim w=9.84u l=9.84u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=C4 model=cap_cmim w=17.04u l=17.04u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 170 0 1 {name=l27 lab=t2n}
 C {lab_pin.sym} 700 230 0 1 {name=l28 lab=outp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -73,8 +73,8 @@ C {lab_pin.sym} 1320 170 0 1 {name=l37 lab=t2n}
 C {lab_pin.sym} 1280 200 0 0 {name=l38 lab=trimb2}
 C {lab_pin.sym} 1320 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1320 200 0 1 {name=l40 lab=vss}
-T {Trim bit 1: 74 fF step} -160 340 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -100 450 0 0 {name=C5 model=cap_cmim w=6.95u l=6.95u m=1 spiceprefix=X}
+T {Trim bit 1: 221 fF step} -160 340 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -100 450 0 0 {name=C5 model=cap_cmim w=12.04u l=12.04u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 420 0 1 {name=l41 lab=t1p}
 C {lab_pin.sym} -100 480 0 1 {name=l42 lab=outn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 450 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 520 420 0 1 {name=l51 lab=t1p}
 C {lab_pin.sym} 480 450 0 0 {name=l52 lab=trimb1}
 C {lab_pin.sym} 520 480 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 520 450 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 700 450 0 0 {name=C6 model=cap_cmim w=6.95u l=6.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 450 0 0 {name=C6 model=cap_cmim w=12.04u l=12.04u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 420 0 1 {name=l55 lab=t1n}
 C {lab_pin.sym} 700 480 0 1 {name=l56 lab=outp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -110,8 +110,8 @@ C {lab_pin.sym} 1320 420 0 1 {name=l65 lab=t1n}
 C {lab_pin.sym} 1280 450 0 0 {name=l66 lab=trimb1}
 C {lab_pin.sym} 1320 480 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1320 450 0 1 {name=l68 lab=vss}
-T {Trim bit 0: 37 fF step} -160 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -100 700 0 0 {name=C7 model=cap_cmim w=4.9u l=4.9u m=1 spiceprefix=X}
+T {Trim bit 0: 110 fF step} -160 590 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -100 700 0 0 {name=C7 model=cap_cmim w=8.49u l=8.49u m=1 spiceprefix=X}
 C {lab_pin.sym} -100 670 0 1 {name=l69 lab=t0p}
 C {lab_pin.sym} -100 730 0 1 {name=l70 lab=outn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 520 670 0 1 {name=l79 lab=t0p}
 C {lab_pin.sym} 480 700 0 0 {name=l80 lab=trimb0}
 C {lab_pin.sym} 520 730 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 520 700 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 700 700 0 0 {name=C8 model=cap_cmim w=4.9u l=4.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 700 0 0 {name=C8 model=cap_cmim w=8.49u l=8.49u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 670 0 1 {name=l83 lab=t0n}
 C {lab_pin.sym} 700 730 0 1 {name=l84 lab=outp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

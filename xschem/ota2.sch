@@ -28,14 +28,14 @@ C {lab_pin.sym} 320 -330 0 1 {name=l9 lab=tailc}
 C {lab_pin.sym} 280 -300 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 320 -270 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 320 -300 0 1 {name=l12 lab=vss}
-T {Input pair at 7.5 uA a side. W/L = 1 puts the tail near 0.18 V, so the low output can swing further} -160 -160 0 0 0.25 0.25 {}
+T {Input pair at 7.5 uA a side, W/L = 1, tail near 0.18 V at tt} -160 -160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -50 0 0 {name=M1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 -80 0 1 {name=l13 lab=outn}
+C {lab_pin.sym} -80 -80 0 1 {name=l13 lab=dn}
 C {lab_pin.sym} -120 -50 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} -80 -20 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} -80 -50 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -50 0 0 {name=M2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 -80 0 1 {name=l17 lab=outp}
+C {lab_pin.sym} 120 -80 0 1 {name=l17 lab=dp}
 C {lab_pin.sym} 80 -50 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 120 -20 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 120 -50 0 1 {name=l20 lab=vss}
@@ -100,3 +100,35 @@ C {lab_pin.sym} 300 980 0 1 {name=l62 lab=vsense}
 C {sg13g2_pr/cap_cmim.sym} 500 950 0 0 {name=C2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 920 0 1 {name=l63 lab=outn}
 C {lab_pin.sym} 500 980 0 1 {name=l64 lab=vsense}
+T {NMOS cascodes on the input pair. Their gate sits one long diode above the tail, so the pair keeps 0.13 to 0.26 V across it over the corners} -160 1090 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1200 0 0 {name=MC1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 1170 0 1 {name=lx1103 lab=outn}
+C {lab_pin.sym} -120 1200 0 0 {name=lx1104 lab=vcas}
+C {lab_pin.sym} -80 1230 0 1 {name=lx1105 lab=dn}
+C {lab_pin.sym} -80 1200 0 1 {name=lx1106 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1200 0 0 {name=MC2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1170 0 1 {name=lx1107 lab=outp}
+C {lab_pin.sym} 80 1200 0 0 {name=lx1108 lab=vcas}
+C {lab_pin.sym} 120 1230 0 1 {name=lx1109 lab=dp}
+C {lab_pin.sym} 120 1200 0 1 {name=lx1110 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MB l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 1 {name=lx1111 lab=vcas}
+C {lab_pin.sym} 280 1200 0 0 {name=lx1112 lab=vcas}
+C {lab_pin.sym} 320 1230 0 1 {name=lx1113 lab=tail}
+C {lab_pin.sym} 320 1200 0 1 {name=lx1114 lab=vss}
+T {Cascode bias current, a quarter of ibias, mirrored up through a PMOS pair} -160 1340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1450 0 0 {name=M15 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 1420 0 1 {name=lx1115 lab=pb}
+C {lab_pin.sym} -120 1450 0 0 {name=lx1116 lab=ibias}
+C {lab_pin.sym} -80 1480 0 1 {name=lx1117 lab=vss}
+C {lab_pin.sym} -80 1450 0 1 {name=lx1118 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1450 0 0 {name=M16 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1420 0 1 {name=lx1119 lab=vdd}
+C {lab_pin.sym} 80 1450 0 0 {name=lx1120 lab=pb}
+C {lab_pin.sym} 120 1480 0 1 {name=lx1121 lab=pb}
+C {lab_pin.sym} 120 1450 0 1 {name=lx1122 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1450 0 0 {name=M17 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1420 0 1 {name=lx1123 lab=vdd}
+C {lab_pin.sym} 280 1450 0 0 {name=lx1124 lab=pb}
+C {lab_pin.sym} 320 1480 0 1 {name=lx1125 lab=vcas}
+C {lab_pin.sym} 320 1450 0 1 {name=lx1126 lab=vdd}

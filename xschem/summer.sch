@@ -20,11 +20,11 @@ C {lab_pin.sym} -100 -270 0 1 {name=l2 lab=outp}
 C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=R2 w=0.5e-6 l=982e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -330 0 1 {name=l3 lab=v1n}
 C {lab_pin.sym} 100 -270 0 1 {name=l4 lab=outn}
-T {Second integrator, R_s2 = 1.085 R_s1} -160 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -100 -50 0 0 {name=R3 w=0.5e-6 l=1065e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Second integrator, R_s2 = 0.181 R_s1} -160 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -100 -50 0 0 {name=R3 w=0.5e-6 l=177.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -80 0 1 {name=l5 lab=v2p}
 C {lab_pin.sym} -100 -20 0 1 {name=l6 lab=outp}
-C {sg13g2_pr/rppd.sym} 100 -50 0 0 {name=R4 w=0.5e-6 l=1065e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -50 0 0 {name=R4 w=0.5e-6 l=177.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -80 0 1 {name=l7 lab=v2n}
 C {lab_pin.sym} 100 -20 0 1 {name=l8 lab=outn}
 T {Direct path as a bridged T, 35.7 R_s1 of transfer resistance (Ra + Rb + 2 Ra Rb / Rsh) without an 18 Mohm resistor} -160 90 0 0 0.25 0.25 {}
