@@ -116,3 +116,16 @@ C {lab_pin.sym} 200 840 0 1 {name=l74 lab=vrefn}
 C {sg13g2_pr/cap_cmim.sym} 400 810 0 0 {name=CV model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 780 0 1 {name=l75 lab=vcm}
 C {lab_pin.sym} 400 840 0 1 {name=l76 lab=vss}
+T {Estimated wire loads, about 0.1 fF/um} -160 2890 0 0 0.25 0.25 {}
+T {1 mm to both OTAs and the SAR} -140 2930 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -100 3000 0 0 {name=CW1 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} -100 2970 0 1 {name=lx1119 lab=vcm}
+C {lab_pin.sym} -100 3030 0 1 {name=lx1120 lab=vss}
+T {500 um to OTA1} 60 2930 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 100 3000 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 100 2970 0 1 {name=lx1121 lab=ibias1}
+C {lab_pin.sym} 100 3030 0 1 {name=lx1122 lab=vss}
+T {500 um to OTA2} 260 2930 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 300 3000 0 0 {name=CW3 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 300 2970 0 1 {name=lx1123 lab=ibias2}
+C {lab_pin.sym} 300 3030 0 1 {name=lx1124 lab=vss}

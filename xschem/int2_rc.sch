@@ -212,3 +212,18 @@ C {lab_pin.sym} 820 1550 0 1 {name=lMH6d lab=holdb}
 C {lab_pin.sym} 780 1580 0 0 {name=lMH6g lab=hold}
 C {lab_pin.sym} 820 1610 0 1 {name=lMH6s lab=vdd}
 C {lab_pin.sym} 820 1580 0 1 {name=lMH6b lab=vdd}
+T {Estimated wire loads, about 0.1 fF/um} -160 2890 0 0 0.25 0.25 {}
+T {300 um from the first integrator} -140 2930 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -100 3000 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} -100 2970 0 1 {name=lx1215 lab=inp}
+C {lab_pin.sym} -100 3030 0 1 {name=lx1216 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 3000 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 100 2970 0 1 {name=lx1217 lab=inn}
+C {lab_pin.sym} 100 3030 0 1 {name=lx1218 lab=vss}
+T {100 um around R2 and C2} 260 2930 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 300 3000 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 300 2970 0 1 {name=lx1219 lab=sump}
+C {lab_pin.sym} 300 3030 0 1 {name=lx1220 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 3000 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 500 2970 0 1 {name=lx1221 lab=sumn}
+C {lab_pin.sym} 500 3030 0 1 {name=lx1222 lab=vss}

@@ -137,3 +137,15 @@ C {lab_pin.sym} 1220 1590 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1180 1620 0 0 {name=l82 lab=pd}
 C {lab_pin.sym} 1220 1650 0 1 {name=l83 lab=pd}
 C {lab_pin.sym} 1220 1620 0 1 {name=l84 lab=vdd}
+T {Estimated wire loads, about 0.1 fF/um} -160 2890 0 0 0.25 0.25 {}
+T {200 um each, to C1, int2 and summer} -140 2930 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -100 3000 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -100 2970 0 1 {name=lx1140 lab=outp}
+C {lab_pin.sym} -100 3030 0 1 {name=lx1141 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 3000 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 100 2970 0 1 {name=lx1142 lab=outn}
+C {lab_pin.sym} 100 3030 0 1 {name=lx1143 lab=vss}
+T {100 um from the bias cell} 260 2930 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 300 3000 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 300 2970 0 1 {name=lx1144 lab=vcm}
+C {lab_pin.sym} 300 3030 0 1 {name=lx1145 lab=vss}

@@ -132,3 +132,15 @@ C {lab_pin.sym} 320 1420 0 1 {name=lx1123 lab=vdd}
 C {lab_pin.sym} 280 1450 0 0 {name=lx1124 lab=pb}
 C {lab_pin.sym} 320 1480 0 1 {name=lx1125 lab=vcas}
 C {lab_pin.sym} 320 1450 0 1 {name=lx1126 lab=vdd}
+T {Estimated wire loads, about 0.1 fF/um} -160 2890 0 0 0.25 0.25 {}
+T {150 um each, to C2 and the summer} -140 2930 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -100 3000 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} -100 2970 0 1 {name=lx1135 lab=outp}
+C {lab_pin.sym} -100 3030 0 1 {name=lx1136 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 3000 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 100 2970 0 1 {name=lx1137 lab=outn}
+C {lab_pin.sym} 100 3030 0 1 {name=lx1138 lab=vss}
+T {100 um from the bias cell} 260 2930 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 300 3000 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 300 2970 0 1 {name=lx1139 lab=vcm}
+C {lab_pin.sym} 300 3030 0 1 {name=lx1140 lab=vss}

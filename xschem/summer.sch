@@ -50,3 +50,25 @@ C {lab_pin.sym} -100 480 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 100 450 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 100 420 0 1 {name=l21 lab=outn}
 C {lab_pin.sym} 100 480 0 1 {name=l22 lab=vss}
+T {Estimated wire loads, about 0.1 fF/um} -160 2890 0 0 0.25 0.25 {}
+T {300 um from the first integrator} -140 2930 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -100 3000 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} -100 2970 0 1 {name=lx1053 lab=v1p}
+C {lab_pin.sym} -100 3030 0 1 {name=lx1054 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 3000 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 100 2970 0 1 {name=lx1055 lab=v1n}
+C {lab_pin.sym} 100 3030 0 1 {name=lx1056 lab=vss}
+T {200 um from the second integrator} 260 2930 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 300 3000 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 300 2970 0 1 {name=lx1057 lab=v2p}
+C {lab_pin.sym} 300 3030 0 1 {name=lx1058 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 3000 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 500 2970 0 1 {name=lx1059 lab=v2n}
+C {lab_pin.sym} 500 3030 0 1 {name=lx1060 lab=vss}
+T {300 um from the direct-path flip-flop} 660 2930 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 700 3000 0 0 {name=CW5 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 700 2970 0 1 {name=lx1061 lab=dp}
+C {lab_pin.sym} 700 3030 0 1 {name=lx1062 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 3000 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 900 2970 0 1 {name=lx1063 lab=dn}
+C {lab_pin.sym} 900 3030 0 1 {name=lx1064 lab=vss}
