@@ -11,7 +11,7 @@ LOGIC    := build/logic/conv_ctrl.spice
 CONFIGS  := $(wildcard signoff/*.toml)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist logic test signoff dc clean
+.PHONY: all netlist logic test signoff dc crossed clean
 
 all: netlist logic
 
@@ -45,6 +45,12 @@ VIN    ?= 0.0
 CORNER ?= tt
 dc: all
 	tclsh scripts/convert_dc.tcl --vin $(VIN) --corner $(CORNER)
+
+# Crossed corners of the block benches, outside CI (scripts/crossed.toml, doc/crossed_corners.rst)
+CROSSED_BENCHES := int1_loop int1_startup int2_loop bias_startup fine_comp sar dac_levels trim
+crossed: all
+	@mkdir -p build
+	signoff sim -j 2 --out build/crossed scripts/crossed.toml $(CROSSED_BENCHES) 2>&1 | tee build/crossed.log
 
 clean:
 	rm -rf build
