@@ -9,19 +9,19 @@ rclk clksrc clkin 50
 xclkbuf clk clkin vdd 0 sg13g2_buf_4
 
 * Summer driven so that the comparator sees about +1, -1, +1, -1 mV at the four rising edges.
-* v1 needs 3.2 mV per mV at the summer output, and it also cancels the direct path, whose rails
+* v1 needs about 8 mV per mV at the summer output, and it also cancels the direct path, whose rails
 * weigh 0.028 vdd in v1 terms.
 vint2 v2 0 {vcm}
 vdp dp 0 {vdd}
 vdn dn 0 0
-vv1p v1p 0 pwl(0 {vcm+(3.2m-0.02807*vdd)/2} 117n {vcm+(3.2m-0.02807*vdd)/2}
-+ 118n {vcm+(-3.2m-0.02807*vdd)/2} 312n {vcm+(-3.2m-0.02807*vdd)/2}
-+ 313n {vcm+(3.2m-0.02807*vdd)/2} 508n {vcm+(3.2m-0.02807*vdd)/2}
-+ 509n {vcm+(-3.2m-0.02807*vdd)/2})
-vv1n v1n 0 pwl(0 {vcm-(3.2m-0.02807*vdd)/2} 117n {vcm-(3.2m-0.02807*vdd)/2}
-+ 118n {vcm-(-3.2m-0.02807*vdd)/2} 312n {vcm-(-3.2m-0.02807*vdd)/2}
-+ 313n {vcm-(3.2m-0.02807*vdd)/2} 508n {vcm-(3.2m-0.02807*vdd)/2}
-+ 509n {vcm-(-3.2m-0.02807*vdd)/2})
+vv1p v1p 0 pwl(0 {vcm+(8.1m-0.02807*vdd)/2} 117n {vcm+(8.1m-0.02807*vdd)/2}
++ 118n {vcm+(-8.1m-0.02807*vdd)/2} 312n {vcm+(-8.1m-0.02807*vdd)/2}
++ 313n {vcm+(8.1m-0.02807*vdd)/2} 508n {vcm+(8.1m-0.02807*vdd)/2}
++ 509n {vcm+(-8.1m-0.02807*vdd)/2})
+vv1n v1n 0 pwl(0 {vcm-(8.1m-0.02807*vdd)/2} 117n {vcm-(8.1m-0.02807*vdd)/2}
++ 118n {vcm-(-8.1m-0.02807*vdd)/2} 312n {vcm-(-8.1m-0.02807*vdd)/2}
++ 313n {vcm-(8.1m-0.02807*vdd)/2} 508n {vcm-(8.1m-0.02807*vdd)/2}
++ 509n {vcm-(-8.1m-0.02807*vdd)/2})
 xsum v1p v1n v2 v2 dp dn cmpp cmpn 0 summer
 xcmp clk cmpp cmpn bs bsb vddcmp 0 fine_comp
 

@@ -71,19 +71,18 @@ xun16 ctl_lo vrefp vrefn sumn vdd 0 dac_unit
 xun17 ctl_lo vrefp vrefn sumn vdd 0 dac_unit
 xun18 ctl_lo vrefp vrefn sumn vdd 0 dac_unit
 
-* next stages, the second integrator's 600 kohm input resistor into its virtual ground
+* next stages, the second integrator's 1.2 Mohm input resistor into its virtual ground
 * and the summer's 500 kohm branch into the comparator node, both held at vcm
 vnext next 0 {vcm}
-xrint2_p outp next 0 rppd w=0.5e-6 l=1154u m=1 b=0
-xrint2_n outn next 0 rppd w=0.5e-6 l=1154u m=1 b=0
+xrint2_p outp next 0 rppd w=0.5e-6 l=2308u m=1 b=0
+xrint2_n outn next 0 rppd w=0.5e-6 l=2308u m=1 b=0
 xrsum_p outp next 0 rppd w=0.5e-6 l=962u m=1 b=0
 xrsum_n outn next 0 rppd w=0.5e-6 l=962u m=1 b=0
 
-* estimated wire loads for 18 units along each summing node and the outputs across the loop filter
-xcw_sump sump 0 cparasitic C=100f
-xcw_sumn sumn 0 cparasitic C=100f
-xcw_outp outp 0 cparasitic C=50f
-xcw_outn outn 0 cparasitic C=50f
+* estimated wire loads of the next stages' inputs (30 fF in each of int2_rc and summer); the
+* summing nodes and OTA1's own outputs carry theirs in the leaves
+xcw_outp outp 0 cparasitic C=60f
+xcw_outn outn 0 cparasitic C=60f
 
 * check that the kit's poly resistor makes noise, an rppd of R_in's size against an ideal
 * resistor of the same value

@@ -65,16 +65,15 @@ xun18 ctl_lo vrefp vrefn sumn vdd 0 dac_unit
 
 * next stages, OTA2's virtual ground and the comparator node settling at common mode
 vnext next 0 pwl(0 0 1u {vcm})
-xrint2_p outp next 0 rppd w=0.5e-6 l=1154u m=1 b=0
-xrint2_n outn next 0 rppd w=0.5e-6 l=1154u m=1 b=0
+xrint2_p outp next 0 rppd w=0.5e-6 l=2308u m=1 b=0
+xrint2_n outn next 0 rppd w=0.5e-6 l=2308u m=1 b=0
 xrsum_p outp next 0 rppd w=0.5e-6 l=962u m=1 b=0
 xrsum_n outn next 0 rppd w=0.5e-6 l=962u m=1 b=0
 
-* estimated wire loads
-xcw_sump sump 0 cparasitic C=100f
-xcw_sumn sumn 0 cparasitic C=100f
-xcw_outp outp 0 cparasitic C=50f
-xcw_outn outn 0 cparasitic C=50f
+* estimated wire loads of the next stages' inputs (30 fF in each of int2_rc and summer); the
+* summing nodes and OTA1's own outputs carry theirs in the leaves
+xcw_outp outp 0 cparasitic C=60f
+xcw_outn outn 0 cparasitic C=60f
 
 .control
 save outp outn vcm ibias1

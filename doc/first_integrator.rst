@@ -44,10 +44,12 @@ Trim switches
 
 Input stage
   M1 and M2 are 260 um by 2 um (520 um2) and run at 20 uA in weak inversion, with gm of 0.54 mS
-  (gm/Id of 28). The PMOS loads are 24 um by 6 um. Their gm is 0.11 mS, a fifth of the pair's
-  rather than a third, because in this kit the PMOS flicker noise is higher than the NMOS. The
-  first cut with loads at a third gave more flicker noise than the OTA's share (see
-  ``doc/failures/load_flicker.rst``).
+  (gm/Id of 28). The PMOS loads are 40 um by 5 um, with MP5 and MP6 of the CMFB twice that. Their
+  gm stays well under the pair's, because in this kit the PMOS flicker noise is higher than the
+  NMOS. The first cut with loads at a third gave more flicker noise than the OTA's share (see
+  ``doc/failures/load_flicker.rst``). The loads were 24 um by 6 um until the crossed corners
+  showed that at 1.08 V and 85 C they could not carry the pair's current with the gate drive that
+  the CMFB can give (see ``doc/failures/ota1_loads_hot.rst``).
 
 Second stage and compensation
   MP3 and MP4 are 60 um by 0.5 um at 77 uA, with gm2 of 1.0 mS. They are kept narrow so that their
@@ -100,13 +102,61 @@ vn_ota_flicker_uv           int1_noise           6.62      6.31      7.22
 vn_thermal_uv               int1_noise           6.13      5.94      6.34
 ugf_spread_pct (code 3)     trim                 -4.8      -21.1     +16.2
 rin_ratio_n_pct             trim                 -0.04     -0.17     -0.01     1 max
-t_start_us                  bias_startup         0         0         0         5 max
 ibias1_ua                   bias_startup         4.99      3.50      7.05
 bias_power_uw               bias_startup         16.0      10.1      24.6
 ==========================  ===================  ========  ========  ========  =========
 
-The bias current is within 10% of its final value 0.67 to 0.80 us into the 1 us ramp, so
-``t_start_us`` is 0 at every corner.
+Bias start-up
+-------------
+
+``bias_startup`` runs two bias cells. The first sees the 1 us supply ramp with OTA1 as its load.
+The second has its core gates clamped off (``ng`` to vss and ``pg`` to vdd, by two kit switches
+of 4 um by 0.13 um) until 8 us, long after the supply has settled, so it starts from the core's
+zero-current state, which the start-up circuit must leave. ``t_start_us`` is the later of the two
+settling times to within 10% of the final current, from the end of the ramp and from the release.
+A cell that settles during the ramp counts as 0 us after it.
+
+The bench prints its figures only while ibias1 of both cells ends inside a window of +-15% about
+2 n Vt ln(8) / R_B. R_B is a copy of the core's rppd at the corner, Vt is taken at the corner's
+temperature, and n = 1.41 is fitted to 4.99 uA at tt. The window follows the resistor and
+temperature corners, so it serves crossed corners as well, while a core left at zero current or
+pushed off its point by a start-up that keeps injecting lands outside it. At slow the cell gives
+9% less than the formula and at fast 8% more, so 15% leaves room for the core's own spread.
+
+``signoff sim signoff/bathy_zoom.toml bias_startup --corner CORNER``, schematic, with the
+estimated wire loads:
+
+===========================  ==========  ==========  ==========
+figure                       tt          slow        fast
+===========================  ==========  ==========  ==========
+window (uA)                  4.24-5.74   3.28-4.43   5.56-7.53
+ibias1_ua, ramp              4.99        3.50        7.05
+ibias1_ua, released          4.99        3.50        7.03
+ibias1 while clamped (nA)    0.19        0.02        2.1
+t_after_ramp_us              0           0           0
+t_after_release_us           0.047       0.050       0.028
+t_start_us (max 5)           0.047       0.050       0.028
+bias_power_uw                16.0        10.1        24.6
+===========================  ==========  ==========  ==========
+
+The ramp case settles 0.67 to 0.80 us into the ramp, as before.
+
+The bench was run once against the first cut's faults, each in a scratch copy of the clone that
+was not committed (``signoff sim signoff/bathy_zoom.toml bias_startup --corner CORNER``):
+
+=============================================  ====================  =====================
+fault                                          ibias1 (uA)           result
+=============================================  ====================  =====================
+start-up pull-down MS2 of 2 by 0.5 um          9.32, 8.18, 10.12     no figure at any corner
+start-up switch MS3 gated by vss (always off)  released cell: 4.99,  t_start_us 2.21 at tt,
+                                               0, 7.03               no figure at slow,
+                                                                     0.19 at fast
+=============================================  ====================  =====================
+
+The currents are at tt, slow and fast. With the pull-down of the first cut the core sits at 9.32 uA
+at tt, outside its window, so the row cannot pass. With MS3 off the core still leaves its
+zero-current state by leakage at tt and fast (in 2.2 and 0.19 us), but at slow it stays at zero,
+and the row fails there. The ramp case alone would have passed at every corner in both faults.
 
 The loop bench breaks both loops by Tian's method. The differential probe sits between OTA1's
 outputs and the integrator network. For the CM loop the bench alters RG to an open circuit and puts

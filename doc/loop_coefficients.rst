@@ -43,9 +43,13 @@ swings. One unit of residue is 112.5 mV differential.
 quantity                    value                         reason
 ==========================  ============================  =========================================
 tau1 = R_in C1              18 kohm x 16 pF = 288 ns      one unit of y1 is 112.5 mV x T/tau1 = 76.3 mV
-tau2 = R2 C2                600 kohm x 0.6 pF = 360 ns    one unit of y2 is 76.3 mV x T/tau2 = 41.4 mV
-summer R_s1 : R_s2 : R_s0   1 : 1.085 : 35.9              weights 2/76.3 mV, 1/41.4 mV, 0.875/1.2 V
+tau2 = R2 C2                1.2 Mohm x 1.8 pF = 2.16 us   one unit of y2 is 76.3 mV x T/tau2 = 6.9 mV
+summer R_s1 : R_s2 : R_s0   1 : 0.181 : 35.9              weights 2/76.3 mV, 1/6.9 mV, 0.875/1.2 V
 ==========================  ============================  =========================================
+
+The first cut had tau2 = 360 ns and R_s2 = 1.085 R_s1. Its worst-case y2 of 181 mV per side
+compressed OTA2, so tau2 was made six times longer and R_s2 six times smaller. The products
+c2 x (one unit of y2) / R_s2 are unchanged, so the loop is the same.
 
 The direct path is driven by the flip-flop's rails, so its differential swing is 1.2 V, and it
 enters the summer with the opposite sign to the integrators (``dp`` from ``qb``, ``dn`` from ``q``).
@@ -72,8 +76,14 @@ rc          extra delay  worst DC error (LSB)   max abs y1  max abs y2  SQNR (dB
 
 The DC error is the triangular average of cycles 24 to 95 against the input, at 1.6, 8.0, 14.8,
 0.3 and 15.7 LSB. The swings are for a -1 dBFS sine and, at the worst case (3.38 and 8.73 units),
-come to 129 mV per side at the first integrator and 181 mV per side at the second, inside the
-150 mV and 250 mV planned. The SQNR is from 16,384 samples of a -1 dBFS sine with a Hann window.
+come to 129 mV per side at the first integrator and 30 mV per side at the second (181 mV with the
+first cut's tau2). The normalised figures do not depend on tau2, and a rerun of
+``tclsh model/loop_design.tcl`` after the change gave the same DC errors and swings as this table.
+
+With ``-leak`` the script also gives the SQNR with a leaky second integrator, a pole of
+T / (A tau2) per period for an OTA of DC gain A. The table and the gain limit that follows from it
+are in ``doc/second_integrator_and_dac.rst``. A leak of up to 0.009 costs no more than the run-to-run
+spread, and the first cut's 0.015 to 0.023 cost 1.5 to 2.5 dB. The SQNR is from 16,384 samples of a -1 dBFS sine with a Hann window.
 At 92.6 dB the quantisation noise is about 8.8 uVrms, above the 5.5 uVrms share that the noise
 budget gives it. With the other shares unchanged the total is about 19 uVrms (86.3 dB), which still
 meets the 84 dB row, but the share is kept as an open point for the model.

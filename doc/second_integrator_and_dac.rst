@@ -2,7 +2,7 @@ Second integrator, summer, fine comparator and DAC
 ==================================================
 
 The second integrator is a fully differential active-RC integrator like the first one, with
-R2 = 600 kohm and C2 = 0.6 pF per side at trim code 3 (tau2 = 360 ns) around a single-stage OTA.
+R2 = 1.2 Mohm and C2 = 1.8 pF per side at trim code 3 (tau2 = 2.16 us) around a single-stage OTA.
 The summer is a passive rppd network that adds both integrator outputs and the direct path into
 the fine comparator, a StrongARM latch with an SR latch behind it. The zoom DAC is 18 unit
 flip-flops, each driving one rppd unit on either side.
@@ -24,8 +24,8 @@ cell           ports, in netlist order
 =============  ==================================================================================
 
 OTA2 is non-inverting from ``inp`` to ``outp``, so ``int2`` ties ``sump`` to ``inp`` and
-(outp - outn) integrates +(inp - inn)/(R2 C2). ``ibias`` takes 2.5 uA sourced by the bias cell into
-a diode to vss. A trim bit is set by vdd. ``bs`` goes high when ``inp`` > ``inn`` at the rising
+(outp - outn) integrates +(inp - inn)/(R2 C2). ``ibias`` takes 2.5 uA at tt (1.75 uA at slow,
+3.5 uA at fast) sourced by the bias cell into a diode to vss. A trim bit is set by vdd. ``bs`` goes high when ``inp`` > ``inn`` at the rising
 edge and holds until the next one. ``dac_drv`` loads ``d`` at the falling edge of ``clk``, and
 ``rst_n`` low forces ``q`` to the level on ``init`` whatever the clock does. In ``dac``, d[i] set
 puts unit i of ``outp`` on vrefp (its ``ctl`` is ``qb``) and unit i of ``outn`` on vrefn, so ``outp``
@@ -35,21 +35,35 @@ is 0.3 + 0.6 L/18 V and ``outn`` is 0.9 - 0.6 L/18 V, each behind R_u/18. Units 
 Second integrator
 -----------------
 
+Scaling
+  The first cut had tau2 = 360 ns, which put 181 mV per side of y2 on OTA2 in the loop's worst
+  case, beyond the 128 to 140 mV where its gain halved. tau2 is now six times longer, so the same
+  worst case is 30 mV per side, and the summer's y2 weight is six times larger (R_s2 = 0.181 R_s1)
+  so that c0, c1 and c2 are unchanged (see ``doc/loop_coefficients.rst``). A longer tau2 also helps
+  the gain budget, because the integrator's leak T / (A tau2) is what the loop sees. A gain of 24
+  to 37 with 360 ns gave a leak of 0.015 to 0.023 per period, which the loop model prices at 2 dB
+  of SQNR. With 2.16 us the same gain gives 0.002 to 0.004.
+
 OTA2 input stage
   M1 and M2 are 4 um by 4 um and carry 7.5 uA each from a 15 uA tail. With W/L = 1 they sit in
-  moderate inversion, which puts the tail node at about 0.18 V at tt and lets the low output go
-  further down before the pair leaves saturation. Wider pairs in weak inversion gave 1 to 2 dB more
-  gain but less swing.
+  moderate inversion, with the tail at about 0.18 V at tt. Wider pairs in weak inversion gave more
+  gm but raised the tail, which squeezed the cascodes at fast.
+
+Cascodes
+  In this kit the NMOS has an intrinsic gain of only 27 to 44 at 0.3 V across it (see
+  ``doc/failures/ota2_low_gain.rst``), and the pair's own output conductance (1.6 uS a side at tt)
+  was the largest one at the output. MC1 and MC2 (8 by 0.5 um) cascode the pair. Their gate
+  ``vcas`` is one diode (MB, 0.5 by 10 um, 0.6 uA from M15 to M17) above the tail, so the pair
+  keeps 0.13 to 0.26 V across it and the cascodes 0.14 to 0.33 V over tt, slow and fast. The
+  output conductance is now mostly the load: R_s2 into the summer, the 2 Mohm CM sense and the
+  PMOS loads. A cascode gate tied to a fixed voltage was not tried, because the tail moves by
+  70 mV over the corners.
 
 Output conductance
-  In this kit the NMOS has an intrinsic gain of only 27 to 44 at 0.3 V across it, even at 8 um
-  length, so the plain pair reached 24 to 26 dB with its load (see
-  ``doc/failures/ota2_low_gain.rst``). A cross-coupled NMOS pair (M12, M13, 0.5 by 8 um) with its
-  own tail mirrored from ``ibias`` (M14, 0.5 by 8 um) cancels about 40% of the output conductance
-  in differential mode (25.4 dB without it at tt). It does nothing in common mode, because its tail
-  fixes its current. The peak gain is 27.5 to 31.4 dB over the corners, so the cancellation stays
-  well short of one. It costs swing, because the cancellation fades at large outputs. The half-peak
-  swing at tt is 180 mV per side with it and 227 mV without.
+  A cross-coupled NMOS pair (M12, M13, 0.5 by 8 um) with its own tail mirrored from ``ibias``
+  (M14, 0.5 by 8 um) cancels part of the output conductance in differential mode only. A tail of
+  twice this size gave 36 to 60 dB of peak gain at slow in a scratch scan, too close to a latch, so
+  it stays at the first cut's size.
 
 Loads and CMFB
   The PMOS loads M3 and M4 are 12 um by 2 um, three fingers of the CMFB diode M8. The output
@@ -60,22 +74,50 @@ Loads and CMFB
   mirrors gave a tail of 22.8 uA instead of 15 uA (see ``doc/failures/ota2_mirror_ratio.rst``).
 
 Power
-  The OTA draws 19 uA from its own supply (22.7 uW at tt), plus the 2.5 uA from the bias cell.
+  The OTA draws 23.6 uW at tt from its own supply (14.1 uW at slow, 37.5 uW at fast), plus the
+  bias cell's 2.5 uA.
 
 RC network
-  Each R2 is two rppd segments of 0.5 by 589 um, 598.5 kohm at tt. C2 is a fixed cap_cmim of
-  18 by 18 um (489 fF, 0.816 of nominal) and steps of 4.9, 6.95 and 9.84 um square (37, 74 and
-  147 fF), so code 3 gives 599 fF and tau2 = 358.6 ns. Each step is switched at the summing node by
-  a transmission gate of 1 um NMOS and 2 um PMOS. At the slow corner the NMOS has 0.48 V of gate
+  Each R2 is two rppd segments of 0.5 by 1178 um, 1.197 Mohm at tt. C2 is a fixed cap_cmim of
+  31.3 by 31.3 um (0.816 of nominal) and steps of 8.49, 12.04 and 17.04 um square (110, 221 and
+  441 fF), so code 3 gives tau2 = 2158 ns at tt. Each step is switched at the summing node by a
+  transmission gate of 1 um NMOS and 2 um PMOS. At the slow corner the NMOS has 0.48 V of gate
   drive at 0.6 V, so the PMOS carries most of the current. An unused step is tied to vss by a small
   NMOS instead of floating, because a floating plate made the operating point fail (see
   ``doc/failures/int2_trim_floating.rst``).
+
+Estimated wire loads
+  Until the blocks are drawn, each leaf carries the kit's ``cap_cpara`` on its long nets, at about
+  0.1 fF per um of estimated route. The lengths are in the schematics' comments.
+
+  ==========  ==========================  ========  ================================
+  leaf        nets                        load      route
+  ==========  ==========================  ========  ================================
+  ota1        outp, outn                  20 fF     200 um to C1, int2 and summer
+  ota1        vcm                         10 fF     100 um from the bias cell
+  int1_rc     sump, sumn                  100 fF    1 mm along the 18 DAC unit ends
+  int1_rc     outp, outn                  10 fF     100 um around C1
+  ota2        outp, outn                  15 fF     150 um to C2 and the summer
+  ota2        vcm                         10 fF     100 um from the bias cell
+  int2_rc     inp, inn                    30 fF     300 um from the first integrator
+  int2_rc     sump, sumn                  10 fF     100 um around R2 and C2
+  summer      v1p, v1n                    30 fF     300 um from the first integrator
+  summer      v2p, v2n                    20 fF     200 um from the second integrator
+  summer      dp, dn                      30 fF     300 um from the direct-path flip-flop
+  summer      outp, outn                  20 fF     to the comparator
+  bias        vcm                         100 fF    1 mm to both OTAs and the SAR
+  bias        ibias1, ibias2              50 fF     500 um to each OTA
+  ==========  ==========================  ========  ================================
+
+  The first integrator's benches used to put 100 fF on each summing node and 50 fF on each output
+  themselves. The summing-node load now sits in ``int1_rc``, and the benches keep 60 fF on each
+  output for the inputs of ``int2_rc`` and ``summer``, which they replace by rppd loads.
 
 Summer
 ------
 
 Per side, ``outp`` is fed from ``v1p`` through R_s1 = 500 kohm and from ``v2p`` through
-R_s2 = 1.085 R_s1 (all rppd 0.5 um wide). The direct path is a bridged T, so that no 18 Mohm
+R_s2 = 0.181 R_s1, 90 kohm (all rppd 0.5 um wide). The direct path is a bridged T, so that no 18 Mohm
 resistor is needed. ``dp`` and ``dn`` each go through 500 kohm into a middle node, the two middle
 nodes are joined by 29.5 kohm, and each middle node goes through another 500 kohm to its output.
 Its transfer resistance is Ra + Rb + 2 Ra Rb / Rsh = 35.7 R_s1. The bridge sits between the two
@@ -162,39 +204,72 @@ corner. Each unit carries a 5 fF estimated wire load at its switch node.
 Results
 -------
 
-These runs were made before the start-up hold switches were added across C2 (see
-``doc/failures/startup_overload.rst``). Their figures in the full sign-off run are in the README.
-All figures are from the schematic. ``int2_loop`` breaks the differential loop with Tian's double
-injection at the OTA gates. T also crosses 0 dB rising near 1/(2 pi R2 C2), because C2 opens the
-loop at DC, so the margin is read at the last crossing. The CMFB loop has no port at its sense
-gate, so it is broken with a Middlebrook voltage injection in series with the ``vcm`` gate of the
-CMFB pair, which sees only vsense - vcm: T = H/(1 - H), with H the sense node over the injected
-voltage. A scratch copy of ``ota2`` with the sense gate cut and a series source there gave 75.6 deg
-at tt against 71.8 deg from the injection at ``vcm``, so the bench's figure is slightly
-pessimistic. The swing is the per-side output range over which the open-loop gain, with the summer
-load, stays at least half its peak. The bench also gives the gain at 250 mV per side.
+All figures are from the schematic. ``int2_loop`` takes OTA2's bias current and vcm from the real
+bias cell (one cell for the loop copy and one for the open-loop copy, each with a copy of OTA1's
+bias diode on its other output), and the first integrator's outputs are the bias cell's vcm. It
+breaks the differential loop with Tian's double injection at the OTA gates. T also crosses 0 dB
+rising near 1/(2 pi R2 C2), because C2 opens the loop at DC, so the margin is read at the last
+crossing. The CMFB loop has no port at its sense gate, so it is broken with a Middlebrook voltage
+injection in series with the ``vcm`` gate of the CMFB pair, which sees only vsense - vcm:
+T = H/(1 - H), with H the sense node over the injected voltage. In the first cut, a scratch copy
+of ``ota2`` with the sense gate cut read 3.8 deg more at tt than this injection, so the bench's
+figure is slightly pessimistic. The swing is the per-side output range over which the open-loop
+gain, with the summer load, stays at least half its peak.
 
-``signoff sim signoff/bathy_zoom.toml int2_loop --corner CORNER``:
+The deck carries the line ``.param trim1_code=3 trim2_code=3`` and drives the trim pins of
+``int2_rc`` from ``trim2_code``, bit i being floor(code / 2^i) mod 2, so the trim procedure can
+put its own code there.
+
+Gain at the loop's swing
+  ``gain_at_swing_db`` is the incremental open-loop gain, with the summer load, at 40 mV per side
+  (80 mV differential) on both sides of the balance point, the smaller of the two. The loop's worst
+  case is 8.73 units of y2 at rc = 0.92 with 0.2 T of extra delay, 30 mV per side with
+  tau2 = 2.16 us, and 40 mV covers the 0.82 RC of the fast corner before trim. The row
+  ``int2_gain_at_swing`` asks for at least 22 dB. The reason is the leak that the loop tolerates.
+  ``tclsh model/loop_design.tcl -leak`` gives the SQNR with a leak of T / (A tau2) per period in
+  the second integrator (behavioural model, 16,384 samples, not a circuit):
+
+  ===============  =====  ======  ======  ======  ======  ======
+  rc, delay        0      0.003   0.006   0.009   0.012   0.0175
+  ===============  =====  ======  ======  ======  ======  ======
+  0.92, 0.2 T      88.9   88.4    88.5    88.3    87.6    86.8
+  1.00, 0.1 T      91.1   91.4    90.7    90.7    90.3    88.8
+  1.08, 0.2 T      89.9   90.5    89.4    89.4    89.5    88.3
+  ===============  =====  ======  ======  ======  ======  ======
+
+  Up to a leak of 0.009 the change stays within the run-to-run spread of about 0.5 dB, and the
+  first cut's 0.015 to 0.023 cost 1.5 to 2.5 dB. With the shortest tau2 before trim
+  (0.82 x 2.16 us = 1.77 us), a leak of 0.009 needs A = 12.3, so the limit is 22 dB.
+
+``signoff sim signoff/bathy_zoom.toml int2_loop --corner CORNER``, with the estimated wire loads:
 
 ============================  ======  ======  ======
 figure                        tt      slow    fast
 ============================  ======  ======  ======
-pm_dm_deg                     94.4    93.4    95.9
-loop crossover, DM (MHz)      11.8    13.0    10.4
-pm_cm_deg                     71.6    71.5    72.8
-loop crossover, CM (MHz)      5.46    6.10    4.72
-CM loop gain at 1 kHz (dB)    35.2    33.8    38.1
-vocm_mv                       605.4   602.8   608.6
-gain_peak_db                  29.7    31.4    27.5
-swing_mv (half-peak gain)     180     128     140
-gain_at_250mv_db              15.5    23.3    5.4
-ota2_power_uw                 22.7    19.3    26.3
-R2 (kohm)                     598.5   653.6   544.7
-tau2 at code 3 (ns)           358.6   430.5   294.1
+pm_dm_deg                     94.5    95.4    94.5
+loop crossover, DM (MHz)      7.35    5.25    8.42
+pm_cm_deg                     79.6    79.9    86.9
+loop crossover, CM (MHz)      3.41    2.96    3.56
+CM loop gain at 1 kHz (dB)    43.7    43.4    35.0
+vocm_mv                       613.2   605.1   624.5
+gain_peak_db                  27.6    24.8    27.8
+gain_at_swing_db (min 22)     26.4    23.2    26.9
+swing_mv (half-peak gain)     174     241     121
+ota2_power_uw                 23.6    14.1    37.5
+R2 (kohm)                     1196.7  1307.0  1089.1
+tau2 at code 3 (ns)           2158    2591    1769
+leak T / (A tau2)             0.0043  0.0052  0.0050
 R_s1 (kohm)                   498.8   544.8   454.0
-R_s2 / R_s1                   1.0845  1.0845  1.0845
+R_s2 / R_s1                   0.1810  0.1810  0.1810
 R_s0 / R_s1                   35.71   35.72   35.71
 ============================  ======  ======  ======
+
+Before the wire loads were added the same runs gave the same figures except the crossovers (7.69,
+5.50 and 8.80 MHz DM, 3.54, 3.07 and 3.68 MHz CM) and pm_cm_deg at fast (87.0). The lower gain
+at slow comes from the bias cell's 1.75 uA there. The first cut's bench fed an ideal 2.5 uA and
+gave 31.4 dB of peak gain at slow for that reason. The output common mode sits 13 mV (tt) to
+25 mV (fast) above vcm, because the cascode bias current MB returns into the tail, so the loads
+carry 0.6 to 0.8 uA more than the pair.
 
 The comparator was checked with ``benches/fine_comp.sp``, which drives the real summer so that the
 comparator sees about 1 mV of alternating sign at four rising edges, and times ``bs`` from the
@@ -247,12 +322,11 @@ which is worth watching in the whole-converter run.
 Open points
 -----------
 
-- OTA2 gives 27.5 to 31.4 dB of peak gain with its load, below the 40 dB aimed at. With
-  tau2 = 360 ns, a gain of 24 to 37 puts the second integrator's pole at 12 to 19 kHz, inside the
-  band. The loop model must say whether that is enough, or OTA2 needs a second stage.
-- At the fast corner the gain falls to 5.4 dB at 250 mV per side, because the tail sits higher
-  when the input pair's Vgs is small. The swing to half the peak gain is 128 to 180 mV per side,
-  against the 181 mV that the model gives for the worst case.
+- OTA2's peak gain is 24.8 to 27.8 dB, short of the 40 dB first aimed at. The loop needs less
+  with the longer tau2, but the real-number model should take the gain and its swing from
+  ``int2_loop`` at each corner.
+- The summer's output resistance falls from about 170 to 76 kohm with the smaller R_s2, which
+  speeds the summer node. Its delay has not been measured again.
 - The comparator's offset with mismatch has not been checked.
 - A ``dac_drv`` with ``init`` on vss that holds 1 and sees a reset that starts and ends within
   one low clock phase keeps ``second`` at about the PMOS threshold. In the scratch deck, with the clock stopped

@@ -25,8 +25,15 @@ proc loop::integrate {y1 y2name e hold {leak 0.0}} {
         set y2 [expr {$y2 + $y1 * $hold + $e * $hold * $hold / 2.0}]
     } else {
         set decay [expr {exp(-$leak * $hold)}]
-        set a [expr {(1.0 - $decay) / $leak}]
-        set b [expr {($hold - $a) / $leak}]
+        set x [expr {$leak * $hold}]
+        # Series below x = 1e-3, where (h - a) / leak cancels to noise
+        if {$x < 1e-3} {
+            set a [expr {$hold * (1.0 - $x / 2.0 + $x * $x / 6.0)}]
+            set b [expr {$hold * $hold * (0.5 - $x / 6.0 + $x * $x / 24.0)}]
+        } else {
+            set a [expr {(1.0 - $decay) / $leak}]
+            set b [expr {($hold - $a) / $leak}]
+        }
         set y2 [expr {$y2 * $decay + $y1 * $a + $e * $b}]
     }
     return [expr {$y1 + $e * $hold}]
@@ -36,6 +43,9 @@ proc loop::integrate {y1 y2name e hold {leak 0.0}} {
 # scale). rc scales both integrators' RC; delay adds loop delay beyond T/2, in periods; leak as
 # in integrate. Returns {outputs max|y1| max|y2|} with states in units of the half window (1.5 LSB).
 proc loop::run {inputs coefficients rc delay {leak 0.0}} {
+    if {![string is double -strict $leak] || $leak < 0} {
+        error "leak '$leak' is not a rate of at least 0"
+    }
     lassign $coefficients c0 c1 c2
     set y1 0.0
     set y2 0.0
@@ -134,6 +144,16 @@ if {[info script] eq $::argv0} {
                 append line [format ", SQNR %.1f dB" [loop::sqnr $coefficients $rc $delay 16384]]
             }
             puts $line
+        }
+    }
+
+    # In-band SQNR against the second integrator's leak T / (A tau2)
+    if {"-leak" in $::argv} {
+        foreach {rc delay} {0.92 0.2 1.0 0.1 1.08 0.2} {
+            foreach leak {0.0 0.003 0.006 0.009 0.012 0.0175} {
+                puts [format "rc %.2f delay %.1f T leak %.4f: SQNR %.1f dB" $rc $delay $leak \
+                    [loop::sqnr $coefficients $rc $delay 16384 $leak]]
+            }
         }
     }
 }

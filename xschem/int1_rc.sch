@@ -244,11 +244,11 @@ C {lab_pin.sym} 980 3260 0 0 {name=lMTN0g lab=trimb0}
 C {lab_pin.sym} 1020 3290 0 1 {name=lMTN0s lab=outp}
 C {lab_pin.sym} 1020 3260 0 1 {name=lMTN0b lab=vss}
 T {Estimated wire loads, about 0.1 fF/um} -160 2890 0 0 0.25 0.25 {}
-T {400 um along the DAC unit ends} -140 2930 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -100 3000 0 0 {name=CW1 model=cparasitic C=40f spiceprefix=X}
+T {1 mm along the 18 DAC unit ends} -140 2930 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -100 3000 0 0 {name=CW1 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} -100 2970 0 1 {name=lx1246 lab=sump}
 C {lab_pin.sym} -100 3030 0 1 {name=lx1247 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 3000 0 0 {name=CW2 model=cparasitic C=40f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 100 3000 0 0 {name=CW2 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 100 2970 0 1 {name=lx1248 lab=sumn}
 C {lab_pin.sym} 100 3030 0 1 {name=lx1249 lab=vss}
 T {100 um around C1} 260 2930 0 0 0.25 0.25 {}

@@ -35,7 +35,7 @@ C {lab_pin.sym} 580 60 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 620 90 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 620 60 0 1 {name=l16 lab=vss}
 T {Input pair, 520 um2 each for flicker, weak inversion at 20 uA (gm 0.54 mS)} -60 210 0 0 0.3 0.3 {}
-T {Loads at W/L = 4 and 144 um2 give a fifth of the pair's gm, because PMOS flicker dominates. RT copies the CMFB pair's degeneration drop so both tails see the same Vds} -60 240 0 0 0.2 0.2 {}
+T {Loads at W/L = 8 and 200 um2, because PMOS flicker dominates. W/L = 4 ran out of gate drive at 1.08 V and 85 C, where the CMFB pinned pc and the outputs rose. RT copies the CMFB pair's degeneration drop so both tails see the same Vds} -60 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M1 l=2u w=260u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l17 lab=a1}
 C {lab_pin.sym} -20 320 0 0 {name=l18 lab=inp}
@@ -49,12 +49,12 @@ C {lab_pin.sym} 220 320 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/rppd.sym} 400 320 0 0 {name=RT w=1e-6 l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 290 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 400 350 0 1 {name=l26 lab=tailb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 320 0 0 {name=MP1 l=6u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 320 0 0 {name=MP1 l=5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 290 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 580 320 0 0 {name=l28 lab=pc}
 C {lab_pin.sym} 620 350 0 1 {name=l29 lab=a1}
 C {lab_pin.sym} 620 320 0 1 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 320 0 0 {name=MP2 l=6u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 320 0 0 {name=MP2 l=5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 290 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 780 320 0 0 {name=l32 lab=pc}
 C {lab_pin.sym} 820 350 0 1 {name=l33 lab=a2}
@@ -127,12 +127,12 @@ C {lab_pin.sym} 600 1650 0 1 {name=l74 lab=tc}
 C {sg13g2_pr/rppd.sym} 800 1620 0 0 {name=RD2 w=1e-6 l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1590 0 1 {name=l75 lab=sc2}
 C {lab_pin.sym} 800 1650 0 1 {name=l76 lab=tc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1620 0 0 {name=MP5 l=6u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1620 0 0 {name=MP5 l=5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1590 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 980 1620 0 0 {name=l78 lab=pc}
 C {lab_pin.sym} 1020 1650 0 1 {name=l79 lab=pc}
 C {lab_pin.sym} 1020 1620 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1620 0 0 {name=MP6 l=6u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1620 0 0 {name=MP6 l=5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1590 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1180 1620 0 0 {name=l82 lab=pd}
 C {lab_pin.sym} 1220 1650 0 1 {name=l83 lab=pd}

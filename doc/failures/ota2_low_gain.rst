@@ -12,3 +12,6 @@ output conductance in differential mode. With its tail starved the same run give
 and with it the peak gain is 29.7 dB at tt, 31.4 dB at slow and 27.5 dB at fast. A first try with
 a 2 by 2 um pair cancelled nearly all of it (49 to 62 dB peak) and left 24 to 66 mV of swing, so
 the pair and its tail are now 0.5 by 8 um. The 40 dB aimed at is still not met.
+
+The pair is now cascoded (see ``doc/failures/ota2_cascode_bias.rst``), and the second integrator
+was rescaled so that the loop needs only 22 dB at its worst-case swing.
