@@ -170,23 +170,30 @@ in ``signoff/pending``.
      - It times settling to whatever current the cell ends at and clips a negative time to 0. The
        first-cut pull-down gave 9.32 uA instead of 4.99 uA and still read 0 us.
      - medium
-     - *later*: a figure only while ibias1 is inside a stated window, and a case that starts the
-       core in its zero-current state.
-     - *later*: ``bias_startup``, run once against the first-cut pull-down.
+     - The figure is printed only while ibias1 of both cells ends within 15% of the constant-gm
+       current for the corner's resistor and temperature, and a second cell is released from its
+       core gates clamped off.
+     - ``bias_startup``, run once on scratch copies: the first-cut pull-down gave no figure at any
+       corner, and MS3 held off gave no figure at slow (``doc/first_integrator.rst``).
    * - R4
      - Ideal stand-ins in two benches.
      - ``int2_loop`` feeds OTA2 an ideal 2.5 uA where the bias cell gives 1.75 uA at slow and
        3.5 uA at fast, and ``sar`` uses ideal 18 kohm resistors for R_in.
      - medium
-     - *later*: bias and vcm from the bias cell, rppd resistors for R_in.
-     - *later*: ``int2_loop`` and ``sar``.
+     - ``int2_loop`` takes bias and vcm from two real bias cells. *later* for ``sar``: rppd
+       resistors for R_in.
+     - ``int2_loop`` at tt, slow and fast (``doc/second_integrator_and_dac.rst``). *later*:
+       ``sar``.
    * - R5
      - No estimated wire loads on the long nets.
      - The ``dc`` bench has none on the summing nodes, y1, y2, clk across the unit array, d, vcm
        or the reference rails.
      - low
-     - *later*: the kit's ``cap_cpara`` on every long net in the leaves and the top netlist.
-     - *later*: every bench.
+     - ``cap_cpara`` on the long nets of ``ota1``, ``int1_rc``, ``ota2``, ``int2_rc``,
+       ``summer`` and ``bias``, sized at about 0.1 fF/um of estimated route. *later*: the other
+       leaves and the top netlist.
+     - The six benches that hold those leaves at tt, slow and fast
+       (``doc/second_integrator_and_dac.rst``). *later*: ``dc``.
    * - R6
      - The coarse-error budget no longer closes.
      - A hand-estimated offset sigma of 6 to 7 mV, 2.1% top-plate attenuation, the slope of a
@@ -202,8 +209,10 @@ in ``signoff/pending``.
      - The half-gain swing is 128 mV (slow) and 140 mV (fast) per side against the 181 mV that
        the behavioural loop needs at -1 dBFS.
      - medium
-     - *later*: the second integrator rescaled so that y2 stays inside OTA2's linear range.
-     - *later*: ``int2_loop`` printing the gain at the loop's worst-case swing, as a row.
+     - tau2 six times longer (2.16 us) with R_s2 six times smaller, so y2 is 30 mV per side at
+       the worst case, and OTA2's pair cascoded.
+     - Row ``int2_gain_at_swing`` (at least 22 dB at 40 mV per side, from the loop model's leak
+       tolerance): 26.4, 23.2 and 26.9 dB at tt, slow and fast. *later*: the model reads it.
    * - R8
      - Reset release is not synchronised.
      - If rst_n rises in the last nanoseconds of a high phase at slow, the units load L = 8 + 3 bs

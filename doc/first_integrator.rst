@@ -106,6 +106,34 @@ ibias1_ua                   bias_startup         4.99      3.50      7.05
 bias_power_uw               bias_startup         16.0      10.1      24.6
 ==========================  ===================  ========  ========  ========  =========
 
+Wire loads and the wider loads
+------------------------------
+
+The table above is the first cut. The same benches were run again with the estimated wire loads
+in the leaves (100 fF on each summing node in ``int1_rc``, see
+``doc/second_integrator_and_dac.rst``), the 1.2 Mohm R2 of the rescaled second integrator as the
+next stage's load, and then with OTA1's first-stage loads at 40 by 5 um. All runs are
+``signoff sim signoff/bathy_zoom.toml BENCH`` at tt, slow and fast, schematic.
+
+===========================  ===================  ===================  ===================
+figure                       first cut            wire loads           wire loads, W/L 8
+===========================  ===================  ===================  ===================
+pm_dm_deg                    63.8, 66.0, 61.5     63.6, 65.9, 61.4     63.4, 65.7, 61.1
+pm_cm_deg                    61.1, 63.3, 58.5     61.1, 63.3, 58.5     61.4, 63.4, 58.7
+ota_gain_db                  82.4, 80.7, 82.9     82.4, 80.7, 84.4     80.2, 78.5, 82.1
+cm_err_mv                    7.8, 6.5, 14.3       7.8, 6.5, 14.3       6.1, 5.6, 7.9
+vn_uv                        9.02, 8.67, 9.61     9.02, 8.67, 9.61     9.16, 8.86, 9.69
+vn_ota_flicker_uv            6.62, 6.31, 7.22     6.62, 6.31, 7.22     6.76, 6.51, 7.26
+ugf_spread_pct (code 3)      -4.8, -21.1, +16.2   -4.8, -21.1, +16.2   -4.8, -21.1, +16.4
+===========================  ===================  ===================  ===================
+
+Each cell gives tt, slow and fast. The middle column still had the first cut's 100 fF summing-node
+loads in the benches and R2 at 600 kohm, so the wire loads in the leaves moved the margins by no more
+than 0.2 deg. The wider loads cost 2 dB of OTA1 gain and 0.1 uVrms of noise, and halve the
+common-mode error at fast. The new row ``int1_startup_low_supply`` repeats ``int1_startup`` at
+1.08 V at every corner and gives 6.2, 5.6 and 8.7 mV, where the first cut's loads gave 438.6 mV
+at fast (``doc/failures/ota1_loads_hot.rst``).
+
 Bias start-up
 -------------
 
