@@ -118,6 +118,11 @@ It prints the triangular average of the output over cycles 24 to 95, its error a
 in coarse LSB, and the power from the supply and both references. An input outside +-0.6 V or a
 corner other than tt, slow and fast is refused with a message.
 
+The block benches at the crossed corners (slow cold transistors with fast passives and the
+reverse, outside CI, about 15 minutes on two cores; results in `doc/crossed_corners.rst`):
+
+    make crossed
+
 The project's own tests (the Tcl measurements):
 
     make test
