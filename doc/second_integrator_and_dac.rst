@@ -273,20 +273,23 @@ carry 0.6 to 0.8 uA more than the pair.
 
 The comparator was checked with ``benches/fine_comp.sp``, which drives the real summer so that the
 comparator sees about 1 mV of alternating sign at four rising edges, and times ``bs`` from the
-clock's rising edge at half the supply. It was run as a plain ngspice deck with the corner's model
-sections and the cells' netlists, since it has no entry in the sign-off configuration yet.
+clock's rising edge at half the supply. With the rescaled summer the drive of ``v1`` was raised
+from 3.2 to 8.1 mV per mV at the comparator. ``signoff sim signoff/bathy_zoom.toml fine_comp``
+at tt, slow and fast, schematic, with the estimated wire loads:
 
 ===========================  ======  ======  ======
 figure                       tt      slow    fast
 ===========================  ======  ======  ======
-vin_mv at the edges          1.06    1.03    1.08
-delay_ns (worst of three)    0.44    0.96    0.28
-power_uw                     0.20    0.13    0.32
-kick_mv, CM dip at inputs    14.7    11.5    18.3
+vin_mv at the edges          1.07    1.07    1.07
+delay_ns (worst of three)    0.44    0.92    0.29
+power_uw                     0.18    0.14    0.32
+kick_mv, CM dip at inputs    18.8    15.1    23.4
 ===========================  ======  ======  ======
 
-Every decision was right, and the delay is far inside 20 ns. The kick-back is mostly common mode
-and has settled long before the next edge.
+``bs`` moved the right way at each of the three timed edges, and the delay is far inside 20 ns. The
+kick-back is mostly common mode and has settled long before the next edge. It is larger than with
+the first cut's summer (14.7, 11.5 and 18.3 mV), whose drive resistances into the comparator
+node were higher.
 
 ``benches/dac_levels.sp`` resets the DAC (L = 8), then loads all bits cleared (L = 0) and all set
 (L = 18) with the clock running, with both outputs held at vcm. The Thevenin voltage of each side
