@@ -287,9 +287,8 @@ kick_mv, CM dip at inputs    18.8    15.1    23.4
 ===========================  ======  ======  ======
 
 ``bs`` moved the right way at each of the three timed edges, and the delay is far inside 20 ns. The
-kick-back is mostly common mode and has settled long before the next edge. It is larger than with
-the first cut's summer (14.7, 11.5 and 18.3 mV), whose drive resistances into the comparator
-node were higher.
+kick-back is mostly common mode and has settled long before the next edge. With the first cut's summer it
+was 14.7, 11.5 and 18.3 mV. The cause of the rise was not looked into.
 
 ``benches/dac_levels.sp`` resets the DAC (L = 8), then loads all bits cleared (L = 0) and all set
 (L = 18) with the clock running, with both outputs held at vcm. The Thevenin voltage of each side
