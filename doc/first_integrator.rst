@@ -44,10 +44,12 @@ Trim switches
 
 Input stage
   M1 and M2 are 260 um by 2 um (520 um2) and run at 20 uA in weak inversion, with gm of 0.54 mS
-  (gm/Id of 28). The PMOS loads are 24 um by 6 um. Their gm is 0.11 mS, a fifth of the pair's
-  rather than a third, because in this kit the PMOS flicker noise is higher than the NMOS. The
-  first cut with loads at a third gave more flicker noise than the OTA's share (see
-  ``doc/failures/load_flicker.rst``).
+  (gm/Id of 28). The PMOS loads are 40 um by 5 um, with MP5 and MP6 of the CMFB twice that. Their
+  gm stays well under the pair's, because in this kit the PMOS flicker noise is higher than the
+  NMOS. The first cut with loads at a third gave more flicker noise than the OTA's share (see
+  ``doc/failures/load_flicker.rst``). The loads were 24 um by 6 um until the crossed corners
+  showed that at 1.08 V and 85 C they could not carry the pair's current with the gate drive that
+  the CMFB can give (see ``doc/failures/ota1_loads_hot.rst``).
 
 Second stage and compensation
   MP3 and MP4 are 60 um by 0.5 um at 77 uA, with gm2 of 1.0 mS. They are kept narrow so that their
@@ -175,32 +177,89 @@ vn_uv                       int1_noise           9.01      8.64      9.64      1
 vn_ota_flicker_uv           int1_noise           6.61      6.29      7.24
 vn_thermal_uv               int1_noise           6.12      5.93      6.36
 tau2_ns                     int2_loop            336.6     351.3     348.1
-==========================  ===================  ========  ========  ========  =========
-
-Two mismatch samples at tt (``signoff sim signoff/bathy_zoom.toml trim --corner tt --samples 2``)
-also picked code 2 and read 1.11 to 1.18%. The locked rows ask for no mismatch samples of the
-``trim`` bench. The step deck of a sample gets the same header as the bench deck, so the same
-corner and seed, but its draws are not necessarily those of the bench's devices, because the two
-netlists differ.
-
-At slow the range ends at code 0, so 4.3% is left there. The larger C1 at fast (code 6) costs
-1.8 degrees of differential phase margin against code 3. ``tau2_ns`` is R2 C2 at the picked code
-against 360 ns nominal (-6.5, -2.4 and -3.3%), because the code aims at the first integrator's
-UGF and not at R2 C2.
-
-The bias cell's figures are from runs made before the start-up hold switches were added across
-C1 (see ``doc/failures/startup_overload.rst``).
-
-==========================  ===================  ========  ========  ========  =========
-figure                      bench                tt        slow      fast      limit
-==========================  ===================  ========  ========  ========  =========
-t_start_us                  bias_startup         0         0         0         5 max
-ibias1_ua                   bias_startup         4.99      3.50      7.05
+==========================  ===================  ========  ========  ========  ==ibias1_ua                   bias_startup         4.99      3.50      7.05
 bias_power_uw               bias_startup         16.0      10.1      24.6
 ==========================  ===================  ========  ========  ========  =========
 
-The bias current is within 10% of its final value 0.67 to 0.80 us into the 1 us ramp, so
-``t_start_us`` is 0 at every corner.
+Wire loads and the wider loads
+------------------------------
+
+The table above is the first cut. The same benches were run again with the estimated wire loads
+in the leaves (100 fF on each summing node in ``int1_rc``, see
+``doc/second_integrator_and_dac.rst``), the 1.2 Mohm R2 of the rescaled second integrator as the
+next stage's load, and then with OTA1's first-stage loads at 40 by 5 um. All runs are
+``signoff sim signoff/bathy_zoom.toml BENCH`` at tt, slow and fast, schematic.
+
+===========================  ===================  ===================  ===================
+figure                       first cut            wire loads           wire loads, W/L 8
+===========================  ===================  ===================  ===================
+pm_dm_deg                    63.8, 66.0, 61.5     63.6, 65.9, 61.4     63.4, 65.7, 61.1
+pm_cm_deg                    61.1, 63.3, 58.5     61.1, 63.3, 58.5     61.4, 63.4, 58.7
+ota_gain_db                  82.4, 80.7, 82.9     82.4, 80.7, 84.4     80.2, 78.5, 82.1
+cm_err_mv                    7.8, 6.5, 14.3       7.8, 6.5, 14.3       6.1, 5.6, 7.9
+vn_uv                        9.02, 8.67, 9.61     9.02, 8.67, 9.61     9.16, 8.86, 9.69
+vn_ota_flicker_uv            6.62, 6.31, 7.22     6.62, 6.31, 7.22     6.76, 6.51, 7.26
+ugf_spread_pct (code 3)      -4.8, -21.1, +16.2   -4.8, -21.1, +16.2   -4.8, -21.1, +16.4
+===========================  ===================  ===================  ===================
+
+Each cell gives tt, slow and fast. The middle column still had the first cut's 100 fF summing-node
+loads in the benches and R2 at 600 kohm, so the wire loads in the leaves moved the margins by no more
+than 0.2 deg. The wider loads cost 2 dB of OTA1 gain and 0.1 uVrms of noise, and halve the
+common-mode error at fast. The new row ``int1_startup_low_supply`` repeats ``int1_startup`` at
+1.08 V at every corner and gives 6.2, 5.6 and 8.7 mV, where the first cut's loads gave 438.6 mV
+at fast (``doc/failures/ota1_loads_hot.rst``).
+
+Bias start-up
+-------------
+
+``bias_startup`` runs two bias cells. The first sees the 1 us supply ramp with OTA1 as its load.
+The second has its core gates clamped off (``ng`` to vss and ``pg`` to vdd, by two kit switches
+of 4 um by 0.13 um) until 8 us, long after the supply has settled, so it starts from the core's
+zero-current state, which the start-up circuit must leave. ``t_start_us`` is the later of the two
+settling times to within 10% of the final current, from the end of the ramp and from the release.
+A cell that settles during the ramp counts as 0 us after it.
+
+The bench prints its figures only while ibias1 of both cells ends inside a window of +-15% about
+2 n Vt ln(8) / R_B. R_B is a copy of the core's rppd at the corner, Vt is taken at the corner's
+temperature, and n = 1.41 is fitted to 4.99 uA at tt. The window follows the resistor and
+temperature corners, so it serves crossed corners as well, while a core left at zero current or
+pushed off its point by a start-up that keeps injecting lands outside it. At slow the cell gives
+9% less than the formula and at fast 8% more, so 15% leaves room for the core's own spread.
+
+``signoff sim signoff/bathy_zoom.toml bias_startup --corner CORNER``, schematic, with the
+estimated wire loads:
+
+===========================  ==========  ==========  ==========
+figure                       tt          slow        fast
+===========================  ==========  ==========  ==========
+window (uA)                  4.24-5.74   3.28-4.43   5.56-7.53
+ibias1_ua, ramp              4.99        3.50        7.05
+ibias1_ua, released          4.99        3.50        7.03
+ibias1 while clamped (nA)    0.19        0.02        2.1
+t_after_ramp_us              0           0           0
+t_after_release_us           0.047       0.050       0.028
+t_start_us (max 5)           0.047       0.050       0.028
+bias_power_uw                16.0        10.1        24.6
+===========================  ==========  ==========  ==========
+
+The ramp case settles 0.67 to 0.80 us into the ramp, as before.
+
+The bench was run once against the first cut's faults, each in a scratch copy of the clone that
+was not committed (``signoff sim signoff/bathy_zoom.toml bias_startup --corner CORNER``):
+
+=============================================  ====================  =====================
+fault                                          ibias1 (uA)           result
+=============================================  ====================  =====================
+start-up pull-down MS2 of 2 by 0.5 um          9.32, 8.18, 10.12     no figure at any corner
+start-up switch MS3 gated by vss (always off)  released cell: 4.99,  t_start_us 2.21 at tt,
+                                               0, 7.03               no figure at slow,
+                                                                     0.19 at fast
+=============================================  ====================  =====================
+
+The currents are at tt, slow and fast. With the pull-down of the first cut the core sits at 9.32 uA
+at tt, outside its window, so the row cannot pass. With MS3 off the core still leaves its
+zero-current state by leakage at tt and fast (in 2.2 and 0.19 us), but at slow it stays at zero,
+and the row fails there. The ramp case alone would have passed at every corner in both faults.
 
 The loop bench breaks both loops by Tian's method. The differential probe sits between OTA1's
 outputs and the integrator network. For the CM loop the bench alters RG to an open circuit and puts

@@ -20,11 +20,11 @@ C {lab_pin.sym} -100 -270 0 1 {name=l2 lab=outp}
 C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=R2 w=0.5e-6 l=982e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -330 0 1 {name=l3 lab=v1n}
 C {lab_pin.sym} 100 -270 0 1 {name=l4 lab=outn}
-T {Second integrator, R_s2 = 1.085 R_s1} -160 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -100 -50 0 0 {name=R3 w=0.5e-6 l=1065e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Second integrator, R_s2 = 0.181 R_s1} -160 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -100 -50 0 0 {name=R3 w=0.5e-6 l=177.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -80 0 1 {name=l5 lab=v2p}
 C {lab_pin.sym} -100 -20 0 1 {name=l6 lab=outp}
-C {sg13g2_pr/rppd.sym} 100 -50 0 0 {name=R4 w=0.5e-6 l=1065e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -50 0 0 {name=R4 w=0.5e-6 l=177.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -80 0 1 {name=l7 lab=v2n}
 C {lab_pin.sym} 100 -20 0 1 {name=l8 lab=outn}
 T {Direct path as a bridged T, 35.7 R_s1 of transfer resistance (Ra + Rb + 2 Ra Rb / Rsh) without an 18 Mohm resistor} -160 90 0 0 0.25 0.25 {}
@@ -50,3 +50,25 @@ C {lab_pin.sym} -100 480 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 100 450 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 100 420 0 1 {name=l21 lab=outn}
 C {lab_pin.sym} 100 480 0 1 {name=l22 lab=vss}
+T {Estimated wire loads, about 0.1 fF/um} -160 2890 0 0 0.25 0.25 {}
+T {300 um from the first integrator} -140 2930 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -100 3000 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} -100 2970 0 1 {name=lx1053 lab=v1p}
+C {lab_pin.sym} -100 3030 0 1 {name=lx1054 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 3000 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 100 2970 0 1 {name=lx1055 lab=v1n}
+C {lab_pin.sym} 100 3030 0 1 {name=lx1056 lab=vss}
+T {200 um from the second integrator} 260 2930 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 300 3000 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 300 2970 0 1 {name=lx1057 lab=v2p}
+C {lab_pin.sym} 300 3030 0 1 {name=lx1058 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 3000 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 500 2970 0 1 {name=lx1059 lab=v2n}
+C {lab_pin.sym} 500 3030 0 1 {name=lx1060 lab=vss}
+T {300 um from the direct-path flip-flop} 660 2930 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 700 3000 0 0 {name=CW5 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 700 2970 0 1 {name=lx1061 lab=dp}
+C {lab_pin.sym} 700 3030 0 1 {name=lx1062 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 3000 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 900 2970 0 1 {name=lx1063 lab=dn}
+C {lab_pin.sym} 900 3030 0 1 {name=lx1064 lab=vss}
