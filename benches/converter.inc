@@ -46,23 +46,3 @@ xload2 k2_b k2 vdd 0 sg13g2_inv_1
 xload1 k1_b k1 vdd 0 sg13g2_inv_1
 xload0 k0_b k0 vdd 0 sg13g2_inv_1
 xloadb bs_b bs vdd 0 sg13g2_inv_1
-
-* Step bound where a comparator can fire. A failed Newton solve is retried by ngspice from the
-* diverged iterate, so one failed solve at a comparator or flip-flop edge ends the run, and
-* shorter steps there make that rarer without removing it (doc/failures/reference_timestep.rst).
-* Two behavioural sources, each into its own 1 pF to ground and connected to nothing in the
-* converter, carry a 1 GHz sine and cosine from 2 ns before each rising edge to 25 ns after it
-* (the SAR) and from 2 ns before to 6 ns after each falling edge (the unit flip-flops), with 1 ns
-* raised-cosine ramps. On 4.5-period pilots the truncation-error control on their capacitors held
-* the steps there to a median of 57 ps and about 80 ps at most, except one step a period of 150 to
-* 570 ps ending on the clock source's corner 0.5 ns before the rising edge. The traced stalls
-* began on steps of 150 to 280 ps inside the SAR. Outside the windows both sources sit at 0 V and
-* bound nothing. On the same pilots k, bs and the integrator outputs moved by under 0.03 mV.
-.param fstep=1g
-.func qph(t) {t - tclk/2 + 2n - tclk*floor((t - tclk/2 + 2n)/tclk)}
-.func rampw(p,a,b) {(p<a-1n || p>b+1n) ? 0 : (p<a ? 0.5-0.5*cos(pi*(p-a+1n)/1n) : (p>b ? 0.5+0.5*cos(pi*(p-b)/1n) : 1))}
-.func stepwin(t) {rampw(qph(t),0,27n) + rampw(qph(t),97.5n,105.5n)}
-bstep1 nstep1 0 v = stepwin(time)*sin(2*pi*fstep*time)
-bstep2 nstep2 0 v = stepwin(time)*cos(2*pi*fstep*time)
-cstep1 nstep1 0 1p
-cstep2 nstep2 0 1p

@@ -9,7 +9,7 @@ bathy-zoom whole converter on transistors, DC input
 * KLU: on 4.5-period pilots it gave the same k and bs and integrator outputs within 1e-6 mV of the
 * default solver, 16% less CPU, and it finds the operating point at slow, where the default solver
 * does not (doc/failures/reference_timestep.rst).
-.options reltol=3e-4 trtol=14 klu
+.options reltol=3e-4 trtol=14 chgtol=1e-15 klu
 
 .param trim1_code=3 trim2_code=3
 .include benches/converter.inc

@@ -190,10 +190,13 @@ in ``signoff/pending``.
        or the reference rails.
      - low
      - ``cap_cpara`` on the long nets of ``ota1``, ``int1_rc``, ``ota2``, ``int2_rc``,
-       ``summer`` and ``bias``, sized at about 0.1 fF/um of estimated route. *later*: the other
-       leaves and the top netlist.
+       ``summer`` and ``bias``, sized at about 0.1 fF/um of estimated route. The top netlist adds
+       the nets between the cells that no leaf carries: the reference rails (100 fF each), the
+       clock (120 fF), the 18 unit data lines (30 fF each) and the fine bit (20 fF), from a floor
+       plan of the unit array of about 0.6 by 0.7 mm. *later*: the SAR leaves.
      - The six benches that hold those leaves at tt, slow and fast
-       (``doc/second_integrator_and_dac.rst``). *later*: ``dc``.
+       (``doc/second_integrator_and_dac.rst``), and ``dc``, ``reset_late`` and ``overload``,
+       which hold the top netlist, in the ``.ci/run`` of this landing.
    * - R6
      - The coarse-error budget no longer closes.
      - A hand-estimated offset sigma of 6 to 7 mV, 2.1% top-plate attenuation, the slope of a
@@ -218,16 +221,27 @@ in ``signoff/pending``.
      - If rst_n rises in the last nanoseconds of a high phase at slow, the units load L = 8 + 3 bs
        whatever the input, and the hold releases on that same edge.
      - medium
-     - *later*: reset and hold released on clock edges and a minimum reset width in the README.
-       The unit flip-flops now reset statically (R1), which should remove the case of a short
-       reset leaving them at the wrong level, but no short-reset run has been made.
-     - *later*: a short run releasing reset late in a high phase at slow and +0.51 V.
+     - rst_n clears the converter at once, but a flip-flop clocked on the rising edge releases
+       the internal reset only on the rising edge after rst_n returns, so the SAR always has a
+       whole high phase for its first conversion. A second flip-flop on the hold releases both
+       integrators one period after the first converted level is loaded. The README asks for a
+       reset of at least one clock period, which covers at least one whole low phase of the
+       internal reset. Shorter pulses were not simulated.
+     - Rows ``reset_code_errors`` and ``reset_y1_peak`` of the project's configuration, from the
+       ``reset_late`` bench (rst_n rising 1 ns before the falling clock edge, slow, +0.51 V):
+       0 code errors and a peak of 97.1 mV against 300 mV (schematic, ``signoff sim
+       signoff/bathy_zoom.toml reset_late --corner slow``). The same deck with the previous top
+       netlist, which released the hold on the first falling edge, read 348.3 mV and fails.
    * - R9
      - Overload recovery is never shown.
      - Nothing shows that the loop comes back after an input beyond full scale.
      - medium
-     - *later*: recovery within a stated number of periods.
-     - *later*: a short transistor run at tt as a row, and the model at every corner.
+     - The ``overload`` bench drives 0.72 V (120% of full scale) from reset for six periods of
+       loop, then 0.30 V, and counts the periods until every output is within 2.5 LSB of the
+       input and the first integrator within 300 mV for the rest of the 23 outputs read. The
+       row ``overload_recovery`` allows 20 periods (3.9 us).
+     - Row ``overload_recovery`` at tt in the ``.ci/run`` of this landing. *later*: the model at
+       every corner.
    * - R10
      - The trim aims at RC while the row measures the unity-gain frequency.
      - At tt the nominal code gives -4.8% with R_in within 0.1% of nominal, so about 5% of the

@@ -35,12 +35,11 @@ xcoarse vinp vinn vrefp vrefn vcm clk rst_sync bsf k[3] k[2] k[1] k[0]
 + d[17] d[16] d[15] d[14] d[13] d[12] d[11] d[10] d[9] d[8] d[7] d[6] d[5] d[4] d[3] d[2] d[1] d[0]
 + vdd vss coarse
 
-* Estimated wire loads of the long nets, 0.1 fF per um of route, until the top level is drawn.
+* Estimated wire loads of the long nets between the cells, 0.1 fF per um of route, until the top
+* level is drawn. The leaves carry the loads of the nets they drive (summing nodes, integrator
+* outputs, vcm and bias lines).
 * The unit array is taken as 36 units of four folded 694 um segments, about 0.6 by 0.7 mm, with
 * the flip-flops along its top edge and the integrators, SAR and control beside it.
-* summing nodes across the array, 0.8 mm
-xw_sump sump vss cparasitic C=80f
-xw_sumn sumn vss cparasitic C=80f
 * reference rails along the array, 1 mm
 xw_vrefp vrefp vss cparasitic C=100f
 xw_vrefn vrefn vss cparasitic C=100f
@@ -65,15 +64,6 @@ xw_d14 d[14] vss cparasitic C=30f
 xw_d15 d[15] vss cparasitic C=30f
 xw_d16 d[16] vss cparasitic C=30f
 xw_d17 d[17] vss cparasitic C=30f
-* integrator outputs to the next stage and the summer, 0.25 mm
-xw_y1p y1p vss cparasitic C=25f
-xw_y1n y1n vss cparasitic C=25f
-xw_y2p y2p vss cparasitic C=25f
-xw_y2n y2n vss cparasitic C=25f
-* common mode and bias lines from the bias cell, 0.5 mm
-xw_vcm vcm vss cparasitic C=50f
-xw_ibias1 ibias1 vss cparasitic C=30f
-xw_ibias2 ibias2 vss cparasitic C=50f
 * fine bit to the control and the direct path, 0.2 mm
 xw_bsf bsf vss cparasitic C=20f
 .ends bathy_zoom

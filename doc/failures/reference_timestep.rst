@@ -123,3 +123,39 @@ is not the whole cause. The slow runs and fast -0.48 and 0 V were ended after ab
 CPU without a stall, to give the cores to the tt runs. In the ``.ci/run`` of commit 61a1a4b, with
 the same netlists and deck, all eleven other runs ended, and fast +0.51 V stopped at exactly 10.26
 us again. ``dc_corners`` stays in ``signoff/pending`` until every run at every corner ends.
+
+The event, and why the step control let it through
+---------------------------------------------------
+
+We ran the fast +0.51 V deck of that sign-off run again with every node saved from 10.24 us, and
+it stopped at 10.2610 us as before. The last accepted steps were 57 to 70 ps, inside the bound.
+At the last accepted point ``rdy`` was falling through 0.87 V at 7.8 V/ns, driven by the last
+inverter of the ready delay (``rdyd4`` rising at 11.6 V/ns), and the step flags of the conversion
+control and the gate that raises ``cclk`` had begun to switch. The step that failed would have
+held the fall of ``rdy``, the step flags, the rise of ``cclk`` and the start of the comparator's
+decision. Two shorter cases ended on the same kind of event. A 6.5-period pilot with
+``reltol=1e-3``, which lengthens the bounded steps to about 110 ps, stopped at 1.085 us with
+``rdyd4`` rising and ``rdy`` about to fall, 11 ns after a rising edge. The ``overload`` deck, run
+without the bound, stopped at 390.4 ns after steps of 100 and 200 ps, with the next step across
+the falling clock edge, where the clock buffer and every clocked node switch.
+
+So a run stops when one step spans a chain of small logic nodes that switch one after another.
+The truncation-error test of ngspice does not see such a chain coming. It holds the error of every
+charge against ``reltol`` times the charge plus ``chgtol``, and ``chgtol`` is 1e-14 C by default.
+A logic node of a few fF that swings 1.2 V moves 1 to 5 fC, less than ``chgtol``, so the error of
+every gate node in the converter counts as nothing, and only the larger capacitors (the SAR's
+array, the integrators, the reference network and the bound's two sources) shorten the step. We
+checked this on a chain of four minimum kit inverters driven by a 1 ns ramp. With the default
+``chgtol`` the whole chain switched inside one 427 ps step, with or without 2 fF added at each
+node, and the 1.5 ns from the start of the ramp held 5 time points. With ``chgtol=1e-15`` they
+held 12, and with ``1e-16`` 18. The
+OSDI transistors' own charges take part in that test, since the count changed with no added
+capacitor.
+
+The fix is therefore in the bench settings rather than in the circuit: ``chgtol=1e-15`` lets the
+step control see every logic node, so it shortens the step as a chain starts, wherever it is in
+the period, and the bound with its two sources is gone. The ``overload`` deck that had stopped at
+390.4 ns without the bound ran past it to 1.2 us with ``chgtol=1e-15``. ``chgtol=1e-15`` with
+``reltol=1e-3`` still stopped, at the first falling clock edge (195.1 ns), so the bench keeps
+``reltol=3e-4``. The cost and the check of these settings against ``reltol=1e-4`` are in
+``doc/simulation_time.rst``.
