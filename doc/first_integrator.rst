@@ -177,7 +177,27 @@ vn_uv                       int1_noise           9.01      8.64      9.64      1
 vn_ota_flicker_uv           int1_noise           6.61      6.29      7.24
 vn_thermal_uv               int1_noise           6.12      5.93      6.36
 tau2_ns                     int2_loop            336.6     351.3     348.1
-==========================  ===================  ========  ========  ========  ==ibias1_ua                   bias_startup         4.99      3.50      7.05
+==========================  ===================  ========  ========  ========  =========
+
+Two mismatch samples at tt (``signoff sim signoff/bathy_zoom.toml trim --corner tt --samples 2``)
+also picked code 2 and read 1.11 to 1.18%. The locked rows ask for no mismatch samples of the
+``trim`` bench. The step deck of a sample gets the same header as the bench deck, so the same
+corner and seed, but its draws are not necessarily those of the bench's devices, because the two
+netlists differ.
+
+At slow the range ends at code 0, so 4.3% is left there. The larger C1 at fast (code 6) costs
+1.8 degrees of differential phase margin against code 3. ``tau2_ns`` is R2 C2 at the picked code
+against 360 ns nominal (-6.5, -2.4 and -3.3%), because the code aims at the first integrator's
+UGF and not at R2 C2.
+
+The bias cell's figures are from runs made before the start-up hold switches were added across
+C1 (see ``doc/failures/startup_overload.rst``).
+
+==========================  ===================  ========  ========  ========  =========
+figure                      bench                tt        slow      fast      limit
+==========================  ===================  ========  ========  ========  =========
+t_start_us                  bias_startup         0         0         0         5 max
+ibias1_ua                   bias_startup         4.99      3.50      7.05
 bias_power_uw               bias_startup         16.0      10.1      24.6
 ==========================  ===================  ========  ========  ========  =========
 

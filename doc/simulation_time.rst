@@ -28,25 +28,25 @@ Pilots
 ------
 
 Each pilot is the ``dc`` deck of the sign-off run at tt and vin = 0, with ``stop when`` after 6.5
-or 10.5 periods and ``rusage all``. Accepted points are given a period, split by phase of the
-period after the rising edge.
+or 10.5 periods and ``rusage all``.
 
-=====  ====================================================  ======  ====  =====  ====  ====  ==========
-pilot  netlist and settings                                  length  SAR   high   fall  low   iterations
-                                                                     0-20  20-97  97-   117-  a period
-                                                                     ns    ns     117   195
-=====  ====================================================  ======  ====  =====  ====  ====  ==========
-1      first landing, reltol=1e-4                            6.5     stalled at 1.088 us (5.1 periods)
-2      unit flip-flop with static reset                      6.5     611   27     102   26    3,930
-3      as 2, ready delay with one slow stage                 6.5     513   22     102   26    3,460
-4      as 2, reltol=3e-4                                     6.5     402   23     70    22    3,240
-5      as 2, trtol=14                                        6.5     472   25     80    23    3,450
-6      as 2, KLU                                             6.5     611   27     101   26    3,910
-7      as 2, itl4=30                                         6.5     same points and iterations as 2
-8      as 3, reltol=1e-4 (reference for the settings)        10.5    513   22     100   25    3,540
-9      as 3, reltol=3e-4, trtol=14, KLU, references          10.5    227   20     57    21    2,130
+Points are accepted time points a period after the rising edge (SAR 0 to 20 ns, high 20 to
+97 ns, fall 97 to 117 ns, low 117 to 195 ns), and iterations are Newton iterations a period.
+
+=====  ====================================================  ======  ====  ====  ====  ===  ==================================
+pilot  netlist and settings                                  length  SAR   high  fall  low  iterations
+=====  ====================================================  ======  ====  ====  ====  ===  ==================================
+1      first landing, reltol=1e-4                            6.5     \-    \-    \-    \-   stalled at 1.088 us (5.1 periods)
+2      unit flip-flop with static reset                      6.5     611   27    102   26   3,930
+3      as 2, ready delay with one slow stage                 6.5     513   22    102   26   3,460
+4      as 2, reltol=3e-4                                     6.5     402   23    70    22   3,240
+5      as 2, trtol=14                                        6.5     472   25    80    23   3,450
+6      as 2, KLU                                             6.5     611   27    101   26   3,910
+7      as 2, itl4=30                                         6.5     \-    \-    \-    \-   same points and iterations as 2
+8      as 3, reltol=1e-4 (reference for the settings)        10.5    513   22    100   25   3,540
+9      as 3, reltol=3e-4, trtol=14, KLU, references          10.5    227   20    57    21   2,130
        reordered
-=====  ====================================================  ======  ====  =====  ====  ====  ==========
+=====  ====================================================  ======  ====  ====  ====  ===  ==================================
 
 KLU changes no time point but cuts the solve time of an iteration from about 3.7 ms to 1.5 ms
 (pilot 6 against 2, 13% of the CPU), and it finds the operating point at slow where the default
@@ -177,6 +177,57 @@ With KLU and the 1 GHz bound the operating point converges at slow for all three
 stepping, then one period of transient on each). In the 1 GHz pilots the steps in the windows
 had a median of 57 ps and were about 80 ps at most, except one step a period of 150 to 570 ps
 ending on the clock source's corner 0.5 ns before the rising edge.
+
+Step control on the logic nodes
+-------------------------------
+
+The stalls come from single steps that span a chain of logic nodes switching one after another,
+which the truncation-error test does not see while ``chgtol`` is at its default of 1e-14 C
+(``doc/failures/reference_timestep.rst``). These 6.5-period pilots compare the bound with
+``chgtol``. Pilots 10 to 13 ran on the netlists of commit 463d709, the others after the reset
+was moved to a rising edge, which adds three flip-flops and an inverter. All are at tt and 0 V,
+with ``reltol=3e-4 trtol=14`` and KLU unless the table says otherwise, and with eight to eleven
+runs on the machine.
+
+Points are accepted time points a period, split by time after the rising edge: SAR 0 to 20 ns,
+high 20 to 97.6 ns, fall 97.6 to 117 ns, low 117 to 195.3 ns.
+
+=====  ===================================================  ====  ====  ====  ===  =====  ==========  ====================
+pilot  settings                                             SAR   high  fall  low  total  iterations  CPU (s)
+=====  ===================================================  ====  ====  ====  ===  =====  ==========  ====================
+10     1 GHz bound (the bench of commit 463d709)            414   181   156   29   780    21,717      289
+11     no bound                                             274   20    66    21   382    16,407      218
+12     no bound, ``reltol=1e-3``                            \-    \-    \-    \-   \-     \-          stalled at 1.172 us
+13     1 GHz bound, new reset                               414   181   156   29   780    21,782      267
+14     as 13, windows to 22 ns after the rising edge and    415   126   109   49   699    20,348      256
+       3 ns after the falling edge
+15     as 14, ``reltol=1e-3``                               \-    \-    \-    \-   \-     \-          stalled at 1.085 us
+16     no bound, ``chgtol=1e-15``                           536   23    85    22   667    22,308      276
+17     no bound, ``chgtol=1e-16``                           880   27    119   30   1056   31,633      386
+18     no bound, ``chgtol=1e-15``, ``reltol=1e-3``           \-    \-    \-    \-   \-     \-          stalled at 195.1 ns
+=====  ===================================================  ====  ====  ====  ===  =====  ==========  ====================
+
+With ``chgtol=1e-15`` the step control puts its points where the logic switches (pilot 16 has
+more points than the bound in the SAR's 20 ns and almost none in the quiet part of the high
+phase) at about the cost of the bound. ``reltol=1e-3`` saves up to half the CPU, but it stopped in
+all three pilots that tried it, so the bench keeps ``reltol=3e-4``. The bench now runs Gear-2 at
+``reltol=3e-4 trtol=14 chgtol=1e-15`` with KLU and no bound.
+
+These settings were checked against ``reltol=1e-4`` (same ``chgtol`` and KLU, default ``trtol``)
+on 6.5-period pilots of the ``dc`` decks of commit 6767b6e, with the trim codes that the procedure
+picked (2 at tt, 0 at slow):
+
+===============  ==========================  ===================================  =====================
+case             k and bs, cycles 1 to 6     largest difference of y1p, y1n,      CPU (s), 3e-4 / 1e-4
+                                             y2p, y2n
+===============  ==========================  ===================================  =====================
+tt, -0.48 V      equal every cycle (k = 1)   0.009 mV                             329 / 568
+tt, +0.51 V      equal every cycle (k = 14)  0.021 mV                             337 / 564
+slow, +0.51 V    equal every cycle (k = 14)  0.065 mV                             357 / 616
+===============  ==========================  ===================================  =====================
+
+The tt runs at 0 V take another path once the MSB's metastable first decision goes the other way
+(see above), so that case is judged by its averaged code in the 96-cycle runs.
 
 The 96-cycle runs
 -----------------

@@ -2,7 +2,7 @@ Unit flip-flop reset held by leakage
 ====================================
 
 The first reset of ``dac_drv`` pulled its ``second`` node to ``init`` through one PMOS. A unit
-reset to 0 has ``init`` on vss, and a PMOS passes vss only down to about |Vtp|, so ``second`` sat
+reset to 0 has ``init`` on vss, and a PMOS passes vss only down to about ``|Vtp|``, so ``second`` sat
 near 0.35 V with nothing driving it, at a level that only leakage set. The failed operating point
 of the first ``dc`` run (schematic) at slow and +0.51 V (gmin and source stepping both failed) had been put
 down to that node. The reset device also fought the clearing NMOS whenever clk was high during

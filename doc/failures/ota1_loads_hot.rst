@@ -1,5 +1,5 @@
 OTA1 first-stage loads out of drive at 1.08 V and 85 C
-=====================================================
+======================================================
 
 In the first run of ``make crossed`` (schematic), OTA1's output common mode sat at 674 mV at ff,
 1.08 V, 85 C with wcs passives, and at 1046 mV at ss, 1.08 V, 85 C with bcs passives, so
