@@ -3,12 +3,12 @@ bathy-zoom whole converter on transistors, DC input
 .param vin=0
 .param tclk=195.3125n
 
-* Looser than the other benches. Pilots at -0.48 and +0.51 V at these settings and at reltol=1e-4
-* gave the same k and bs every cycle and integrator outputs within 0.06 mV (doc/simulation_time.rst),
-* while 0 V, which sits on an MSB threshold, takes another path after a few cycles.
-* KLU: on 4.5-period pilots it gave the same k and bs and integrator outputs within 1e-6 mV of the
-* default solver, 16% less CPU, and it finds the operating point at slow, where the default solver
-* does not (doc/failures/reference_timestep.rst).
+* Looser than the other benches, but checked against reltol=1e-4 on 6.5-period pilots at -0.48 and
+* +0.51 V and at slow: same k and bs every cycle, integrator outputs within 0.07 mV
+* (doc/simulation_time.rst). chgtol=1e-15 lets the step control see the charge of the logic
+* nodes, a few fC each, so that no step spans a chain of gates switching one after another; at the
+* default 1e-14 such steps stalled the run (doc/failures/reference_timestep.rst). KLU finds the
+* operating point at slow.
 .options reltol=3e-4 trtol=14 chgtol=1e-15 klu
 
 .param trim1_code=3 trim2_code=3

@@ -134,27 +134,23 @@ in ``signoff/pending``.
        edge, as ``rdy`` fell slowly into the gate that raises ``cclk``. At slow and +0.51 V the
        operating point failed on a unit flip-flop node that only leakage held.
      - high
-     - The stall was traced to comparator decisions that began inside one long simulator step,
-       after which ngspice retries every smaller step from a diverged iterate
-       (``doc/failures/reference_timestep.rst``). ``rdy`` now has one slow stage for the DAC
-       settling time and four plain inverters after it, the unit flip-flop resets through a
-       transmission gate with its clearing path opened, and the conversion control has 368
-       transistors with set-reset step flags in place of its three flip-flops. The bench runs
-       at ``reltol=3e-4 trtol=14``, checked against ``reltol=1e-4``, with each reference
-       capacitor below its ESR and ESL, with KLU, and with the step bounded (median 57 ps, about 80 ps at
-       most but for one longer step a period before the rising edge) where a comparator or the
-       unit flip-flops can switch. The deselected trim plates of ``int1_rc``
-       are tied to their outputs, so no plate floats at DC.
-     - Partly closed. With KLU and a step bound from 2 ns before to 25 ns after each rising edge
-       and around each falling edge (``doc/failures/reference_timestep.rst``), the six tt runs of
-       the ``.ci/run`` at commit ec4fd61 reached their 96 cycles (``dc_typical`` 0.0117 LSB,
-       ``dc_mismatch`` 0.0068 LSB, ``power_typical`` 388 uW, schematic), and the slow operating
-       point converges. The run at fast and +0.51 V still stopped at 10.26 us, inside the bound,
-       so the stall is rarer but not removed, and ``dc_corners`` stays in ``signoff/pending``. In
-       the ``.ci/run`` at commit 61a1a4b the other eight ``dc_corners`` runs ended (worst 0.0117
-       LSB) and fast +0.51 V stopped at the same time.
-       Each tt run took about 70 minutes of CPU, against the 20-minute step. Pilots before and
-       after each change are in ``doc/simulation_time.rst``.
+     - The stall was traced node by node to one step that spans a chain of logic nodes switching
+       one after another: ``rdy`` falling, the step flags, ``cclk`` rising and the comparator
+       starting. ngspice's truncation-error test ignores charges under ``chgtol`` (1e-14 C by
+       default), which is more than a logic node moves, so the step control never shortened the
+       step there, and a failed Newton solve is retried from its diverged iterate
+       (``doc/failures/reference_timestep.rst``). The whole-converter benches now run at
+       ``chgtol=1e-15``, which puts the time points where the logic switches, in place of the
+       step bound that only covered two windows of the period. Earlier changes stay: ``rdy``
+       has one slow stage and four plain inverters, the unit flip-flop resets through a
+       transmission gate, the conversion control has 368 transistors, the reference capacitors
+       sit below their ESR and ESL, the deselected trim plates of ``int1_rc`` are tied to their
+       outputs, and the bench runs ``reltol=3e-4 trtol=14`` with KLU, checked against
+       ``reltol=1e-4`` (same k and bs, outputs within 0.07 mV).
+     - The twelve ``dc`` runs of the ``.ci/run`` of this landing. The CPU of one 96-cycle run is
+       still several times the 20-minute step: the pilots with ``chgtol=1e-15`` cost about the
+       same as those with the bound (``doc/simulation_time.rst``), and ``reltol=1e-3``, which
+       halves it, stalled in every pilot that tried it.
    * - R2
      - ``sar`` cannot fail ``sar_time``.
      - Its figure is the last move of any d bit, and bs moves d 20.5 ns after every rising edge,

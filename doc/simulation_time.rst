@@ -222,12 +222,14 @@ case             k and bs, cycles 1 to 6     largest difference of y1p, y1n,    
                                              y2p, y2n
 ===============  ==========================  ===================================  =====================
 tt, -0.48 V      equal every cycle (k = 1)   0.009 mV                             329 / 568
+tt, 0 V          equal every cycle (k = 8)   0.012 mV                             275 / 484
 tt, +0.51 V      equal every cycle (k = 14)  0.021 mV                             337 / 564
 slow, +0.51 V    equal every cycle (k = 14)  0.065 mV                             357 / 616
 ===============  ==========================  ===================================  =====================
 
-The tt runs at 0 V take another path once the MSB's metastable first decision goes the other way
-(see above), so that case is judged by its averaged code in the 96-cycle runs.
+At 0 V the two settings agreed through cycle 6 here. Since the input sits on the MSB's threshold,
+a later decision can still go the other way on any change of numerics (see above), so that case
+is judged by its averaged code in the 96-cycle runs.
 
 The 96-cycle runs
 -----------------
