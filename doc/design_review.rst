@@ -140,17 +140,18 @@ in ``signoff/pending``.
        default), which is more than a logic node moves, so the step control never shortened the
        step there, and a failed Newton solve is retried from its diverged iterate
        (``doc/failures/reference_timestep.rst``). The whole-converter benches now run at
-       ``chgtol=1e-15``, which puts the time points where the logic switches, in place of the
-       step bound that only covered two windows of the period. Earlier changes stay: ``rdy``
+       ``chgtol=1e-15``, which puts time points where the logic switches, and keep the 1 GHz step
+       bound around the clock edges, because without it a step still grew along the slow ramp
+       of the ready delay and three of twelve runs stopped. Earlier changes stay: ``rdy``
        has one slow stage and four plain inverters, the unit flip-flop resets through a
        transmission gate, the conversion control has 368 transistors, the reference capacitors
        sit below their ESR and ESL, the deselected trim plates of ``int1_rc`` are tied to their
        outputs, and the bench runs ``reltol=3e-4 trtol=14`` with KLU, checked against
        ``reltol=1e-4`` (same k and bs, outputs within 0.07 mV).
      - The twelve ``dc`` runs of the ``.ci/run`` of this landing. The CPU of one 96-cycle run is
-       still several times the 20-minute step: the pilots with ``chgtol=1e-15`` cost about the
-       same as those with the bound (``doc/simulation_time.rst``), and ``reltol=1e-3``, which
-       halves it, stalled in every pilot that tried it.
+       still several times the 20-minute step: ``chgtol=1e-15`` adds about a quarter to the
+       bound's cost (``doc/simulation_time.rst``), and ``reltol=1e-3``, which halves it, stalled
+       in every pilot that tried it.
    * - R2
      - ``sar`` cannot fail ``sar_time``.
      - Its figure is the last move of any d bit, and bs moves d 20.5 ns after every rising edge,

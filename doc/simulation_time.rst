@@ -210,12 +210,16 @@ pilot  settings                                             SAR   high  fall  lo
 With ``chgtol=1e-15`` the step control puts its points where the logic switches (pilot 16 has
 more points than the bound in the SAR's 20 ns and almost none in the quiet part of the high
 phase) at about the cost of the bound. ``reltol=1e-3`` saves up to half the CPU, but it stopped in
-all three pilots that tried it, so the bench keeps ``reltol=3e-4``. The bench now runs Gear-2 at
-``reltol=3e-4 trtol=14 chgtol=1e-15`` with KLU and no bound.
+all three pilots that tried it, so the bench keeps ``reltol=3e-4``. Without the bound, three of
+the twelve 96-cycle runs still stopped (``doc/failures/reference_timestep.rst``), so the bench now
+runs Gear-2 at ``reltol=3e-4 trtol=14 chgtol=1e-15`` with KLU and the 1 GHz bound. On the deck of
+one of those stalls (fast, +0.51 V, 2 us) that took 608 s of CPU against 488 s for the bound
+alone.
 
-These settings were checked against ``reltol=1e-4`` (same ``chgtol`` and KLU, default ``trtol``)
-on 6.5-period pilots of the ``dc`` decks of commit 6767b6e, with the trim codes that the procedure
-picked (2 at tt, 0 at slow):
+``reltol=3e-4 trtol=14 chgtol=1e-15`` was checked against ``reltol=1e-4`` (same ``chgtol`` and
+KLU, default ``trtol``, neither with the bound) on 6.5-period pilots of the ``dc`` decks of commit
+6767b6e, with the trim codes that the procedure picked (2 at tt, 0 at slow). The bound itself had
+moved k, bs and the outputs by under 0.03 mV (above).
 
 ===============  ==========================  ===================================  =====================
 case             k and bs, cycles 1 to 6     largest difference of y1p, y1n,      CPU (s), 3e-4 / 1e-4

@@ -152,10 +152,19 @@ held 12, and with ``1e-16`` 18. The
 OSDI transistors' own charges take part in that test, since the count changed with no added
 capacitor.
 
-The fix is therefore in the bench settings rather than in the circuit: ``chgtol=1e-15`` lets the
-step control see every logic node, so it shortens the step as a chain starts, wherever it is in
-the period, and the bound with its two sources is gone. The ``overload`` deck that had stopped at
-390.4 ns without the bound ran past it to 1.2 us with ``chgtol=1e-15``. ``chgtol=1e-15`` with
+``chgtol=1e-15`` alone was not enough. The ``overload`` deck that had stopped at 390.4 ns without
+the bound ran past it to 1.2 us, and 6.5-period pilots at four inputs and corners ran through,
+but in a ``.ci/run`` of commit 6767b6e (no bound, ``chgtol=1e-15``) three of the twelve ``dc``
+runs stopped within 2.1 us: fast -0.48 V at 1.865 us, fast +0.51 V at 0.108 us and slow +0.51 V
+at 2.060 us, each about 10 ns after a rising edge. The other nine were ended after about 12
+minutes of CPU to free the machine. We saved every node of the fast +0.51 V case. The steps had
+grown from 70 to 280 ps along the slow ramp of the ready delay's first stage (``rdyd1`` falling
+at 0.13 V/ns), which no charge test can object to, and the step that failed began as ``rdyd2``
+crossed 0.5 V, so it spanned the four inverters, ``rdy``, the step flags and ``cclk``.
+
+So the bench keeps the bound of the earlier runs and adds ``chgtol=1e-15``. On the deck of the
+fast +0.51 V stall, to 2 us, the bound alone, ``chgtol=1e-16`` alone and the bound with
+``chgtol=1e-15`` all ran through, at 488, 615 and 608 s of CPU. ``chgtol=1e-15`` with
 ``reltol=1e-3`` still stopped, at the first falling clock edge (195.1 ns), so the bench keeps
 ``reltol=3e-4``. The cost and the check of these settings against ``reltol=1e-4`` are in
 ``doc/simulation_time.rst``.
