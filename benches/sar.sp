@@ -1,5 +1,7 @@
 SAR conversion time and coarse code check
 
+.include spice/int1.spice
+.include spice/dac.spice
 .include spice/coarse.spice
 
 * supply and references, 5 ohm with 100 nF at the pins
@@ -15,10 +17,9 @@ rrn vrn_src vrefn 5
 crn vrefn_esr 0 100n
 resrn vrefn vrefn_esr 200m
 
-* vcm as the bias cell's divider gives it, about 100 kohm
-vcm vcm_src 0 {vcm}
-rcm vcm_src vcm 100k
-ccm vcm 0 10p
+* bias cell for vcm and OTA1's current; ibias2 into a diode like OTA2's mirror input
+xbias vrefp vrefn ibias1 ibias2 vcm vdd 0 bias
+xibias2 ibias2 ibias2 0 0 sg13_lv_nmos w=2u l=1u
 
 * clock from 50 ohm with 1 ns edges, through a kit buffer
 vclk clk_gen 0 pulse(0 {vdd} 39.5n 1n 1n 96.65n 195.3n)
@@ -29,11 +30,12 @@ xclkbuf clk clk_src vdd 0 sg13g2_buf_4
 vrst rst_gen 0 pwl(0 0 20n 0 21n {vdd})
 xrstbuf rst_n rst_gen vdd 0 sg13g2_buf_1
 
-* fine bit, changing 20 ns after each rising edge, the latest it may come at slow
+* Fine bit, set 40 ns before each rising edge. It is settled before the conversion starts, so the
+* timed window holds only the SAR's decisions and the decoder that follows them.
 vbs bs_gen 0 pwl(
-+ 0n {0*vdd} 60n {0*vdd} 61n {1*vdd} 255.3n {1*vdd} 256.3n {1*vdd} 450.6n {1*vdd}
-+ 451.6n {0*vdd} 645.9n {0*vdd} 646.9n {1*vdd} 841.2n {1*vdd} 842.2n {0*vdd} 1036.5n {0*vdd}
-+ 1037.5n {1*vdd} 1231.8n {1*vdd} 1232.8n {0*vdd} 1427.1n {0*vdd} 1428.1n {1*vdd})
++ 0n {1*vdd} 390.6n {1*vdd} 391.6n {0*vdd} 585.9n {0*vdd} 586.9n {1*vdd} 781.2n {1*vdd}
++ 782.2n {0*vdd} 976.5n {0*vdd} 977.5n {1*vdd} 1171.8n {1*vdd} 1172.8n {0*vdd} 1367.1n {0*vdd}
++ 1368.1n {1*vdd})
 xbsbuf bs bs_gen vdd 0 sg13g2_buf_1
 
 * input steps 5 ns after each sampling edge, 50 ohm per side
@@ -48,33 +50,16 @@ vinn inn_src 0 pwl(
 rinp inp_src inp 50
 rinn inn_src inn 50
 
-* first integrator input resistors, 18 kohm per side to its virtual ground
-vsum sum 0 {vcm}
-rsump inp sum 18k
-rsumn inn sum 18k
+* First integrator held at trim code 3, so that its input resistors and virtual ground load the
+* pins as in the converter. Its DAC carries the unit flip-flops that load d.
+xtiehi tie_hi vdd 0 sg13g2_tiehi
+xtielo tie_lo vdd 0 sg13g2_tielo
+xint1 inp inn sump sumn y1p y1n tie_lo tie_hi tie_hi tie_hi vcm ibias1 vdd 0 int1
+xdac clk rst_n d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ vrefp vrefn sumn sump vdd 0 dac
 
 xcoarse inp inn vrefp vrefn vcm clk rst_n bs k3 k2 k1 k0
 + d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 coarse
-
-* unit flip-flops as the load on d, reset values as in the converter
-xdrv17 clk rst_n d17 0 q17 qb17 vdd 0 dac_drv
-xdrv16 clk rst_n d16 0 q16 qb16 vdd 0 dac_drv
-xdrv15 clk rst_n d15 0 q15 qb15 vdd 0 dac_drv
-xdrv14 clk rst_n d14 0 q14 qb14 vdd 0 dac_drv
-xdrv13 clk rst_n d13 0 q13 qb13 vdd 0 dac_drv
-xdrv12 clk rst_n d12 0 q12 qb12 vdd 0 dac_drv
-xdrv11 clk rst_n d11 0 q11 qb11 vdd 0 dac_drv
-xdrv10 clk rst_n d10 0 q10 qb10 vdd 0 dac_drv
-xdrv9 clk rst_n d9 0 q9 qb9 vdd 0 dac_drv
-xdrv8 clk rst_n d8 0 q8 qb8 vdd 0 dac_drv
-xdrv7 clk rst_n d7 vdd q7 qb7 vdd 0 dac_drv
-xdrv6 clk rst_n d6 vdd q6 qb6 vdd 0 dac_drv
-xdrv5 clk rst_n d5 vdd q5 qb5 vdd 0 dac_drv
-xdrv4 clk rst_n d4 vdd q4 qb4 vdd 0 dac_drv
-xdrv3 clk rst_n d3 vdd q3 qb3 vdd 0 dac_drv
-xdrv2 clk rst_n d2 vdd q2 qb2 vdd 0 dac_drv
-xdrv1 clk rst_n d1 vdd q1 qb1 vdd 0 dac_drv
-xdrv0 clk rst_n d0 vdd q0 qb0 vdd 0 dac_drv
 
 * k goes to the output pins
 xk3 kb3 k3 vdd 0 sg13g2_inv_1
@@ -83,7 +68,7 @@ xk1 kb1 k1 vdd 0 sg13g2_inv_1
 xk0 kb0 k0 vdd 0 sg13g2_inv_1
 
 .control
-save vdd clk k3 k2 k1 k0 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 xcoarse.bit3 xcoarse.bit2 xcoarse.bit1 xcoarse.bit0
+save vdd clk bs k3 k2 k1 k0 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 xcoarse.rdy
 tran 1n 1607.4n
 
 let supply = vdd[0]
@@ -91,7 +76,12 @@ let half = supply / 2
 let worst = 0
 let worst_bits = 0
 let k_errors = 0
+let stalled = 0
 let n = 1
+let npts = length(time)
+let later = time[1,npts-1]
+let ready = v(xcoarse.rdy) gt half
+let rdy_rises = ready[1,npts-1] - ready[0,npts-2]
 foreach applied -0.55 0.55 -0.002 0.002 -0.3375 0.2625 0.085 -0.085
   meas tran rise_$&n when v(clk)=$&half rise=$&n
   meas tran fall_$&n when v(clk)=$&half fall=$&n
@@ -101,31 +91,35 @@ foreach applied -0.55 0.55 -0.002 0.002 -0.3375 0.2625 0.085 -0.085
   let t_read = t_rise + 195.3n - 1n
   let window = (time gt t_rise) * (time lt t_end)
 
+  * four decisions, each a rising edge of rdy, between the sampling edge and the falling edge
+  let in_window = (later gt t_rise) * (later lt t_end)
+  let starts = (rdy_rises gt 0) * in_window
+  let decisions = floor(mean(starts) * length(starts) + 0.5)
+  let t_decided = vecmax(later * starts)
+  if decisions ne 4
+    let stalled = stalled + 1
+  else
+    if t_decided - t_rise gt worst_bits
+      let worst_bits = t_decided - t_rise
+    end
+  end
+
   * last time each d bit is more than 10% of the supply away from its final level
+  let last_move = t_decided
+  meas tran bs_$&n find v(bs) at=$&t_end
+  let fine = bs_$&n gt half
   foreach bit d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
     meas tran final$&n$bit find v($bit) at=$&t_end
     let level = final$&n$bit
     let away = abs(v($bit) - level) gt (0.1 * supply)
     let last = vecmax(time * away * window)
-    if last gt t_rise
-      let took = last - t_rise
-      if took gt worst
-        let worst = took
-      end
+    if last gt last_move
+      let last_move = last
     end
   end
-
-  * the same for the SAR's own bits, without bs and the decoder
-  foreach j 3 2 1 0
-    meas tran bit$&n$j find v(xcoarse.bit$j) at=$&t_end
-    let level = bit$&n$j
-    let away = abs(v(xcoarse.bit$j) - level) gt (0.1 * supply)
-    let last = vecmax(time * away * window)
-    if last gt t_rise
-      let took = last - t_rise
-      if took gt worst_bits
-        let worst_bits = took
-      end
+  if decisions eq 4
+    if last_move - t_rise gt worst
+      let worst = last_move - t_rise
     end
   end
 
@@ -144,23 +138,40 @@ foreach applied -0.55 0.55 -0.002 0.002 -0.3375 0.2625 0.085 -0.085
     let ideal = 15
   end
   let margin = 0.075 * min(position - floor(position), ceil(position) - position)
-  echo conversion $&n vin $applied code $&code ideal $&ideal
-  if (margin ge 0.01) and (abs(code - ideal) gt 0)
+
+  * d must decode the registered code with bs, L = code + 3 bs ones from d0
+  let level_ones = code + 3 * fine
+  let d_errors = 0
+  let d_index = 17
+  foreach bit d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+    let wanted = d_index lt level_ones
+    let got = final$&n$bit gt half
+    if wanted ne got
+      let d_errors = d_errors + 1
+    end
+    let d_index = d_index - 1
+  end
+  echo conversion $&n vin $applied code $&code ideal $&ideal bs $&fine decisions $&decisions d_errors $&d_errors
+  if d_errors gt 0
     let k_errors = k_errors + 1
+  else
+    if (margin ge 0.01) and (abs(code - ideal) gt 0)
+      let k_errors = k_errors + 1
+    end
   end
   let n = n + 1
 end
 
-* no figures from a transient that stopped early
+* figures only from a transient that ran to the end with four decisions in every conversion
 let t_last = vecmax(time)
-if t_last ge 1606.4n
+if (t_last ge 1606.4n) and (stalled eq 0)
   let t_update_ns = worst * 1e9
   let t_bits_ns = worst_bits * 1e9
   echo t_update_ns = $&t_update_ns
   echo t_bits_ns = $&t_bits_ns
   echo k_errors = $&k_errors
 else
-  echo transient stopped at $&t_last s
+  echo no figures: the transient stopped at $&t_last s, and $&stalled conversions did not decide four times
 end
 .endc
 

@@ -131,3 +131,13 @@ C {lab_pin.sym} 1320 670 0 1 {name=l89 lab=midn}
 C {lab_pin.sym} 1280 700 0 0 {name=l90 lab=bsb}
 C {lab_pin.sym} 1320 730 0 1 {name=l91 lab=bs}
 C {lab_pin.sym} 1320 700 0 1 {name=l92 lab=vdd}
+T {Estimated wire loads: clk 100 um from the clock spine, bs and bsb 50 um to the direct-path flip-flop, at 0.1 fF/um. The summer loads the inputs with its own wire} 1500 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 -300 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1500 -330 0 1 {name=l93 lab=clk}
+C {lab_pin.sym} 1500 -270 0 1 {name=l94 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 -300 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 -330 0 1 {name=l95 lab=bs}
+C {lab_pin.sym} 1600 -270 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1700 -300 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1700 -330 0 1 {name=l97 lab=bsb}
+C {lab_pin.sym} 1700 -270 0 1 {name=l98 lab=vss}

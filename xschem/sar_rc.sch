@@ -24,3 +24,16 @@ C {lab_pin.sym} 0 -370 0 1 {name=l6 lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 120 -400 0 0 {name=C2 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 120 -430 0 1 {name=l7 lab=outn}
 C {lab_pin.sym} 120 -370 0 1 {name=l8 lab=vss}
+T {Estimated wire loads: inputs 200 um from the pins, outputs 40 um to the sampler, at 0.1 fF/um} -400 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -300 -250 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -300 -280 0 1 {name=l9 lab=inp}
+C {lab_pin.sym} -300 -220 0 1 {name=l10 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -180 -250 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -180 -280 0 1 {name=l11 lab=inn}
+C {lab_pin.sym} -180 -220 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -60 -250 0 0 {name=C5 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} -60 -280 0 1 {name=l13 lab=outp}
+C {lab_pin.sym} -60 -220 0 1 {name=l14 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 60 -250 0 0 {name=C6 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 60 -280 0 1 {name=l15 lab=outn}
+C {lab_pin.sym} 60 -220 0 1 {name=l16 lab=vss}
