@@ -67,14 +67,33 @@ xk2 kb2 k2 vdd 0 sg13g2_inv_1
 xk1 kb1 k1 vdd 0 sg13g2_inv_1
 xk0 kb0 k0 vdd 0 sg13g2_inv_1
 
+* Step bound where a comparator or the unit flip-flops can switch, as in the dc bench: a 1 GHz
+* sine and cosine, each into its own 1 pF and connected to nothing else, from 2 ns before to 25 ns
+* after each rising edge and from 2 ns before to 6 ns after each falling edge. Without it the run
+* at tt stopped with "timestep too small" 4 ns after the eighth rising edge
+* (doc/failures/reference_timestep.rst).
+.options klu
+.param tclk=195.3n
+.param fstep=1g
+.func qph(t) {t - 40n + 2n - tclk*floor((t - 40n + 2n)/tclk)}
+.func rampw(p,a,b) {(p<a-1n || p>b+1n) ? 0 : (p<a ? 0.5-0.5*cos(pi*(p-a+1n)/1n) : (p>b ? 0.5+0.5*cos(pi*(p-b)/1n) : 1))}
+.func stepwin(t) {rampw(qph(t),0,27n) + rampw(qph(t),97.5n,105.5n)}
+bstep1 nstep1 0 v = stepwin(time)*sin(2*pi*fstep*time)
+bstep2 nstep2 0 v = stepwin(time)*cos(2*pi*fstep*time)
+cstep1 nstep1 0 1p
+cstep2 nstep2 0 1p
+
 .control
 save vdd clk bs k3 k2 k1 k0 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 xcoarse.rdy
++ xcoarse.xcore.topp xcoarse.xcore.topn
 tran 1n 1607.4n
 
 let supply = vdd[0]
 let half = supply / 2
 let worst = 0
 let worst_bits = 0
+let atten = 0
+let atten_runs = 0
 let k_errors = 0
 let stalled = 0
 let n = 1
@@ -89,6 +108,7 @@ foreach applied -0.55 0.55 -0.002 0.002 -0.3375 0.2625 0.085 -0.085
   let t_fall = fall_$&n
   let t_end = t_fall - 0.3n
   let t_read = t_rise + 195.3n - 1n
+  let t_sample = t_rise - 0.3n
   let window = (time gt t_rise) * (time lt t_end)
 
   * four decisions, each a rising edge of rdy, between the sampling edge and the falling edge
@@ -152,6 +172,21 @@ foreach applied -0.55 0.55 -0.002 0.002 -0.3375 0.2625 0.085 -0.085
     let d_index = d_index - 1
   end
   echo conversion $&n vin $applied code $&code ideal $&ideal bs $&fine decisions $&decisions d_errors $&d_errors
+
+  * Top-plate attenuation from the two end codes: the DAC step that the comparator saw, from the
+  * sampled input to the last trial with the comparator back in reset, against (code - 8) LSB.
+  if (abs(code - 8) ge 7) and (code eq ideal)
+    meas tran topp_sampled_$&n find v(xcoarse.xcore.topp) at=$&t_sample
+    meas tran topn_sampled_$&n find v(xcoarse.xcore.topn) at=$&t_sample
+    meas tran topp_final_$&n find v(xcoarse.xcore.topp) at=$&t_end
+    meas tran topn_final_$&n find v(xcoarse.xcore.topn) at=$&t_end
+    let shift = topp_sampled_$&n - topn_sampled_$&n - topp_final_$&n + topn_final_$&n
+    let loss = 1 - shift / ((code - 8) * 0.075)
+    if loss gt atten
+      let atten = loss
+    end
+    let atten_runs = atten_runs + 1
+  end
   if d_errors gt 0
     let k_errors = k_errors + 1
   else
@@ -170,6 +205,10 @@ if (t_last ge 1606.4n) and (stalled eq 0)
   echo t_update_ns = $&t_update_ns
   echo t_bits_ns = $&t_bits_ns
   echo k_errors = $&k_errors
+  if atten_runs eq 2
+    let atten_pct = 100 * atten
+    echo atten_pct = $&atten_pct
+  end
 else
   echo no figures: the transient stopped at $&t_last s, and $&stalled conversions did not decide four times
 end

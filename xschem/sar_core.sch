@@ -286,39 +286,39 @@ C {lab_pin.sym} 1180 230 0 1 {name=l190 lab=vrefn}
 C {lab_pin.sym} 1140 200 0 0 {name=l191 lab=bb0}
 C {lab_pin.sym} 1180 200 0 1 {name=l192 lab=vss}
 T {StrongARM comparator, evaluates while cclk is high, xp falls when topp > topn} -640 340 0 0 0.3 0.3 {}
-T {Input pair 3u/0.4u: 3.9 mV um per device gives 5 mV of offset sigma; L above minimum for matching} -640 370 0 0 0.2 0.2 {}
+T {Input pair 6u/0.8u and latch pairs 2u/0.26u, four times the first cut's area, for about 3 mV of offset sigma at slow (sar_offset bench). The 3u/0.4u pair with 1u/0.13u latches gave about 6 mV} -640 370 0 0 0.2 0.2 {}
 T {Reset devices also clear dp and dn, so that no charge from the last decision is left} -640 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 650 0 0 {name=M33 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 620 0 1 {name=l193 lab=tail}
 C {lab_pin.sym} -580 680 0 1 {name=l194 lab=vss}
 C {lab_pin.sym} -620 650 0 0 {name=l195 lab=cclk}
 C {lab_pin.sym} -580 650 0 1 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -440 650 0 0 {name=M34 l=0.4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -440 650 0 0 {name=M34 l=0.8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -420 620 0 1 {name=l197 lab=dp}
 C {lab_pin.sym} -420 680 0 1 {name=l198 lab=tail}
 C {lab_pin.sym} -460 650 0 0 {name=l199 lab=topp}
 C {lab_pin.sym} -420 650 0 1 {name=l200 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -280 650 0 0 {name=M35 l=0.4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 650 0 0 {name=M35 l=0.8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -260 620 0 1 {name=l201 lab=dn}
 C {lab_pin.sym} -260 680 0 1 {name=l202 lab=tail}
 C {lab_pin.sym} -300 650 0 0 {name=l203 lab=topn}
 C {lab_pin.sym} -260 650 0 1 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -440 550 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -440 550 0 0 {name=M36 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -420 520 0 1 {name=l205 lab=xp}
 C {lab_pin.sym} -420 580 0 1 {name=l206 lab=dp}
 C {lab_pin.sym} -460 550 0 0 {name=l207 lab=xn}
 C {lab_pin.sym} -420 550 0 1 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -280 550 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 550 0 0 {name=M37 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -260 520 0 1 {name=l209 lab=xn}
 C {lab_pin.sym} -260 580 0 1 {name=l210 lab=dn}
 C {lab_pin.sym} -300 550 0 0 {name=l211 lab=xp}
 C {lab_pin.sym} -260 550 0 1 {name=l212 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 450 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 450 0 0 {name=M38 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 420 0 1 {name=l213 lab=vdd}
 C {lab_pin.sym} -420 480 0 1 {name=l214 lab=xp}
 C {lab_pin.sym} -460 450 0 0 {name=l215 lab=xn}
 C {lab_pin.sym} -420 450 0 1 {name=l216 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -280 450 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 450 0 0 {name=M39 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -260 420 0 1 {name=l217 lab=vdd}
 C {lab_pin.sym} -260 480 0 1 {name=l218 lab=xn}
 C {lab_pin.sym} -300 450 0 0 {name=l219 lab=xp}
