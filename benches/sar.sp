@@ -67,26 +67,13 @@ xk2 kb2 k2 vdd 0 sg13g2_inv_1
 xk1 kb1 k1 vdd 0 sg13g2_inv_1
 xk0 kb0 k0 vdd 0 sg13g2_inv_1
 
-* Step bound where a comparator or the unit flip-flops can switch, as in the dc bench: a 1 GHz
-* sine and cosine, each into its own 1 pF and connected to nothing else, from 2 ns before to 25 ns
-* after each rising edge and from 2 ns before to 6 ns after each falling edge. Without it the run
-* at tt stopped with "timestep too small" 4 ns after the eighth rising edge
-* (doc/failures/reference_timestep.rst).
-.options klu
-.param tclk=195.3n
-.param fstep=1g
-.func qph(t) {t - 40n + 2n - tclk*floor((t - 40n + 2n)/tclk)}
-.func rampw(p,a,b) {(p<a-1n || p>b+1n) ? 0 : (p<a ? 0.5-0.5*cos(pi*(p-a+1n)/1n) : (p>b ? 0.5+0.5*cos(pi*(p-b)/1n) : 1))}
-.func stepwin(t) {rampw(qph(t),0,27n) + rampw(qph(t),97.5n,105.5n)}
-bstep1 nstep1 0 v = stepwin(time)*sin(2*pi*fstep*time)
-bstep2 nstep2 0 v = stepwin(time)*cos(2*pi*fstep*time)
-cstep1 nstep1 0 1p
-cstep2 nstep2 0 1p
-
 .control
+* Every step is bounded to 100 ps. Without the bound the run at tt stopped with "timestep too small"
+* 4 ns after the eighth rising edge, and the dc bench's windowed bound stopped it at 38 ns, or at
+* 819 ns with KLU (doc/failures/reference_timestep.rst).
 save vdd clk bs k3 k2 k1 k0 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 xcoarse.rdy
 + xcoarse.xcore.topp xcoarse.xcore.topn
-tran 1n 1607.4n
+tran 1n 1607.4n 0 100p
 
 let supply = vdd[0]
 let half = supply / 2
@@ -197,14 +184,17 @@ foreach applied -0.55 0.55 -0.002 0.002 -0.3375 0.2625 0.085 -0.085
   let n = n + 1
 end
 
-* figures only from a transient that ran to the end with four decisions in every conversion
+* figures only from a transient that ran to the end with four decisions in every conversion,
+* and the times only when every conversion also gave its code
 let t_last = vecmax(time)
 if (t_last ge 1606.4n) and (stalled eq 0)
-  let t_update_ns = worst * 1e9
-  let t_bits_ns = worst_bits * 1e9
-  echo t_update_ns = $&t_update_ns
-  echo t_bits_ns = $&t_bits_ns
   echo k_errors = $&k_errors
+  if k_errors eq 0
+    let t_update_ns = worst * 1e9
+    let t_bits_ns = worst_bits * 1e9
+    echo t_update_ns = $&t_update_ns
+    echo t_bits_ns = $&t_bits_ns
+  end
   if atten_runs eq 2
     let atten_pct = 100 * atten
     echo atten_pct = $&atten_pct

@@ -151,94 +151,187 @@ device                 size                  reason
 ``sar_rc`` R           rppd 1 x 15.5 um      4 kohm at tt, small against the 18 kohm input resistors
 ``sar_rc`` C           cmim 45 x 45 um       3 pF, over three times the DAC, so the sampler's charge
                                              hardly moves the input
-DAC unit               cmim 6 x 6 um         55 fF, 0.88 pF a side, so that the 20 fF on each top
-                                             plate stays under 3%
+DAC unit               cmim 6 x 6 um         55 fF, 0.88 pF a side, so that the parasitics of each
+                                             top plate stay near 3%
 sampler                N 2/0.13, P 4/0.13    14 kohm at 0.6 V at slow, where neither device has
                                              0.5 V of drive; 2.5 kohm at tt
-comparator input pair  3/0.4 um              5 mV of offset sigma from the kit's 3.9 mV um
+comparator input pair  6/0.8 um              offset, with the latch pairs about 3 mV sigma at slow
+comparator latch       N and P 2/0.26 um     latch offset, four times the first cut's area
 bottom-plate drivers   P 12, 6, 3, 1.5 um    about 500 ohm on the MSB; PMOS bulk on vdd, 1.5 times
                                              wider for the body effect
 ready delay            N 0.3/16 um           DAC settling before each comparison; 12 um was the
                                              shortest that decided +0.51 V right at slow
 =====================  ====================  ==========================================================
 
+Estimated wire loads
+--------------------
+
+Until the core is drawn, each long net carries the kit's ``cap_cpara``, sized from a route
+length that we estimate from the floorplan. The top plates run through the 16 units of a side
+before they reach the sampler and the comparator, so they carry the largest load.
+
+=============  ===================  ======================================================  =====
+cell           net                  estimated route                                         load
+=============  ===================  ======================================================  =====
+``sar_core``   topp, topn           160 um through the array to the sampler and comparator   11 fF
+``sar_core``   bp3, bn3             50 um along the MSB bottom plates                        5 fF
+``sar_core``   clk                  100 um from the clock spine                              10 fF
+``sar_core``   clkb, clkd           60 um to the four sampler switches                       6 fF
+``sar_core``   outp, outn           80 um to ``conv_ctrl``                                   8 fF
+``sar_rc``     inp, inn             200 um from the input pins                               20 fF
+``sar_rc``     outp, outn           40 um to the sampler                                     4 fF
+``fine_comp``  clk                  100 um from the clock spine                              10 fF
+``fine_comp``  bs, bsb              50 um to the direct-path flip-flop                       5 fF
+=============  ===================  ======================================================  =====
+
+We take 0.07 fF/um for the top plates, which run in the upper metals next to the MIM array, and
+0.1 fF/um elsewhere. ``cclk`` has no load yet, because it belongs to the ready path and is sized
+with it. The comparator inputs of ``fine_comp`` already see the 20 fF wire of ``summer``.
+
+Testbenches
+-----------
+
+``sar`` converts eight inputs, steps between -0.55 V and +0.55 V among them, and inputs 2 mV
+either side of the MSB threshold. Each input comes from a 50 ohm source per side and is loaded
+as in the converter: ``int1`` hangs on the pins with its rppd input resistors and OTA1, held at
+trim code 3, the zoom DAC sits on its summing nodes, and the DAC's 18 unit flip-flops load d. The
+bias cell gives vcm and OTA1's current. The fine bit bs is set 40 ns before each sampling edge, so
+it has settled when the conversion starts and the window after the edge holds only the SAR's
+decisions and the decoder's answer to them. In the converter bs arrives within 20 ns, well
+before the SAR finishes, so the same window bounds the reference update there too.
+
+The bench prints these figures:
+
+===============  ==========================================================================
+figure           meaning
+===============  ==========================================================================
+t_update_ns      worst over the conversions of the later of the fourth rising edge of ``rdy``
+                 and the last d bit within 10% of the supply of its final level, from the
+                 rising clock edge at the buffer output
+t_bits_ns        worst time of the fourth rising edge of ``rdy``, the SAR's own last decision
+k_errors         conversions whose k differs from the ideal code although the input is at
+                 least 10 mV from a threshold, or whose d does not decode k with bs
+atten_pct        loss of the DAC step at the comparator inputs at codes 0 and 15, the larger
+===============  ==========================================================================
+
+A conversion counts only when ``rdy`` rises exactly four times between its sampling edge and the
+falling edge. The bench prints no figure at all unless the transient ran to its end and every
+conversion counted, and it prints the two times only when ``k_errors`` is 0. The runs below were
+made before that last condition was added, and every one of them had ``k_errors`` = 0.
+``atten_pct`` compares the top plates' differential voltage just before the sampling edge with
+the one just before the falling edge, when the comparator is back in reset, against the ideal
+DAC step of (k - 8) x 75 mV. It includes the references' drop through the bottom-plate switches.
+
+To show that the bench can fail, the deck that ``signoff sim`` wrote at slow for the first version
+of this bench (first-cut comparator, no step bound and no ``atten_pct``) was copied, the gate of
+the comparator's tail device was tied to vss, so that the comparator never evaluates, and ngspice
+was run on the copy by hand. The same deck unchanged gave 17.4 ns and no code error. ``rdy`` did not rise in any of the eight conversions, k
+stayed at its reset value 8, and the bench printed "no figures" and no ``t_update_ns`` or
+``k_errors``. The previous form of the bench printed about 21 ns for any SAR, because bs moved d
+20.5 ns after every edge.
+
+``sar_offset`` finds the comparator's input-referred offset in each mismatch sample. ``sar_rc`` and
+``sar_core`` convert a slow differential ramp from -25 mV to +25 mV, 1 mV a conversion, with b held
+at 1000, so every trial is the MSB decision against 0 V and the DAC does not move. The clock runs
+at twice the converter's rate, and ``cclk`` comes from a kit buffer 1 ns after the sampling edge
+and stays high for 20 ns. Kit inverters stand in for ``conv_ctrl``'s four gates on each comparator
+output. Each sample's input is read on the top plates just before the sampling edge, so neither
+the lag of ``sar_rc`` nor incomplete tracking enters the figure, while the sampler's charge
+injection and the comparator's kickback do. The offset is the mean of the last input decided low
+and the first decided high. The bench prints ``offset_mv`` only when every trial decided, some
+low and some high, and the decision changed exactly once along the ramp. Row
+``sar_offset_sigma`` takes the sigma of 20 samples at slow, where the pair has the least
+overdrive, against the 5 mV of the plan.
+
 Error budget
 ------------
 
-The sar_rc time constant, with the sampler's on-resistance and the DAC as its load, is about
-18 ns at tt and 33 ns at slow (Elmore estimate from the kit's values: 4.1 and 4.5 kohm, 3.0 and
-3.3 pF, 0.9 pF of DAC, 2.5 and 14 kohm of switch).
+The coarse code is used from T/2 to 3T/2 after its sample, and the zoom window leaves 1.5 alpha -
+0.5 LSB, about 0.7 LSB with alpha = 0.8, for every coarse error together. We add the errors at
+their worst, at slow, and in coarse LSB (75 mV differential):
 
-The top-plate attenuation was read from the comparator inputs in a one-conversion run of the
-``sar`` deck at vin = -0.3375 V (schematic). The thresholds came out 1.6% to 2.1% closer to zero
-than ideal at tt, and 1.5% at slow, so the outer thresholds move by at most 0.15 LSB.
+===========================================  ==========  ==========================================
+error                                        LSB         source
+===========================================  ==========  ==========================================
+3 sigma comparator offset (3.52 mV sigma)    0.141       ``sar_offset``, slow, 20 samples
+mean comparator offset (+0.37 mV)            0.005       the same run
+top-plate attenuation, 7a (a = 3.11%)        0.218       ``sar`` at slow, ``atten_pct``
+slope of a full-scale 20 kHz sine            0.328       75.4 mV/us over 1.5 T + 33 ns
+gain mismatch of the SAR and the fine DAC    0.08        1% of the plan over 8 LSB
+total                                        0.772       against 0.70
+===========================================  ==========  ==========================================
 
-The comparator offset has not been simulated. The input pair alone gives 3.6 mV per device and
-5.0 mV for the pair. The latch pairs (1 um by 0.13 um, 15 mV and 9 mV for the NMOS and PMOS pairs)
-add roughly a third of their offset at the input, so we estimate 6 to 7 mV of sigma, above the
-5 mV of the plan. Larger latch devices would bring it down, at some cost in speed.
+The time constant of ``sar_rc`` with the sampler and the DAC is an Elmore estimate from the kit's
+values (4.1 and 4.5 kohm, 3.0 and 3.3 pF, 0.9 pF of DAC, 2.5 and 14 kohm of switch), 18 ns at tt
+and 33 ns at slow. The gain mismatch is the 1% of the plan, which the ratio of R_in to the unit
+resistors must hold. It has not been measured here.
+
+The budget misses by 0.07 LSB. With the first-cut comparator the same sum was 0.86 LSB (6.54 mV
+sigma, +1.7 mV mean and 2.39% attenuation, from the same benches at slow). The larger input pair
+and latch devices took 0.14 LSB off the offset terms and added 0.05 LSB of attenuation
+(``doc/failures/sar_comparator_offset.rst``). The comparator can give little more. By the same
+numbers, doubling the pair again would save at most 0.04 LSB of offset and add about 0.07 LSB of
+attenuation (an estimate, not simulated). What is left has to come from outside the comparator, for example a larger DAC unit,
+which shrinks the attenuation in proportion (8 um by 8 um units would take 7a from 0.22 to about
+0.12 LSB), or from an alpha above 0.8 once the model measures it. A model run with a full-scale
+20 kHz sine and a +3 sigma offset (10.6 mV) is still to come and will show how much of the window
+is really used.
 
 Results
 -------
 
-Figures from the ``sar`` bench on the schematic (``signoff sim signoff/bathy_zoom.toml sar --corner
-tt``, then ``slow`` and ``fast``, runs in ``build/signoff/bathy_zoom.sim.sar/spec/sar``).
-The bench converts eight inputs from 50 ohm sources, including steps between -0.55 V and +0.55 V
-and inputs 2 mV either side of the MSB threshold, with bs changing 20 ns after each rising edge.
-Each d drives a ``dac_drv`` (the 16-transistor single-phase flip-flop), and ``sar_core`` has its
-bottom-plate PMOS bulks on vdd. ``t_update_ns`` runs from the rising edge at the clock buffer to
-the last d bit within 10% of its final level, so it includes bs. ``t_bits_ns`` is the same for the
-SAR code alone. ``k_errors`` counts codes that differ from the ideal one for inputs at least 10 mV
-from a threshold.
+Figures from the schematic netlists with the estimated wire loads and the present comparator, each
+from one run of ``signoff sim signoff/bathy_zoom.toml BENCH --corner CORNER``, whose run folder is
+named below:
 
-======  =============  ===========  ========  =======  ===============
-corner  t_update (ns)  t_bits (ns)  k_errors  CPU (s)  accepted points
-======  =============  ===========  ========  =======  ===============
-tt      21.0           15.4         0         349      6,273
-slow    21.3           20.3         0         346
-fast    20.9           13.7         0         358      6,291
-======  =============  ===========  ========  =======  ===============
+``sar`` (``build/sim_sar_CORNER_e``):
 
-These runs had the first ready delay and the 16-transistor ``dac_drv``. With the final cells
-(ready delay with one 16 um stage and four plain inverters, 20-transistor ``dac_drv``) the bench
-at slow gave ``t_update_ns`` = 21.3, ``t_bits_ns`` = 17.4 and no code error, in the ``.ci/run`` at
-commit 02da9c6 (schematic). The same bench with the previous ``conv_ctrl`` (492 transistors) gave
-these figures:
+======  =============  ===========  ========  ==========  ========
+corner  t_update (ns)  t_bits (ns)  k_errors  atten (%)   CPU (s)
+======  =============  ===========  ========  ==========  ========
+tt      13.5           13.5         0         3.32        822
+slow    18.5           18.5         0         3.11        868
+fast    12.2           12.2         0         3.59        741
+======  =============  ===========  ========  ==========  ========
 
-======  =============  ===========  ========  =======  ===============
-corner  t_update (ns)  t_bits (ns)  k_errors  CPU (s)  accepted points
-======  =============  ===========  ========  =======  ===============
-tt      20.8           15.1         0         463      6,932
-slow    21.0           19.8         0         479      6,719
-fast    20.7           13.5         0         489      6,894
-======  =============  ===========  ========  =======  ===============
+Every conversion decided four times at every corner. The input 2 mV under the MSB threshold gave 7
+at tt and fast and 8 at slow, which the bench does not count as an error. In every run d settled
+before the fourth edge of ``rdy``, so ``t_update_ns`` equals ``t_bits_ns``. The CPU time is the
+wall time of one single-threaded run on the shared machine. The 100 ps step bound makes the run
+about half again as long (14.5 minutes at slow against 9.5 minutes without it, which gave the same
+codes, 18.5 ns and 3.11%).
 
-The first three columns and the CPU time come from ``signoff sim``, except for the previous
-``conv_ctrl`` at slow and fast, where they come from a copy of the deck that ``signoff sim`` wrote,
-with the previous netlist in place of the new one. ``signoff sim`` does not report time points, so
-the accepted time points come from copies of the deck with ``rusage all`` after the transient,
-which gave the same codes and times. The copy at tt took 354 s with the new ``conv_ctrl`` and 465 s
-with the previous one, and 31,525 against 36,836 Newton iterations. No such copy was run for the
-new ``conv_ctrl`` at slow. The CPU time is the user time of one single-threaded ngspice run
-(``/usr/bin/time``). The machine was shared with about ten other ngspice runs, so the times vary
-by several percent, and they are longer than in earlier runs: the previous ``conv_ctrl`` took 312 s
-at tt in an earlier run of the same deck. Before the change of bottom-plate drivers, the deck at tt
-took 298 s with the 492-transistor ``conv_ctrl`` and 337 s with the first one (682 transistors).
+The larger comparator made the conversion at slow 1.1 ns longer (17.4 ns with the first-cut
+comparator in a scratch copy of the same deck), far inside the 90 ns of ``sar_time``. Its power was
+not simulated. By estimate, the larger devices add about 60 fF of switched capacitance, which at
+four decisions a period costs under 2 uW against the SAR's 40 uW share.
 
-An earlier run at slow with the present bottom-plate drivers stopped at 821 ns, as the clock source
-crossed half the supply at the fifth rising edge, with a time step too small on vrefp. Both of the
-slow runs above ran through to the end.
+``sar_offset`` at slow, 20 samples (``build/sim_off_slow_b``): 3.52 mV sigma, +0.37 mV mean and
+8.6 mV at most, against 6.54 mV sigma, +1.7 mV mean and 13.6 mV at most for the first-cut
+comparator (``build/sim_off_slow_a``). A sample took about 1.8 minutes. At tt and fast only two
+samples were run (``build/sim_off_tt``, ``build/sim_off_fast``), which gives the spread of
+those corners no sigma. Samples 1 and 2 read +1.50 and -2.47 mV at tt and +0.55 and -2.42 mV at
+fast, where the same samples read +2.31 and -1.67 mV at slow.
 
-Every conversion gave the ideal code at tt and fast. At slow the input 2 mV under the MSB threshold
-came out as 8 instead of 7, with either ``conv_ctrl``. The sampler's charge injection and the
-comparator's kickback leave a few mV of systematic error, and the bench does not count inputs that
-close to a threshold. With bs arriving at 20 ns, ``t_update_ns`` is set by bs and the decoder at
-every corner, and the SAR itself finishes well inside the 90 ns of the specification. The new
-``conv_ctrl`` adds 0.1 to 0.3 ns to ``t_update_ns`` and 0.2 to 0.5 ns to ``t_bits_ns``.
+``fine_comp`` with its wire loads (``build/sim_fc_CORNER``):
 
-The bench does not check hold, so a copy of the fast deck also tracked every d bit from each
-falling edge to 0.5 ns before the next rising edge, and k from each rising edge to the next falling
-edge. With the new ``conv_ctrl``, no d bit moved by 10% of the supply in that window in any of the
-seven low phases that the deck covers, and k did not move while clk was high. The previous
-``conv_ctrl`` passed the same check in an earlier run. With the first ``conv_ctrl`` in the same
-deck (before the driver change), d moved 0.37 ns after the falling edge.
+======  ==========  =============  ==========  ============
+corner  vin (mV)    delay (ns)     power (uW)  kick (mV)
+======  ==========  =============  ==========  ============
+tt      1.06        0.53           0.21        14.7
+slow    1.03        1.14           0.17        11.5
+fast    1.08        0.34           0.30        18.3
+======  ==========  =============  ==========  ============
+
+The wire loads lengthened the decision at 1 mV from 0.44, 0.96 and 0.28 ns, still far inside the
+20 ns that bs is allowed, and left the kick-back as it was.
+
+Earlier forms of the bench timed the last move of any d bit with bs moving 20 ns after each
+edge, and read 20.7 to 21.3 ns at every corner while the SAR's own decisions took 13.5 to 20.3 ns.
+Those runs had no wire loads, ideal 18 kohm input resistors and the first-cut comparator.
+
+The bench does not check hold, so a copy of the fast deck of an earlier form also tracked every d
+bit from each falling edge to 0.5 ns before the next rising edge, and k from each rising edge to
+the next falling edge. No d bit moved by 10% of the supply in that window in any of the seven low
+phases that the deck covers, and k did not move while clk was high. This check has not been
+repeated with the present bench.

@@ -160,11 +160,16 @@ in ``signoff/pending``.
      - Its figure is the last move of any d bit, and bs moves d 20.5 ns after every rising edge,
        so a SAR that never decides still prints about 21 ns. ``k_errors`` gates nothing.
      - high
-     - *later*: time the SAR's own last decision and the decoder with bs settled, print the
-       figure only when every conversion gave its code, ``k_errors`` as a row.
-     - *later*: ``sar``, run once against a SAR that never decides. Until then the ``sar_time``
-       figure in the README is read beside ``t_bits_ns``, the SAR's own last decision, which the
-       bench also prints.
+     - bs now settles 40 ns before each sampling edge, so the timed window holds only the SAR's
+       four decisions and the decoder after them. ``t_update_ns`` is the later of the fourth
+       rising edge of ``rdy`` and the last d bit within 10% of its final level. The bench prints
+       its figures only when the transient ends and every conversion has exactly four ``rdy``
+       edges before the falling edge. ``k_errors`` also counts a d that does not decode k with bs,
+       and is row ``sar_k_errors`` (max 0, every corner).
+     - ``sar`` at slow: 18.5 ns, no code error (schematic, ``signoff sim signoff/bathy_zoom.toml
+       sar --corner slow``, ``doc/coarse_sar.rst``). Run once by hand on a scratch copy with the
+       comparator's tail gate on vss: no ``rdy`` edge in any of the eight conversions, k stayed at
+       8, and the bench printed no figure, so ``sar_time`` and ``sar_k_errors`` both fail there.
    * - R3
      - ``bias_startup`` passes a broken start-up.
      - It times settling to whatever current the cell ends at and clips a negative time to 0. The
@@ -178,25 +183,37 @@ in ``signoff/pending``.
      - ``int2_loop`` feeds OTA2 an ideal 2.5 uA where the bias cell gives 1.75 uA at slow and
        3.5 uA at fast, and ``sar`` uses ideal 18 kohm resistors for R_in.
      - medium
-     - *later*: bias and vcm from the bias cell, rppd resistors for R_in.
-     - *later*: ``int2_loop`` and ``sar``.
+     - ``sar``: the input pins are loaded by ``int1`` itself (its rppd R_in and OTA1, held at trim
+       code 3) with the zoom DAC on its summing nodes, the DAC's unit flip-flops load d, and vcm and
+       OTA1's current come from the bias cell. *later* for ``int2_loop``.
+     - ``sar`` at tt, slow and fast (``doc/coarse_sar.rst``). *later*: ``int2_loop``.
    * - R5
      - No estimated wire loads on the long nets.
      - The ``dc`` bench has none on the summing nodes, y1, y2, clk across the unit array, d, vcm
        or the reference rails.
      - low
-     - *later*: the kit's ``cap_cpara`` on every long net in the leaves and the top netlist.
-     - *later*: every bench.
+     - The kit's ``cap_cpara`` on the long nets of ``sar_core`` (top plates 11 fF, clk, clkb,
+       clkd, outp, outn), ``sar_rc`` (inputs 20 fF, outputs 4 fF) and ``fine_comp`` (clk, bs,
+       bsb), each sized from an estimated route length given beside it. *later*: the other leaves
+       and the top netlist, and ``cclk``, which belongs to the ready path.
+     - ``sar``, ``sar_offset`` and ``fine_comp`` at tt, slow and fast (``doc/coarse_sar.rst``).
+       *later*: every other bench.
    * - R6
      - The coarse-error budget no longer closes.
      - A hand-estimated offset sigma of 6 to 7 mV, 2.1% top-plate attenuation, the slope of a
        full-scale 20 kHz sine over 1.5 T + 33 ns and 2 mV at slow sum to 0.76 to 0.80 LSB against
        the 0.70 LSB that the window leaves.
      - medium
-     - *later*: a comparator offset bench with mismatch samples at slow, and a larger pair or a
-       preamplifier if it misses.
-     - *later*: an offset row of the project's own configuration, then the model run with a
-       +3-sigma offset.
+     - Bench ``sar_offset`` finds the offset of each mismatch sample on a slow ramp at slow, row
+       ``sar_offset_sigma`` (max 5 mV sigma, 20 samples). The first cut measured 6.54 mV, so the
+       comparator's input pair and latch devices were made four times larger
+       (``doc/failures/sar_comparator_offset.rst``).
+     - Row ``sar_offset_sigma``: 3.52 mV sigma and +0.37 mV mean at slow over 20 samples, against
+       6.54 mV for the first cut (schematic, ``signoff sim signoff/bathy_zoom.toml sar_offset
+       --corner slow --samples 20``). Partly closed: the recomputed budget sums to 0.77 LSB against
+       0.70 LSB, mostly from the input slope (0.33 LSB) and the 3.1% top-plate attenuation
+       (0.22 LSB), and stays open in ``signoff/pending`` (``doc/coarse_sar.rst``). *later*: the
+       model run with a full-scale 20 kHz sine and a +3-sigma offset.
    * - R7
      - OTA2 compresses inside the swing that the loop needs.
      - The half-gain swing is 128 mV (slow) and 140 mV (fast) per side against the 181 mV that

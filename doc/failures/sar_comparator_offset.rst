@@ -11,10 +11,11 @@ The input pair sets most of it. Four samples rerun with latch devices of 16 time
 seeds, scratch copies of the deck) moved the offset by 0 and 2 mV where the first cut gave 5.3
 and -1.7 mV. The pair is now 6 um by 0.8 um and the latch devices 2 um by 0.26 um, four times the
 area of each. On the same four seeds the offsets went from 5.3, -1.7, -6.6 and -3.6 mV to 2.3, -1.7,
--3.7 and -1.6 mV.
+-3.7 and -1.6 mV. The same bench with 20 samples then gave 3.52 mV sigma and a mean of +0.37 mV,
+which meets row ``sar_offset_sigma``.
 
 A larger pair loads the top plates. The ``sar`` bench at slow read 2.39% of top-plate attenuation
 with the first-cut comparator (scratch copy) and 3.11% with the new one, which moves the outer
-thresholds by 0.05 LSB more. The offset gains more than that, but the budget still does not close
-(``doc/coarse_sar.rst``). A still larger pair loses about as much in attenuation as it gains in
-offset, so what is left has to come from the DAC or the timing, not from the comparator.
+thresholds by 0.05 LSB more. The offset terms fell by 0.14 LSB, but the coarse-error budget
+still sums to 0.77 LSB against 0.70 (``doc/coarse_sar.rst``). A still larger pair would add more
+attenuation than it removes offset, so what is left has to come from outside the comparator.

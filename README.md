@@ -73,8 +73,11 @@ Rows of the model, the logic and the flow are not built yet.
 | dc_mismatch, three mismatch samples (LSB) | <= 0.25 | 0.0068 | | | met |
 | power_typical, supply and references (uW) | <= 600 | 388 | | | met |
 
-The `sar` bench at slow also prints the SAR's own last decision, `t_bits_ns`, at 17.4 ns, and no code
-error. The same run printed OTA1 at 322 uW (tt), 201 uW (slow) and 503 uW (fast), OTA2 at 23, 19
+The `sar` bench has since been rebuilt so that it times the SAR's own decisions and prints nothing
+for a SAR that stalls, and the comparator's pair was enlarged for offset (`doc/coarse_sar.rst`).
+Its `signoff sim` runs on the schematic give `sar_time` 18.5 ns at slow and no code error at tt, slow
+and fast (row `sar_k_errors`), and row `sar_offset_sigma` reads 3.52 mV at slow over 20 samples.
+The `.ci/run` above printed OTA1 at 322 uW (tt), 201 uW (slow) and 503 uW (fast), OTA2 at 23, 19
 and 26 uW, the bias cell at 16, 10 and 25 uW, and OTA2's output common mode at 605, 603 and 609 mV.
 The noise splits into OTA1 flicker (6.6, 6.3, 7.2 uVrms) and the resistors with OTA1's thermal
 noise (6.1, 5.9, 6.3 uVrms).
