@@ -155,7 +155,7 @@ DAC unit               cmim 6 x 6 um         55 fF, 0.88 pF a side, so that the 
                                              top plate stay near 3%
 sampler                N 2/0.13, P 4/0.13    14 kohm at 0.6 V at slow, where neither device has
                                              0.5 V of drive; 2.5 kohm at tt
-comparator input pair  6/0.8 um              offset, with the latch pairs about 3 mV sigma at slow
+comparator input pair  6/0.8 um              offset, with the latch pairs 3.5 mV sigma at slow
 comparator latch       N and P 2/0.26 um     latch offset, four times the first cut's area
 bottom-plate drivers   P 12, 6, 3, 1.5 um    about 500 ohm on the MSB; PMOS bulk on vdd, 1.5 times
                                              wider for the body effect

@@ -286,7 +286,7 @@ C {lab_pin.sym} 1180 230 0 1 {name=l190 lab=vrefn}
 C {lab_pin.sym} 1140 200 0 0 {name=l191 lab=bb0}
 C {lab_pin.sym} 1180 200 0 1 {name=l192 lab=vss}
 T {StrongARM comparator, evaluates while cclk is high, xp falls when topp > topn} -640 340 0 0 0.3 0.3 {}
-T {Input pair 6u/0.8u and latch pairs 2u/0.26u, four times the first cut's area, for about 3 mV of offset sigma at slow (sar_offset bench). The 3u/0.4u pair with 1u/0.13u latches gave about 6 mV} -640 370 0 0 0.2 0.2 {}
+T {Input pair 6u/0.8u and latch pairs 2u/0.26u, four times the first cut's area, for 3.5 mV of offset sigma at slow (sar_offset bench). The 3u/0.4u pair with 1u/0.13u latches gave 6.5 mV} -640 370 0 0 0.2 0.2 {}
 T {Reset devices also clear dp and dn, so that no charge from the last decision is left} -640 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 650 0 0 {name=M33 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 620 0 1 {name=l193 lab=tail}
