@@ -286,39 +286,39 @@ C {lab_pin.sym} 1180 230 0 1 {name=l190 lab=vrefn}
 C {lab_pin.sym} 1140 200 0 0 {name=l191 lab=bb0}
 C {lab_pin.sym} 1180 200 0 1 {name=l192 lab=vss}
 T {StrongARM comparator, evaluates while cclk is high, xp falls when topp > topn} -640 340 0 0 0.3 0.3 {}
-T {Input pair 3u/0.4u: 3.9 mV um per device gives 5 mV of offset sigma; L above minimum for matching} -640 370 0 0 0.2 0.2 {}
+T {Input pair 6u/0.8u and latch pairs 2u/0.26u, four times the first cut's area, for 3.5 mV of offset sigma at slow (sar_offset bench). The 3u/0.4u pair with 1u/0.13u latches gave 6.5 mV} -640 370 0 0 0.2 0.2 {}
 T {Reset devices also clear dp and dn, so that no charge from the last decision is left} -640 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 650 0 0 {name=M33 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 620 0 1 {name=l193 lab=tail}
 C {lab_pin.sym} -580 680 0 1 {name=l194 lab=vss}
 C {lab_pin.sym} -620 650 0 0 {name=l195 lab=cclk}
 C {lab_pin.sym} -580 650 0 1 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -440 650 0 0 {name=M34 l=0.4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -440 650 0 0 {name=M34 l=0.8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -420 620 0 1 {name=l197 lab=dp}
 C {lab_pin.sym} -420 680 0 1 {name=l198 lab=tail}
 C {lab_pin.sym} -460 650 0 0 {name=l199 lab=topp}
 C {lab_pin.sym} -420 650 0 1 {name=l200 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -280 650 0 0 {name=M35 l=0.4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 650 0 0 {name=M35 l=0.8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -260 620 0 1 {name=l201 lab=dn}
 C {lab_pin.sym} -260 680 0 1 {name=l202 lab=tail}
 C {lab_pin.sym} -300 650 0 0 {name=l203 lab=topn}
 C {lab_pin.sym} -260 650 0 1 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -440 550 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -440 550 0 0 {name=M36 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -420 520 0 1 {name=l205 lab=xp}
 C {lab_pin.sym} -420 580 0 1 {name=l206 lab=dp}
 C {lab_pin.sym} -460 550 0 0 {name=l207 lab=xn}
 C {lab_pin.sym} -420 550 0 1 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -280 550 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 550 0 0 {name=M37 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -260 520 0 1 {name=l209 lab=xn}
 C {lab_pin.sym} -260 580 0 1 {name=l210 lab=dn}
 C {lab_pin.sym} -300 550 0 0 {name=l211 lab=xp}
 C {lab_pin.sym} -260 550 0 1 {name=l212 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 450 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 450 0 0 {name=M38 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 420 0 1 {name=l213 lab=vdd}
 C {lab_pin.sym} -420 480 0 1 {name=l214 lab=xp}
 C {lab_pin.sym} -460 450 0 0 {name=l215 lab=xn}
 C {lab_pin.sym} -420 450 0 1 {name=l216 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -280 450 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 450 0 0 {name=M39 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -260 420 0 1 {name=l217 lab=vdd}
 C {lab_pin.sym} -260 480 0 1 {name=l218 lab=xn}
 C {lab_pin.sym} -300 450 0 0 {name=l219 lab=xp}
@@ -436,11 +436,13 @@ C {lab_pin.sym} 1760 520 0 1 {name=l913 lab=rdyd4}
 C {lab_pin.sym} 1760 580 0 1 {name=l914 lab=vss}
 C {lab_pin.sym} 1720 550 0 0 {name=l915 lab=rdyd3}
 C {lab_pin.sym} 1760 550 0 1 {name=l916 lab=vss}
-T {Estimated wire loads of the array} 260 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 300 -250 0 0 {name=C40 model=cparasitic C=5f spiceprefix=X}
+T {Estimated wire loads} 260 -340 0 0 0.3 0.3 {}
+T {Top plates: about 160 um each through the 16 units of a side and on to the sampler and comparator, at 0.07 fF/um} 260 -320 0 0 0.2 0.2 {}
+T {MSB bottom plates 50 um, clk 100 um from the clock spine, clkb and clkd 60 um to the four switches, outp and outn 80 um to conv_ctrl, at 0.1 fF/um} 260 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 -250 0 0 {name=C40 model=cparasitic C=11f spiceprefix=X}
 C {lab_pin.sym} 300 -280 0 1 {name=l293 lab=topp}
 C {lab_pin.sym} 300 -220 0 1 {name=l294 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 -250 0 0 {name=C41 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 -250 0 0 {name=C41 model=cparasitic C=11f spiceprefix=X}
 C {lab_pin.sym} 400 -280 0 1 {name=l295 lab=topn}
 C {lab_pin.sym} 400 -220 0 1 {name=l296 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 500 -250 0 0 {name=C42 model=cparasitic C=5f spiceprefix=X}
@@ -449,3 +451,18 @@ C {lab_pin.sym} 500 -220 0 1 {name=l298 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 -250 0 0 {name=C43 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 600 -280 0 1 {name=l299 lab=bn3}
 C {lab_pin.sym} 600 -220 0 1 {name=l300 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 -250 0 0 {name=C44 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 700 -280 0 1 {name=l917 lab=clk}
+C {lab_pin.sym} 700 -220 0 1 {name=l918 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 -250 0 0 {name=C45 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 800 -280 0 1 {name=l919 lab=clkb}
+C {lab_pin.sym} 800 -220 0 1 {name=l920 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 -250 0 0 {name=C46 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 900 -280 0 1 {name=l921 lab=clkd}
+C {lab_pin.sym} 900 -220 0 1 {name=l922 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 -250 0 0 {name=C47 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 1000 -280 0 1 {name=l923 lab=outp}
+C {lab_pin.sym} 1000 -220 0 1 {name=l924 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 -250 0 0 {name=C48 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 1100 -280 0 1 {name=l925 lab=outn}
+C {lab_pin.sym} 1100 -220 0 1 {name=l926 lab=vss}
