@@ -199,7 +199,7 @@ in ``signoff/pending``.
        and ``fine_comp`` (clk, bs, bsb). The top netlist adds the nets between the cells that no
        leaf carries: the reference rails (100 fF each), the clock (120 fF), the 18 unit data
        lines (30 fF each) and the fine bit (20 fF), from a floor plan of the unit array of about
-       0.6 by 0.7 mm. ``cclk`` has none yet.
+       0.6 by 0.7 mm, and the coarse level 10 fF on each of ``cclk`` and ``rdy``.
      - The benches that hold those leaves at tt, slow and fast (``doc/second_integrator_and_dac.rst``,
        ``doc/coarse_sar.rst``), and ``dc``, ``reset_late`` and ``overload``, which hold the top
        netlist, in the ``.ci/run`` of this landing.

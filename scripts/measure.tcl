@@ -146,19 +146,10 @@ proc measure::read_measures {path names} {
     return $found
 }
 
-# Output samples of cycles first..last. Cycle n is read at first_read + n period,
-# which must lie on a row of the table within a picosecond.
-proc measure::cycle_outputs {table vdd first_read period first last} {
-    lassign $table names rows
-    set columns {}
-    foreach pin {v(k3) v(k2) v(k1) v(k0) v(bs)} {
-        set column [lsearch -exact $names $pin]
-        if {$column < 0} {
-            error "cycle_outputs: no column $pin"
-        }
-        lappend columns $column
-    }
-    set outputs {}
+# Rows of cycles first..last. Cycle n is read at first_read + n period, which must lie on a row
+# of the table within a picosecond.
+proc measure::read_rows {rows first_read period first last} {
+    set found {}
     set row 0
     for {set cycle $first} {$cycle <= $last} {incr cycle} {
         set when [expr {$first_read + $cycle * $period}]
@@ -166,41 +157,58 @@ proc measure::cycle_outputs {table vdd first_read period first last} {
             incr row
         }
         if {$row >= [llength $rows] || abs([lindex $rows $row 0] - $when) > 1e-12} {
-            error "cycle_outputs: no sample at [format %.4g $when] s for cycle $cycle"
+            error "no sample at [format %.4g $when] s for cycle $cycle"
         }
+        lappend found [lindex $rows $row]
+    }
+    return $found
+}
+
+# Column numbers of names in a table's header
+proc measure::columns {names wanted} {
+    set columns {}
+    foreach name $wanted {
+        set column [lsearch -exact $names $name]
+        if {$column < 0} {
+            error "no column $name"
+        }
+        lappend columns $column
+    }
+    return $columns
+}
+
+# Output samples y of cycles first..last
+proc measure::cycle_outputs {table vdd first_read period first last} {
+    lassign $table names rows
+    if {[catch {
+        set columns [columns $names {v(k3) v(k2) v(k1) v(k0) v(bs)}]
+        set read [read_rows $rows $first_read $period $first $last]
+    } message]} {
+        error "cycle_outputs: $message"
+    }
+    set outputs {}
+    foreach row $read {
         set levels {}
         foreach column $columns {
-            lappend levels [lindex $rows $row $column]
+            lappend levels [lindex $row $column]
         }
         lappend outputs [decode_y $levels $vdd]
     }
     return $outputs
 }
 
-# Differences plus - minus of two columns at the read time of cycles first..last, as for
-# cycle_outputs
+# Differences plus - minus of two columns at the read times of cycles first..last
 proc measure::cycle_differences {table plus minus first_read period first last} {
     lassign $table names rows
-    set columns {}
-    foreach name [list $plus $minus] {
-        set column [lsearch -exact $names $name]
-        if {$column < 0} {
-            error "cycle_differences: no column $name"
-        }
-        lappend columns $column
+    if {[catch {
+        lassign [columns $names [list $plus $minus]] high low
+        set read [read_rows $rows $first_read $period $first $last]
+    } message]} {
+        error "cycle_differences: $message"
     }
-    lassign $columns high low
     set values {}
-    set row 0
-    for {set cycle $first} {$cycle <= $last} {incr cycle} {
-        set when [expr {$first_read + $cycle * $period}]
-        while {$row < [llength $rows] && [lindex $rows $row 0] < $when - 1e-12} {
-            incr row
-        }
-        if {$row >= [llength $rows] || abs([lindex $rows $row 0] - $when) > 1e-12} {
-            error "cycle_differences: no sample at [format %.4g $when] s for cycle $cycle"
-        }
-        lappend values [expr {[lindex $rows $row $high] - [lindex $rows $row $low]}]
+    foreach row $read {
+        lappend values [expr {[lindex $row $high] - [lindex $row $low]}]
     }
     return $values
 }
