@@ -59,8 +59,11 @@ Failures
 ``sar`` at ff_hot_wcs stopped at 1.02 us with "timestep too small" (ngspice names vrefp, which is
 only the first node in its numbering), about 4 ns after the sixth sampling edge, so the row has
 no figure there.
-It is the same kind of solver stall as the whole-converter run's (``doc/failures/reference_timestep.rst``)
-and was not mended here. It stands in ``signoff/pending`` as ``crossed_sar_ff_hot``.
+It is the same kind of solver stall as the whole-converter run's (``doc/failures/reference_timestep.rst``).
+The ``sar`` bench has since been rebuilt (``doc/coarse_sar.rst``) and bounds every step to 100 ps.
+Run again at ff_hot_wcs on commit 2f94396 (``signoff sim scripts/crossed.toml sar --corner
+ff_hot_wcs``), it ran through: ``t_update_ns`` 16.5, ``k_errors`` 0, top-plate attenuation 3.19%.
+The other crossed corners of ``sar`` were not run again with the rebuilt bench.
 
 The first run of ``make crossed``, on commit 46b8714, found OTA1 failing at both hot corners at
 1.08 V: ``int1_startup`` gave 74.3 mV at ff_hot_wcs and 446.3 mV at ss_hot_bcs, and ``int1_loop``
