@@ -241,9 +241,9 @@ in ``signoff/pending``.
        internal reset. Shorter pulses were not simulated.
      - Rows ``reset_code_errors`` and ``reset_y1_peak`` of the project's configuration, from the
        ``reset_late`` bench (rst_n rising 1 ns before the falling clock edge, slow, +0.51 V):
-       0 code errors and a peak of 97.1 mV against 300 mV (schematic, ``signoff sim
-       signoff/bathy_zoom.toml reset_late --corner slow``). The same deck with the previous top
-       netlist, which released the hold on the first falling edge, read 348.3 mV and fails.
+       0 code errors and a peak of 97.7 mV against 300 mV (schematic, ``.ci/run`` of commit
+       2f94396). The same deck with the previous top netlist, which released the hold on the first
+       falling edge, read 348.3 mV and fails (run once by hand).
    * - R9
      - Overload recovery is never shown.
      - Nothing shows that the loop comes back after an input beyond full scale.
@@ -252,8 +252,12 @@ in ``signoff/pending``.
        loop, then 0.30 V, and counts the periods until every output is within 2.5 LSB of the
        input and the first integrator within 300 mV for the rest of the 23 outputs read. The
        row ``overload_recovery`` allows 20 periods (3.9 us).
-     - Row ``overload_recovery`` at tt in the ``.ci/run`` of this landing. *later*: the model at
-       every corner.
+     - Row ``overload_recovery`` at tt: 11 periods (schematic, ``signoff sim
+       signoff/bathy_zoom.toml overload --corner tt`` on commit 3b2d34b, whose netlists and deck
+       are those of 2f94396). In the ``.ci/run`` of commit 2f94396 the run hit its 60-minute
+       wall-clock time-out on the shared machine and printed nothing, so the row failed there. The
+       time-out is now 200 minutes, and CI has not been run since. *later*: the model at every
+       corner.
    * - R10
      - The trim aims at RC while the row measures the unity-gain frequency.
      - At tt the nominal code gives -4.8% with R_in within 0.1% of nominal, so about 5% of the

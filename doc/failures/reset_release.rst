@@ -13,5 +13,5 @@ the earlier ``spice/bathy_zoom.spice``, run once by hand).
 
 The converter now leaves reset on the rising edge after rst_n returns (a unit flip-flop clocked
 by the inverted clock), and a second flip-flop opens the hold one period after the first
-converted level is loaded. The same bench then reads 97.1 mV and no output more than 2.5 LSB
-from the input (``signoff sim signoff/bathy_zoom.toml reset_late --corner slow``).
+converted level is loaded. The same bench then reads 97.7 mV and no output more than 2.5 LSB
+from the input (``.ci/run`` of commit 2f94396).
