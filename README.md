@@ -48,66 +48,64 @@ been simulated.
 
 Every block is a transistor schematic, the conversion control is synthesised to the kit's standard
 cells and simulated as their transistors, and the whole converter runs on transistors at tt, slow
-and fast. Nothing is drawn yet. The whole-converter `dc` runs at tt reach their 96 cycles and meet
-`dc_typical`, `dc_mismatch` and `power_typical`. The run at fast and +0.51 V still stops on a solver
-stall, so `dc_corners` has no figure there. What is not met or not built is listed in
-`signoff/pending`, which CI prints.
+and fast. Nothing is drawn yet. Every bench that holds an integrator first runs the trim
+procedure at its own corner and sample (`scripts/trim.tcl`, `doc/first_integrator.rst`) and
+then runs at the code that it picks. What is not met or not built is listed in `signoff/pending`,
+which CI prints.
 
 ### Results
 
 Every figure below is from the schematic netlists on transistors, from `.ci/run` in a fresh clone
-at commit 61a1a4b (`signoff run -j 16 signoff/bathy_zoom.toml`), whose netlists and benches
-simulate exactly as those of the present commit. Noise is an estimate from `.noise`.
-Rows of the model, the logic and the flow are not built yet.
+of commit 2f94396 (`signoff run -j 16 signoff/bathy_zoom.toml`), which had run for more than 2 hours 40 minutes on 8 cores when this was written.
+Noise is an estimate from `.noise`. Rows of the model, the logic and the flow are not built yet.
+The trim procedure picked code 2 at tt, 0 at slow and 6 at fast in every bench.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| int1_pm_dm, phase margin (deg) | >= 55 | 63.7 | 66.0 | 61.5 | met |
-| int1_pm_cm, CMFB phase margin (deg) | >= 55 | 61.1 | 63.3 | 58.5 | met |
-| int1_startup, CM error after start-up (mV) | <= 20 | 7.8 | 6.5 | 14.3 | met |
-| int1_noise, input noise 20 Hz to 20 kHz (uVrms) | <= 12 | 9.0 | 8.7 | 9.6 | met |
-| ugf_trimmed, UGF error at the nominal code (%) | <= 8 | 4.8 | 21.1 | 16.2 | pending: no trim procedure yet |
-| ugf_untrimmed, UGF spread at the nominal code (%) | reported | -4.8 | -21.1 | +16.2 | stretch |
-| int2_pm_dm, phase margin (deg) | >= 55 | 94.5 | 93.5 | 96.0 | met |
-| int2_pm_cm, CMFB phase margin (deg) | >= 55 | 71.6 | 71.6 | 72.8 | met |
-| bias_startup, start-up time (us) | <= 5 | 0 | 0 | 0 | met (within 10% before the ramp ends) |
-| sar_time, conversion and D settled (ns) | <= 90 | | 21.3 | | met on the schematic; the row asks for the drawn core |
-| dc_typical, error of the averaged code (LSB) | <= 0.25 | 0.0117 | | | met (worst of three inputs, below) |
-| dc_corners, the same at every corner (LSB) | <= 0.25 | 0.0117 | 0.0059 | 0.0104, stopped at +0.51 V | pending: ngspice stalls (below) |
-| dc_mismatch, three mismatch samples (LSB) | <= 0.25 | 0.0068 | | | met |
-| power_typical, supply and references (uW) | <= 600 | 388 | | | met |
+| int1_pm_dm, phase margin (deg) | >= 55 | 64.1 | 67.9 | 59.3 | met |
+| int1_pm_cm, CMFB phase margin (deg) | >= 55 | 61.6 | 63.8 | 58.4 | met |
+| int1_startup, CM error after start-up (mV) | <= 20 | 6.1 | 5.6 | 7.9 | met |
+| int1_noise, input noise 20 Hz to 20 kHz (uVrms) | <= 12 | 9.16 | 8.84 | 9.71 | met |
+| ugf_trimmed, UGF error after trim (%) | <= 8 | 1.11 | 4.27 | 1.12 | met |
+| ugf_untrimmed, UGF spread at the nominal code (%) | reported | -4.8 | -21.1 | +16.4 | stretch |
+| int2_pm_dm, phase margin (deg) | >= 55 | 94.5 | 96.0 | 93.0 | met |
+| int2_pm_cm, CMFB phase margin (deg) | >= 55 | 79.8 | 80.1 | 86.3 | met |
+| bias_startup, start-up time (us) | <= 5 | 0.047 | 0.049 | 0.029 | met |
+| sar_time, SAR conversion and decoder (ns) | <= 90 | | 20.0 | | met on the schematic; the row asks for the drawn core |
+| dc_typical, error of the averaged code (LSB) | <= 0.25 | running | | | no figure yet |
+| dc_corners, the same at every corner (LSB) | <= 0.25 | running | running | running | no figure yet |
+| dc_mismatch, three mismatch samples (LSB) | <= 0.25 | running | | | no figure yet |
+| power_typical, supply and references (uW) | <= 600 | running | | | no figure yet |
 
-The `sar` bench has since been rebuilt so that it times the SAR's own decisions and prints nothing
-for a SAR that stalls, and the comparator's pair was enlarged for offset (`doc/coarse_sar.rst`).
-Its `signoff sim` runs on the schematic give `sar_time` 18.5 ns at slow and no code error at tt, slow
-and fast (row `sar_k_errors`), and row `sar_offset_sigma` reads 3.52 mV at slow over 20 samples.
-The `.ci/run` above printed OTA1 at 322 uW (tt), 201 uW (slow) and 503 uW (fast), OTA2 at 23, 19
-and 26 uW, the bias cell at 16, 10 and 25 uW, and OTA2's output common mode at 605, 603 and 609 mV.
-The noise splits into OTA1 flicker (6.6, 6.3, 7.2 uVrms) and the resistors with OTA1's thermal
-noise (6.1, 5.9, 6.3 uVrms).
+Rows of the project's own configuration:
 
-The `dc` runs gave these averaged codes over cycles 24 to 95, where the ideal code is
-8 + vin / 75 mV:
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| int2_gain_at_swing, OTA2 gain at 40 mV a side (dB) | >= 22 | 26.4 | 23.2 | 26.9 | met |
+| sar_k_errors, SAR code errors | 0 | 0 | 0 | 0 | met |
+| sar_offset_sigma, SAR comparator offset over 20 samples (mV) | <= 5 | | 3.52 | | met |
+| int1_startup_low_supply, CM error at 1.08 V (mV) | <= 20 | 6.2 | 5.6 | 8.7 | met |
+| reset_code_errors, after a late reset release, +0.51 V | 0 | | 0 | | met |
+| reset_y1_peak, first integrator after that release (mV) | <= 300 | | 97.7 | | met |
+| overload_recovery, periods after 120% of full scale | <= 20 | no figure (time-out, below); 11 in a separate run | | | failed in this run |
+| step_gain_*, gain of the trim step bench | 0.9 to 1.1 | 0.987 | 0.987 | 0.987 | met |
 
-| run | code | error (LSB) | power (uW) | supply, references (uW) |
-|---|---|---|---|---|
-| tt, -0.48 V | 1.6104 | 0.0104 | 388.05 | 372.45, 15.60 |
-| tt, 0 V | 8.0015 | 0.0015 | 386.29 | 372.20, 14.09 |
-| tt, +0.51 V | 14.7883 | 0.0117 | 386.51 | 372.40, 14.11 |
-| tt, 0 V, mismatch sample 1 | 7.9932 | 0.0068 | 375.71 | 361.67, 14.04 |
-| tt, 0 V, mismatch sample 2 | 8.0000 | 0.0000 | 386.56 | 371.02, 15.53 |
-| tt, 0 V, mismatch sample 3 | 8.0000 | 0.0000 | 384.53 | 368.89, 15.64 |
-| slow, -0.48 V | 1.6059 | 0.0059 | 248.71 | 233.86, 14.85 |
-| slow, 0 V | 7.9977 | 0.0023 | 246.48 | 233.41, 13.07 |
-| slow, +0.51 V | 14.7995 | 0.0005 | 246.77 | 233.68, 13.10 |
-| fast, -0.48 V | 1.6104 | 0.0104 | 597.44 | 581.05, 16.39 |
-| fast, 0 V | 8.0000 | 0.0000 | 595.66 | 580.68, 14.98 |
+The same run printed OTA1 at 322 uW (tt), 201 uW (slow) and 502 uW (fast), OTA2 at 24, 14 and
+38 uW, the bias cell at 16, 10 and 25 uW, and OTA2's output common mode at 613, 605 and 625 mV.
+The noise splits into OTA1 flicker (6.8, 6.5, 7.3 uVrms) and the resistors with OTA1's thermal
+noise (6.2, 6.0, 6.4 uVrms).
 
-The run at fast and +0.51 V stopped with "timestep too small" at 10.26 us (52.5 periods), 7 ns
-after a rising edge, at exactly the same time in two CI runs. The whole `.ci/run` took 97 minutes
-on 8 cores. The stall, a Newton failure on a fast event from which ngspice cannot recover, the
-step bound and KLU that the bench now uses, and what else has been tried, are in
-`doc/failures/reference_timestep.rst`, and the simulation time in `doc/simulation_time.rst`.
+The `overload` run reached its 60-minute wall-clock time-out in this CI run, because every run
+starts at once and gets about half a core, so `overload_recovery` failed there, and that run cannot end in a
+pass. Its time-out is now 200 minutes, and CI has not been run again since. A separate run of
+the same deck (`signoff sim signoff/bathy_zoom.toml overload --corner tt`, commit 3b2d34b) gave 11
+periods.
+
+The twelve `dc` runs of that CI run, all started at once, had each run about 90 minutes of CPU
+(2 hours 37 minutes of wall clock) without a stall when this was written, and had not yet reached
+their 96 cycles, so the `dc` rows have no figure from this landing. The figures of the previous
+landing (commit 61a1a4b, with other netlists) are in `doc/simulation_time.rst` and the notes it
+names.
 
 ## Running it
 
@@ -116,8 +114,9 @@ Yosys with `read_slang`, Tcl 8.6, make, and `signoff`, the project's sign-off co
 a tool the project needs but does not contain. Only a run whose last line reads SIGNOFF PASS is
 signed off; SIGNOFF OPEN means every failure is on the pending list.
 
-One DC conversion of the whole converter on transistors (about 70 minutes of CPU, see
-`doc/simulation_time.rst`; the run can stop on the solver stall described above):
+One DC conversion of the whole converter on transistors (more than 90 minutes of CPU, see
+`doc/simulation_time.rst`; `doc/failures/reference_timestep.rst` has the solver stalls and the
+settings that avoid them):
 
     make dc VIN=0.25 CORNER=tt
 
