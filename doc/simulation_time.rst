@@ -259,3 +259,10 @@ In the ``.ci/run`` at commit 61a1a4b, with the same netlists and deck, all twelv
 again. Fast +0.51 V stopped at 10.26 us as before, and the other eleven ended 88 to 97 minutes
 after the start. The two that ended last had 62 minutes of CPU 7 minutes before their end. The
 whole CI run took 97 minutes on the 8 cores.
+
+In the ``.ci/run`` of commit 2f94396, with the bound and ``chgtol=1e-15``, all twelve runs started
+at once with the other benches. After 2 hours 37 minutes of wall clock each had about 90 minutes
+of CPU and none had stalled, and they had not reached their 96 cycles when this was written. The
+``overload`` run of the same CI run hit its 60-minute wall-clock time-out. One 96-cycle run
+therefore costs more than 90 minutes of one core on this machine when it shares it, several times
+the 20-minute step.
