@@ -56,7 +56,7 @@ which CI prints.
 ### Results
 
 Every figure below is from the schematic netlists on transistors, from `.ci/run` in a fresh clone
-of commit 2f94396 (`signoff run -j 16 signoff/bathy_zoom.toml`), which had run for more than 2 hours 40 minutes on 8 cores when this was written.
+of commit 2f94396 (`signoff run -j 16 signoff/bathy_zoom.toml`), which had run for about 2 hours 50 minutes on 8 cores when this was written.
 Noise is an estimate from `.noise`. Rows of the model, the logic and the flow are not built yet.
 The trim procedure picked code 2 at tt, 0 at slow and 6 at fast in every bench.
 
@@ -72,10 +72,10 @@ The trim procedure picked code 2 at tt, 0 at slow and 6 at fast in every bench.
 | int2_pm_cm, CMFB phase margin (deg) | >= 55 | 79.8 | 80.1 | 86.3 | met |
 | bias_startup, start-up time (us) | <= 5 | 0.047 | 0.049 | 0.029 | met |
 | sar_time, SAR conversion and decoder (ns) | <= 90 | | 20.0 | | met on the schematic; the row asks for the drawn core |
-| dc_typical, error of the averaged code (LSB) | <= 0.25 | running | | | no figure yet |
-| dc_corners, the same at every corner (LSB) | <= 0.25 | running | running | running | no figure yet |
-| dc_mismatch, three mismatch samples (LSB) | <= 0.25 | running | | | no figure yet |
-| power_typical, supply and references (uW) | <= 600 | running | | | no figure yet |
+| dc_typical, error of the averaged code (LSB) | <= 0.25 | 0.0117 | | | met (worst of three inputs, below) |
+| dc_corners, the same at every corner (LSB) | <= 0.25 | 0.0117 | 0.0059, +0.51 V still running | 0.0149 | met where ended |
+| dc_mismatch, three mismatch samples (LSB) | <= 0.25 | 0.0113 | | | met |
+| power_typical, supply and references (uW) | <= 600 | 393 | | | met |
 
 Rows of the project's own configuration:
 
@@ -101,11 +101,25 @@ pass. Its time-out is now 200 minutes, and CI has not been run again since. A se
 the same deck (`signoff sim signoff/bathy_zoom.toml overload --corner tt`, commit 3b2d34b) gave 11
 periods.
 
-The twelve `dc` runs of that CI run, all started at once, had each run about 90 minutes of CPU
-(2 hours 37 minutes of wall clock) without a stall when this was written, and had not yet reached
-their 96 cycles, so the `dc` rows have no figure from this landing. The figures of the previous
-landing (commit 61a1a4b, with other netlists) are in `doc/simulation_time.rst` and the notes it
-names.
+The `dc` runs of that CI run gave these averaged codes over cycles 24 to 95, where the ideal
+code is 8 + vin / 75 mV, at the trim code that each run picked. Eleven had ended without a stall
+after about 2 hours 50 minutes of wall clock, and slow +0.51 V was still running when this was
+written.
+
+| run | code | averaged code | error (LSB) | power (uW) | supply, references (uW) |
+|---|---|---|---|---|---|
+| tt, -0.48 V | 2 | 1.6081 | 0.0081 | 393.06 | 377.17, 15.88 |
+| tt, 0 V | 2 | 8.0023 | 0.0023 | 391.03 | 376.77, 14.26 |
+| tt, +0.51 V | 2 | 14.7883 | 0.0117 | 390.80 | 376.77, 14.03 |
+| tt, 0 V, mismatch sample 1 | 2 | 7.9887 | 0.0113 | 393.02 | 377.22, 15.80 |
+| tt, 0 V, mismatch sample 2 | 2 | 8.0090 | 0.0090 | 398.14 | 383.89, 14.24 |
+| tt, 0 V, mismatch sample 3 | 2 | 8.0023 | 0.0023 | 392.95 | 378.70, 14.25 |
+| slow, -0.48 V | 0 | 1.6059 | 0.0059 | 252.69 | 237.56, 15.12 |
+| slow, 0 V | 0 | 8.0000 | 0.0000 | 250.35 | 237.04, 13.32 |
+| slow, +0.51 V | 0 | still running | | | |
+| fast, -0.48 V | 6 | 1.6149 | 0.0149 | 604.01 | 587.14, 16.87 |
+| fast, 0 V | 6 | 7.9955 | 0.0045 | 601.86 | 586.59, 15.27 |
+| fast, +0.51 V | 6 | 14.7860 | 0.0140 | 602.16 | 586.87, 15.29 |
 
 ## Running it
 
