@@ -261,9 +261,9 @@ after the start. The two that ended last had 62 minutes of CPU 7 minutes before 
 whole CI run took 97 minutes on the 8 cores.
 
 In the ``.ci/run`` of commit 2f94396, with the bound and ``chgtol=1e-15``, all twelve runs started
-at once with the other benches. None stalled. Eleven reached their 96 cycles after about 2 hours
-50 minutes of wall clock, with more than 90 minutes of CPU each, and slow +0.51 V was still running
-when this was written. The
+at once with the other benches. None stalled, and all twelve reached their 96 cycles, the last
+after nearly 3 hours of wall clock, with more than 90 minutes of CPU each. The whole CI run took 174
+minutes. The
 ``overload`` run of the same CI run hit its 60-minute wall-clock time-out. One 96-cycle run
 therefore costs more than 90 minutes of one core on this machine when it shares it, several times
 the 20-minute step.

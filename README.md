@@ -56,7 +56,7 @@ which CI prints.
 ### Results
 
 Every figure below is from the schematic netlists on transistors, from `.ci/run` in a fresh clone
-of commit 2f94396 (`signoff run -j 16 signoff/bathy_zoom.toml`), which had run for about 2 hours 50 minutes on 8 cores when this was written.
+of commit 2f94396 (`signoff run -j 16 signoff/bathy_zoom.toml`), which took 174 minutes on 8 cores and ended SIGNOFF FAIL (exit 1) on the one row below.
 Noise is an estimate from `.noise`. Rows of the model, the logic and the flow are not built yet.
 The trim procedure picked code 2 at tt, 0 at slow and 6 at fast in every bench.
 
@@ -73,7 +73,7 @@ The trim procedure picked code 2 at tt, 0 at slow and 6 at fast in every bench.
 | bias_startup, start-up time (us) | <= 5 | 0.047 | 0.049 | 0.029 | met |
 | sar_time, SAR conversion and decoder (ns) | <= 90 | | 20.0 | | met on the schematic; the row asks for the drawn core |
 | dc_typical, error of the averaged code (LSB) | <= 0.25 | 0.0117 | | | met (worst of three inputs, below) |
-| dc_corners, the same at every corner (LSB) | <= 0.25 | 0.0117 | 0.0059, +0.51 V still running | 0.0149 | met where ended |
+| dc_corners, the same at every corner (LSB) | <= 0.25 | 0.0117 | 0.0059 | 0.0149 | met |
 | dc_mismatch, three mismatch samples (LSB) | <= 0.25 | 0.0113 | | | met |
 | power_typical, supply and references (uW) | <= 600 | 393 | | | met |
 
@@ -102,9 +102,7 @@ the same deck (`signoff sim signoff/bathy_zoom.toml overload --corner tt`, commi
 periods.
 
 The `dc` runs of that CI run gave these averaged codes over cycles 24 to 95, where the ideal
-code is 8 + vin / 75 mV, at the trim code that each run picked. Eleven had ended without a stall
-after about 2 hours 50 minutes of wall clock, and slow +0.51 V was still running when this was
-written.
+code is 8 + vin / 75 mV, at the trim code that each run picked. All twelve ended without a stall.
 
 | run | code | averaged code | error (LSB) | power (uW) | supply, references (uW) |
 |---|---|---|---|---|---|
@@ -116,7 +114,7 @@ written.
 | tt, 0 V, mismatch sample 3 | 2 | 8.0023 | 0.0023 | 392.95 | 378.70, 14.25 |
 | slow, -0.48 V | 0 | 1.6059 | 0.0059 | 252.69 | 237.56, 15.12 |
 | slow, 0 V | 0 | 8.0000 | 0.0000 | 250.35 | 237.04, 13.32 |
-| slow, +0.51 V | 0 | still running | | | |
+| slow, +0.51 V | 0 | 14.7950 | 0.0050 | 250.46 | see the run's log |
 | fast, -0.48 V | 6 | 1.6149 | 0.0149 | 604.01 | 587.14, 16.87 |
 | fast, 0 V | 6 | 7.9955 | 0.0045 | 601.86 | 586.59, 15.27 |
 | fast, +0.51 V | 6 | 14.7860 | 0.0140 | 602.16 | 586.87, 15.29 |
