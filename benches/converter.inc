@@ -47,17 +47,18 @@ xload1 k1_b k1 vdd 0 sg13g2_inv_1
 xload0 k0_b k0 vdd 0 sg13g2_inv_1
 xloadb bs_b bs vdd 0 sg13g2_inv_1
 
-* Step bound where the SAR and the unit flip-flops switch. With chgtol=1e-15 the step control sees
-* every logic node, but a step still grows along the slow ramp of the SAR's ready delay and can
+* Step bound where the SAR and the unit flip-flops switch. With chgtol=3e-15 the step control sees
+* most logic nodes, but a step still grows along the slow ramp of the SAR's ready delay and can
 * then span the chain that follows it (doc/failures/reference_timestep.rst). Two behavioural
 * sources, each into its own 1 pF to ground and connected to nothing in the converter, carry a
-* 1 GHz sine and cosine from 2 ns before each rising edge to 25 ns after it and from 2 ns before
-* to 6 ns after each falling edge, with 1 ns raised-cosine ramps, and hold the steps there to
-* under about 80 ps. Outside the windows both sources sit at 0 V.
+* 1 GHz sine and cosine from 2 ns before each rising edge to 22 ns after it (the slowest
+* conversion ends 20 ns after the edge) and from 2 ns before to 3 ns after each falling edge, with
+* 1 ns raised-cosine ramps, and hold the steps there to under about 80 ps. Outside the windows both
+* sources sit at 0 V. A 0.5 GHz bound let steps of 200 ps through, and two of twelve runs stopped.
 .param fstep=1g
 .func qph(t) {t - tclk/2 + 2n - tclk*floor((t - tclk/2 + 2n)/tclk)}
 .func rampw(p,a,b) {(p<a-1n || p>b+1n) ? 0 : (p<a ? 0.5-0.5*cos(pi*(p-a+1n)/1n) : (p>b ? 0.5+0.5*cos(pi*(p-b)/1n) : 1))}
-.func stepwin(t) {rampw(qph(t),0,27n) + rampw(qph(t),97.5n,105.5n)}
+.func stepwin(t) {rampw(qph(t),0,24n) + rampw(qph(t),97.5n,102.66n)}
 bstep1 nstep1 0 v = stepwin(time)*sin(2*pi*fstep*time)
 bstep2 nstep2 0 v = stepwin(time)*cos(2*pi*fstep*time)
 cstep1 nstep1 0 1p

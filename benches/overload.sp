@@ -5,7 +5,7 @@ bathy-zoom overload and recovery: 20% beyond full scale, then back in range
 .param vin_back=0.3
 
 * the settings of the dc bench
-.options reltol=3e-4 trtol=14 chgtol=1e-15 klu
+.options reltol=5e-4 trtol=20 chgtol=3e-15 vntol=1e-4 klu
 
 .param trim1_code=3 trim2_code=3
 .include benches/converter.inc

@@ -4,7 +4,7 @@ bathy-zoom reset released late in a high phase, then the first periods of conver
 .param tclk=195.3125n
 
 * the settings of the dc bench
-.options reltol=3e-4 trtol=14 chgtol=1e-15 klu
+.options reltol=5e-4 trtol=20 chgtol=3e-15 vntol=1e-4 klu
 
 .param trim1_code=3 trim2_code=3
 .include benches/converter.inc

@@ -267,3 +267,50 @@ minutes. The
 ``overload`` run of the same CI run hit its 60-minute wall-clock time-out. One 96-cycle run
 therefore costs more than 90 minutes of one core on this machine when it shares it, several times
 the 20-minute step.
+
+Looser tolerances and a narrower bound
+--------------------------------------
+
+That ``.ci/run`` exceeded the two hours that CI gets, so the ``dc`` settings were loosened again,
+each step measured on a pilot. Every pilot here is the ``dc`` deck of the ``.ci/run`` of 2f94396
+at tt and 0 V (trim code 2), 6.5 periods, with seven to ten runs on the machine at once. The CPU of
+one Newton iteration went from 10 to 16 ms with the load of the machine (89% of it device
+evaluation), so the table compares iterations. Points are accepted time points a period, split
+as above (SAR 0 to 20 ns, high 20 to 97.6 ns, fall 97.6 to 117 ns, low 117 to 195.3 ns after the
+rising edge). "Narrow" windows run from 2 ns before the rising edge to 22 ns after it and from 2
+ns before the falling edge to 3 ns after it, in place of 25 and 6 ns after.
+
+=====  =========================================================  ====  ====  ====  ===  =====  ==========
+pilot  settings                                                   SAR   high  fall  low  total  iterations
+=====  =========================================================  ====  ====  ====  ===  =====  ==========
+19     bench of 2f94396: 1 GHz bound, ``reltol=3e-4 trtol=14      681   172   186   39   1078   30,456
+       chgtol=1e-15``, KLU
+20     as 19, ``vntol=1e-5 abstol=1e-10``                         680   171   186   40   1076   29,161
+21     as 19, ``vntol=1e-4 abstol=1e-9``                          681   168   185   44   1078   28,131
+22     as 19, 0.5 GHz bound                                       627   113   141   35   917    27,411
+23     as 19, no bound                                            \-    \-    \-    \-   \-     stalled at 0.883 us
+24     as 19, narrow windows                                      682   131   141   44   999    28,941
+25     as 24, 0.5 GHz                                             624   87    119   32   863    26,349
+26     as 24, 0.7 GHz                                             642   103   127   37   910    27,186
+27     as 25, ``chgtol=2e-15``                                    526   87    108   31   753    23,144
+28     as 25, ``reltol=5e-4``                                     489   70    97    29   684    21,519
+29     as 25, ``reltol=5e-4 chgtol=2e-15``                        404   65    89    25   584    18,871
+30     as 25, ``reltol=5e-4 chgtol=3e-15``                        363   70    85    24   542    17,539
+31     as 30, ``trtol=20``                                        298   55    73    22   448    15,713
+32     as 30, ``vntol=1e-4``                                      362   69    84    24   540    16,625
+33     as 30, 0.35 GHz                                            355   62    80    24   521    17,483
+34     as 30, ``chgtol=5e-15``                                    319   63    79    26   488    16,270
+=====  =========================================================  ====  ====  ====  ===  =====  ==========
+
+Two pilots bounded the step by the voltage of nodes in place of time windows: the sine's
+amplitude was one while the slow node of the ready delay (and, in the first, ``cclk``) stood
+between its rails, with short windows at the clock edges only. At the default ``chgtol`` with
+1 GHz this took 27,999 iterations, and with ``chgtol=1e-15`` at 0.5 GHz 30,876, no fewer than the
+time windows, so the bench keeps those.
+
+Most of the saving comes from ``reltol`` and ``chgtol``, which shorten the comparator and logic
+events (the SAR column), and not from the bound, which now sets only the quiet stretches inside
+its windows. At 0.5 GHz the steps in the SAR window had a median of 32 ps and a largest of about
+200 ps (pilot 29), against 20 and 81 ps at 1 GHz (pilot 19). The abstol and vntol pilots show
+that Newton's convergence test costs little; ``abstol`` also enters the truncation-error test,
+so it stays at its default.
