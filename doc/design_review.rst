@@ -41,7 +41,7 @@ Findings
      - high
      - A budget of 8 minutes a run on one core, one run shared by every ``dc`` row, and a
        four-cycle pilot timed before the blocks are frozen.
-     - Pilots and the 96-cycle time in ``doc/simulation_time.rst``. The 8-minute budget is missed by far (about 70 minutes of CPU for each 96-cycle run at tt in the ``.ci/run`` at commit ec4fd61, see R1), and that note keeps the record.
+     - Pilots and the 96-cycle time in ``doc/simulation_time.rst``. The 8-minute budget is missed by far (about 46 to 53 minutes of CPU for each 96-cycle run in the ``.ci/run`` of commit 1ff88f2, see R1), and that note keeps the record.
    * - 4
      - The noise row rested on an unsized input pair and an unstated R_in.
      - A 100 um2 NMOS pair gives 12.6 uVrms of flicker noise alone, and a 40 kohm DAC 8.7 uVrms of
@@ -139,19 +139,22 @@ in ``signoff/pending``.
        starting. ngspice's truncation-error test ignores charges under ``chgtol`` (1e-14 C by
        default), which is more than a logic node moves, so the step control never shortened the
        step there, and a failed Newton solve is retried from its diverged iterate
-       (``doc/failures/reference_timestep.rst``). The whole-converter benches now run at
-       ``chgtol=1e-15``, which puts time points where the logic switches, and keep the 1 GHz step
-       bound around the clock edges, because without it a step still grew along the slow ramp
-       of the ready delay and three of twelve runs stopped. Earlier changes stay: ``rdy``
-       has one slow stage and four plain inverters, the unit flip-flop resets through a
-       transmission gate, the conversion control has 368 transistors, the reference capacitors
-       sit below their ESR and ESL, the deselected trim plates of ``int1_rc`` are tied to their
-       outputs, and the bench runs ``reltol=3e-4 trtol=14`` with KLU, checked against
-       ``reltol=1e-4`` (same k and bs, outputs within 0.07 mV).
-     - The twelve ``dc`` runs of the ``.ci/run`` of this landing. The CPU of one 96-cycle run is
-       still several times the 20-minute step: ``chgtol=1e-15`` adds about a quarter to the
-       bound's cost (``doc/simulation_time.rst``), and ``reltol=1e-3``, which halves it, stalled
-       in every pilot that tried it.
+       (``doc/failures/reference_timestep.rst``). The whole-converter benches bound the step to
+       under about 80 ps with a 1 GHz behavioural source from 2 ns before each rising edge to
+       22 ns after it and around each falling edge, and run ``reltol=5e-4 trtol=20
+       chgtol=3e-15 vntol=1e-4`` with KLU: a ``chgtol`` under the default puts time points where
+       the logic switches, and the bound stops a step growing along the slow ramp of the ready
+       delay. A 0.5 GHz bound let 200 ps steps through, and two of twelve runs stopped. Earlier
+       changes stay: ``rdy`` has one slow stage and four plain inverters, the unit flip-flop
+       resets through a transmission gate, the conversion control has 368 transistors, the
+       reference capacitors sit below their ESR and ESL, and the deselected trim plates of
+       ``int1_rc`` are tied to their outputs. The settings were checked against ``reltol=1e-4``
+       (same k and bs, outputs within 0.074 mV) and cut the iterations a period to about half
+       (``doc/simulation_time.rst``, ``doc/failures/ci_time.rst``).
+     - The twelve ``dc`` runs of the ``.ci/run`` of commit 1ff88f2, all of which ended. The CPU
+       of one 96-cycle run is still about 46 to 53 minutes, more than twice the 20-minute step,
+       and that CI run took 97 minutes against the 45 of the plan (``doc/simulation_time.rst``);
+       ``reltol=1e-3`` stalled in every pilot that tried it.
    * - R2
      - ``sar`` cannot fail ``sar_time``.
      - Its figure is the last move of any d bit, and bs moves d 20.5 ns after every rising edge,

@@ -308,9 +308,48 @@ between its rails, with short windows at the clock edges only. At the default ``
 1 GHz this took 27,999 iterations, and with ``chgtol=1e-15`` at 0.5 GHz 30,876, no fewer than the
 time windows, so the bench keeps those.
 
-Most of the saving comes from ``reltol`` and ``chgtol``, which shorten the comparator and logic
-events (the SAR column), and not from the bound, which now sets only the quiet stretches inside
+Most of the saving comes from ``reltol``, ``chgtol`` and ``trtol``, which shorten the comparator
+and logic events (the SAR column), and less from the bound, which sets the quiet stretches inside
 its windows. At 0.5 GHz the steps in the SAR window had a median of 32 ps and a largest of about
-200 ps (pilot 29), against 20 and 81 ps at 1 GHz (pilot 19). The abstol and vntol pilots show
-that Newton's convergence test costs little; ``abstol`` also enters the truncation-error test,
-so it stays at its default.
+200 ps (pilot 29), against 20 and 81 ps at 1 GHz (pilot 19). The ``abstol`` and ``vntol`` pilots
+show that Newton's convergence test costs little; ``abstol`` also enters the truncation-error
+test, so it stays at its default.
+
+The settings of pilots 31 and 32 together, ``reltol=5e-4 trtol=20 chgtol=3e-15 vntol=1e-4`` with
+KLU and the narrow windows at 0.5 GHz, were then run on all twelve ``dc`` decks of that CI run for
+their whole 96.5 periods. Two stopped: fast -0.48 V at 0.495 us and tt +0.51 V at 1.473 us. In the
+first the steps had grown to 180 to 195 ps along the ramp of the ready delay's slow stage, 7 ns
+after the rising edge, and the next step failed Newton, the same event as in
+``doc/failures/reference_timestep.rst``. The ten others were ended at that point. So the 0.5 GHz
+bound is too weak, and the bench keeps 1 GHz with the narrow windows and the looser options. With
+those, all twelve decks ran 10.5 periods without a stall, at 25,400 to 26,300 iterations each (about
+2,460 a period against 4,690 for pilot 19), and about 420 s of CPU each with thirteen runs on the
+machine. The tt 0 V deck took 341, 72, 88 and 25 accepted points a period in the SAR, high, fall
+and low phases (526 in all, against 1,078 for pilot 19).
+
+The same settings were checked against ``reltol=1e-4`` (``chgtol=1e-15``, KLU, default ``trtol``
+and ``vntol``, no bound) on the first six cycles of those decks, comparing k, bs and both
+integrator outputs T/8 before each rising edge:
+
+===============  ==========================  ===================================
+case             k and bs, cycles 1 to 6     largest difference of y1p, y1n,
+                                             y2p, y2n
+===============  ==========================  ===================================
+tt, -0.48 V      equal every cycle (k = 1)   0.013 mV
+tt, +0.51 V      equal every cycle (k = 15)  0.017 mV
+slow, +0.51 V    equal every cycle (k = 14)  0.074 mV
+===============  ==========================  ===================================
+
+The 0 V case sits on the MSB threshold (above), and its reference run was not finished; it is
+judged by its averaged code in the 96-cycle runs.
+
+In the ``.ci/run`` of commit 1ff88f2 on a clean clone, with these settings, all twelve 96-cycle
+runs started at once with the other benches and all ended without a stall, 87 to 97 minutes after
+the start, with about 46 to 53 minutes of CPU each (read from ``ps`` shortly before each ended).
+The ``overload`` and ``reset_late`` runs of the same settings also ended. The averaged codes moved by
+at most 0.0023 LSB against the run of 2f94396 (mismatch sample 1, 7.9887 to 7.9910), and the
+whole CI run took 97 minutes, inside its two hours. One 96-cycle run still takes more than twice
+the 20-minute step, and CI twice the 45 minutes of the plan. About 89% of the CPU is device
+evaluation of about 1,100 PSP transistors, 800 of them in the conversion control and the unit
+flip-flops, and the SAR's decisions hold about 60% of the time points; neither has been cut in
+this step.

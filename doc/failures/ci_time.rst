@@ -28,3 +28,7 @@ chgtol=3e-15 vntol=1e-4`` with KLU. The same deck then takes about half the Newt
 period. A 0.5 GHz bound with these options let steps of about 200 ps into the SAR's ready chain,
 and two of the twelve 96-cycle decks stopped within 1.5 us; at 1 GHz all twelve decks ran 10.5
 periods, with the same k and bs as ``reltol=1e-4`` (``doc/simulation_time.rst``).
+
+The ``.ci/run`` of commit 1ff88f2 on a clean clone then took 97 minutes and ended SIGNOFF OPEN, with
+all twelve ``dc`` runs ended at about 46 to 53 minutes of CPU each. That is inside the two hours,
+but still twice the 45 minutes of the plan.

@@ -168,3 +168,10 @@ fast +0.51 V stall, to 2 us, the bound alone, ``chgtol=1e-16`` alone and the bou
 ``reltol=1e-3`` still stopped, at the first falling clock edge (195.1 ns), so the bench keeps
 ``reltol=3e-4``. The cost and the check of these settings against ``reltol=1e-4`` are in
 ``doc/simulation_time.rst``.
+
+Those settings took more than 90 minutes of CPU a run, and CI ran past its two hours
+(``doc/failures/ci_time.rst``). The bench now keeps the 1 GHz bound in shorter windows and runs
+``reltol=5e-4 trtol=20 chgtol=3e-15 vntol=1e-4``. With a 0.5 GHz bound and the same options the
+steps grew to 180 to 195 ps along the ramp of the ready delay's slow stage and two of twelve
+96-cycle decks stopped on this event (fast -0.48 V at 0.495 us, tt +0.51 V at 1.473 us). At 1 GHz
+all twelve ran through in the ``.ci/run`` of commit 1ff88f2 (``doc/simulation_time.rst``).

@@ -56,7 +56,8 @@ which CI prints.
 ### Results
 
 Every figure below is from the schematic netlists on transistors, from `.ci/run` in a fresh clone
-of commit 2f94396 (`signoff run -j 16 signoff/bathy_zoom.toml`), which took 174 minutes on 8 cores and ended SIGNOFF FAIL (exit 1) on the one row below.
+of commit 1ff88f2 (`signoff run -j 16 signoff/bathy_zoom.toml`), which took 97 minutes on 8 cores
+and ended SIGNOFF OPEN (exit 0): every row that failed is on the pending list.
 Noise is an estimate from `.noise`. Rows of the model, the logic and the flow are not built yet.
 The trim procedure picked code 2 at tt, 0 at slow and 6 at fast in every bench.
 
@@ -74,7 +75,7 @@ The trim procedure picked code 2 at tt, 0 at slow and 6 at fast in every bench.
 | sar_time, SAR conversion and decoder (ns) | <= 90 | | 20.0 | | met on the schematic; the row asks for the drawn core |
 | dc_typical, error of the averaged code (LSB) | <= 0.25 | 0.0117 | | | met (worst of three inputs, below) |
 | dc_corners, the same at every corner (LSB) | <= 0.25 | 0.0117 | 0.0059 | 0.0149 | met |
-| dc_mismatch, three mismatch samples (LSB) | <= 0.25 | 0.0113 | | | met |
+| dc_mismatch, three mismatch samples (LSB) | <= 0.25 | 0.0090 | | | met |
 | power_typical, supply and references (uW) | <= 600 | 393 | | | met |
 
 Rows of the project's own configuration:
@@ -86,8 +87,8 @@ Rows of the project's own configuration:
 | sar_offset_sigma, SAR comparator offset over 20 samples (mV) | <= 5 | | 3.52 | | met |
 | int1_startup_low_supply, CM error at 1.08 V (mV) | <= 20 | 6.2 | 5.6 | 8.7 | met |
 | reset_code_errors, after a late reset release, +0.51 V | 0 | | 0 | | met |
-| reset_y1_peak, first integrator after that release (mV) | <= 300 | | 97.7 | | met |
-| overload_recovery, periods after 120% of full scale | <= 20 | no figure (time-out, below); 11 in a separate run | | | failed in this run |
+| reset_y1_peak, first integrator after that release (mV) | <= 300 | | 97.8 | | met |
+| overload_recovery, periods after 120% of full scale | <= 20 | 11 | | | met |
 | step_gain_*, gain of the trim step bench | 0.9 to 1.1 | 0.987 | 0.987 | 0.987 | met |
 
 The same run printed OTA1 at 322 uW (tt), 201 uW (slow) and 502 uW (fast), OTA2 at 24, 14 and
@@ -95,29 +96,25 @@ The same run printed OTA1 at 322 uW (tt), 201 uW (slow) and 502 uW (fast), OTA2 
 The noise splits into OTA1 flicker (6.8, 6.5, 7.3 uVrms) and the resistors with OTA1's thermal
 noise (6.2, 6.0, 6.4 uVrms).
 
-The `overload` run reached its 60-minute wall-clock time-out in this CI run, because every run
-starts at once and gets about half a core, so `overload_recovery` failed there, and that run cannot end in a
-pass. Its time-out is now 200 minutes, and CI has not been run again since. A separate run of
-the same deck (`signoff sim signoff/bathy_zoom.toml overload --corner tt`, commit 3b2d34b) gave 11
-periods.
-
 The `dc` runs of that CI run gave these averaged codes over cycles 24 to 95, where the ideal
-code is 8 + vin / 75 mV, at the trim code that each run picked. All twelve ended without a stall.
+code is 8 + vin / 75 mV, at the trim code that each run picked. All twelve ended without a stall,
+87 to 97 minutes after the start, with about 46 to 53 minutes of CPU each (read from `ps` shortly
+before each ended).
 
 | run | code | averaged code | error (LSB) | power (uW) | supply, references (uW) |
 |---|---|---|---|---|---|
-| tt, -0.48 V | 2 | 1.6081 | 0.0081 | 393.06 | 377.17, 15.88 |
-| tt, 0 V | 2 | 8.0023 | 0.0023 | 391.03 | 376.77, 14.26 |
-| tt, +0.51 V | 2 | 14.7883 | 0.0117 | 390.80 | 376.77, 14.03 |
-| tt, 0 V, mismatch sample 1 | 2 | 7.9887 | 0.0113 | 393.02 | 377.22, 15.80 |
-| tt, 0 V, mismatch sample 2 | 2 | 8.0090 | 0.0090 | 398.14 | 383.89, 14.24 |
-| tt, 0 V, mismatch sample 3 | 2 | 8.0023 | 0.0023 | 392.95 | 378.70, 14.25 |
-| slow, -0.48 V | 0 | 1.6059 | 0.0059 | 252.69 | 237.56, 15.12 |
-| slow, 0 V | 0 | 8.0000 | 0.0000 | 250.35 | 237.04, 13.32 |
-| slow, +0.51 V | 0 | 14.7950 | 0.0050 | 250.46 | 237.21, 13.25 |
-| fast, -0.48 V | 6 | 1.6149 | 0.0149 | 604.01 | 587.14, 16.87 |
-| fast, 0 V | 6 | 7.9955 | 0.0045 | 601.86 | 586.59, 15.27 |
-| fast, +0.51 V | 6 | 14.7860 | 0.0140 | 602.16 | 586.87, 15.29 |
+| tt, -0.48 V | 2 | 1.6081 | 0.0081 | 393.37 | 377.36, 16.00 |
+| tt, 0 V | 2 | 8.0023 | 0.0023 | 391.01 | 376.75, 14.25 |
+| tt, +0.51 V | 2 | 14.7883 | 0.0117 | 390.76 | 376.73, 14.03 |
+| tt, 0 V, mismatch sample 1 | 2 | 7.9910 | 0.0090 | 393.23 | 377.35, 15.88 |
+| tt, 0 V, mismatch sample 2 | 2 | 8.0090 | 0.0090 | 398.12 | 383.89, 14.24 |
+| tt, 0 V, mismatch sample 3 | 2 | 7.9977 | 0.0023 | 393.09 | 378.77, 14.32 |
+| slow, -0.48 V | 0 | 1.6059 | 0.0059 | 252.67 | 237.55, 15.12 |
+| slow, 0 V | 0 | 8.0000 | 0.0000 | 250.33 | 237.02, 13.31 |
+| slow, +0.51 V | 0 | 14.7950 | 0.0050 | 250.44 | 237.19, 13.25 |
+| fast, -0.48 V | 6 | 1.6149 | 0.0149 | 604.09 | 587.25, 16.84 |
+| fast, 0 V | 6 | 7.9955 | 0.0045 | 601.91 | 586.65, 15.26 |
+| fast, +0.51 V | 6 | 14.7860 | 0.0140 | 602.21 | 586.94, 15.28 |
 
 ## Running it
 
@@ -126,7 +123,7 @@ Yosys with `read_slang`, Tcl 8.6, make, and `signoff`, the project's sign-off co
 a tool the project needs but does not contain. Only a run whose last line reads SIGNOFF PASS is
 signed off; SIGNOFF OPEN means every failure is on the pending list.
 
-One DC conversion of the whole converter on transistors (more than 90 minutes of CPU, see
+One DC conversion of the whole converter on transistors (about 50 minutes of CPU, see
 `doc/simulation_time.rst`; `doc/failures/reference_timestep.rst` has the solver stalls and the
 settings that avoid them):
 
