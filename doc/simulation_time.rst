@@ -336,12 +336,13 @@ case             k and bs, cycles 1 to 6     largest difference of y1p, y1n,
                                              y2p, y2n
 ===============  ==========================  ===================================
 tt, -0.48 V      equal every cycle (k = 1)   0.013 mV
+tt, 0 V          equal every cycle (k = 8)   0.014 mV
 tt, +0.51 V      equal every cycle (k = 15)  0.017 mV
 slow, +0.51 V    equal every cycle (k = 14)  0.074 mV
 ===============  ==========================  ===================================
 
-The 0 V case sits on the MSB threshold (above), and its reference run was not finished; it is
-judged by its averaged code in the 96-cycle runs.
+The 0 V case sits on the MSB threshold (above), so a later decision there can still go either way
+on any change of numerics; it is judged by its averaged code in the 96-cycle runs.
 
 In the ``.ci/run`` of commit 1ff88f2 on a clean clone, with these settings, all twelve 96-cycle
 runs started at once with the other benches and all ended without a stall, 87 to 97 minutes after
