@@ -16,7 +16,7 @@ The settings that ended the stalls (``doc/failures/reference_timestep.rst``) cos
 ``chgtol=1e-15`` puts 20 to 30 ps steps on every comparator and logic event of the SAR's
 decisions, and the 1 GHz bound held every step under about 80 ps for 33 ns of each period, most
 of it quiet. A 6.5-period pilot took 1,078 accepted points a period and 30,456 Newton iterations,
-and an iteration costs 10 to 16 ms of device evaluation with the machine loaded.
+and an iteration costs 10 to 16 ms with the machine loaded, nearly all of it device evaluation.
 
 Fix
 ---
