@@ -349,7 +349,8 @@ runs started at once with the other benches and all ended without a stall, 87 to
 the start, with about 46 to 53 minutes of CPU each (read from ``ps`` shortly before each ended).
 The ``overload`` and ``reset_late`` runs of the same settings also ended. The averaged codes moved by
 at most 0.0023 LSB against the run of 2f94396 (mismatch sample 1, 7.9887 to 7.9910), and the
-whole CI run took 97 minutes, inside its two hours. One 96-cycle run still takes more than twice
+whole CI run took 97 minutes, inside its two hours. A second ``.ci/run`` on a clean clone of
+commit 260d773 (notes only changed) took 81 minutes and printed the same figures. One 96-cycle run still takes more than twice
 the 20-minute step, and CI twice the 45 minutes of the plan. About 89% of the CPU is device
 evaluation of about 1,100 PSP transistors, 800 of them in the conversion control and the unit
 flip-flops, and the SAR's decisions hold about 60% of the time points; neither has been cut in

@@ -57,7 +57,9 @@ which CI prints.
 
 Every figure below is from the schematic netlists on transistors, from `.ci/run` in a fresh clone
 of commit 1ff88f2 (`signoff run -j 16 signoff/bathy_zoom.toml`), which took 97 minutes on 8 cores
-and ended SIGNOFF OPEN (exit 0): every row that failed is on the pending list.
+and ended SIGNOFF OPEN (exit 0): every row that failed is on the pending list. A second `.ci/run`
+in a fresh clone of commit 260d773, which changed only notes, took 81 minutes and printed the same
+figures.
 Noise is an estimate from `.noise`. Rows of the model, the logic and the flow are not built yet.
 The trim procedure picked code 2 at tt, 0 at slow and 6 at fast in every bench.
 
