@@ -48,7 +48,7 @@ xload0 k0_b k0 vdd 0 sg13g2_inv_1
 xloadb bs_b bs vdd 0 sg13g2_inv_1
 
 * Step bound where the SAR and the unit flip-flops switch. With chgtol=3e-15 the step control sees
-* most logic nodes, but a step still grows along the slow ramp of the SAR's ready delay and can
+* the logic nodes whose charge swing is above about 3 fC, but a step still grows along the slow ramp of the SAR's ready delay and can
 * then span the chain that follows it (doc/failures/reference_timestep.rst). Two behavioural
 * sources, each into its own 1 pF to ground and connected to nothing in the converter, carry a
 * 1 GHz sine and cosine from 2 ns before each rising edge to 22 ns after it (the slowest

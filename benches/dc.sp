@@ -3,10 +3,10 @@ bathy-zoom whole converter on transistors, DC input
 .param vin=0
 .param tclk=195.3125n
 
-* Looser than the other benches, but checked against reltol=1e-4 on 6.5-period pilots at -0.48, 0
-* and +0.51 V and at slow: same k and bs every cycle, integrator outputs within 0.1 mV
-* (doc/simulation_time.rst). chgtol=3e-15 lets the step control see the charge of the logic
-* nodes, a few fC each; at the default 1e-14 a step can span a chain of gates switching one after
+* Looser than the other benches, but checked against reltol=1e-4 over the first six cycles at
+* -0.48, 0 and +0.51 V and at slow: same k and bs every cycle, integrator outputs within 0.1 mV
+* (doc/simulation_time.rst). chgtol=3e-15 lets the step control see the charge of the larger
+* logic nodes, a few fC each; at the default 1e-14 a step can span a chain of gates switching one after
 * another, and the run stalls (doc/failures/reference_timestep.rst). KLU finds the operating
 * point at slow.
 .options reltol=5e-4 trtol=20 chgtol=3e-15 vntol=1e-4 klu

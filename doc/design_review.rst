@@ -149,9 +149,9 @@ in ``signoff/pending``.
        resets through a transmission gate, the conversion control has 368 transistors, the
        reference capacitors sit below their ESR and ESL, and the deselected trim plates of
        ``int1_rc`` are tied to their outputs. The settings were checked against ``reltol=1e-4``
-       (same k and bs, outputs within 0.074 mV) and cut the iterations a period to about half
+       on the schematic (same k and bs over the first six cycles, outputs within 0.074 mV) and cut the iterations a period to about half
        (``doc/simulation_time.rst``, ``doc/failures/ci_time.rst``).
-     - The twelve ``dc`` runs of the ``.ci/run`` of commit 1ff88f2, all of which ended. The CPU
+     - The twelve ``dc`` runs (schematic) of the ``.ci/run`` of commit 1ff88f2, all of which ended. The CPU
        of one 96-cycle run is still about 46 to 53 minutes, more than twice the 20-minute step,
        and that CI run took 97 minutes against the 45 of the plan (``doc/simulation_time.rst``);
        ``reltol=1e-3`` stalled in every pilot that tried it.

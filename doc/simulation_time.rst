@@ -320,7 +320,7 @@ KLU and the narrow windows at 0.5 GHz, were then run on all twelve ``dc`` decks 
 their whole 96.5 periods. Two stopped: fast -0.48 V at 0.495 us and tt +0.51 V at 1.473 us. In the
 first the steps had grown to 180 to 195 ps along the ramp of the ready delay's slow stage, 7 ns
 after the rising edge, and the next step failed Newton, the same event as in
-``doc/failures/reference_timestep.rst``. The ten others were ended at that point. So the 0.5 GHz
+``doc/failures/reference_timestep.rst``. The other ten were ended then, about 10 minutes after the start. So the 0.5 GHz
 bound is too weak, and the bench keeps 1 GHz with the narrow windows and the looser options. With
 those, all twelve decks ran 10.5 periods without a stall, at 25,400 to 26,300 iterations each (about
 2,460 a period against 4,690 for pilot 19), and about 420 s of CPU each with thirteen runs on the

@@ -1,6 +1,8 @@
 CI past its two hours
 =====================
 
+Every run in this note is of the schematic netlists.
+
 Failure
 -------
 
