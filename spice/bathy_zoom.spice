@@ -22,8 +22,10 @@ xint2 y1p y1n y2p y2n trim2[2] trim2[1] trim2[0] hold vcm ibias2 vdd vss int2
 xsummer y1p y1n y2p y2n bsb bs qp qn vss summer
 
 * Both integrators are held, their capacitors shorted, until one period after the first falling
-* edge that loads a converted D, so the loop starts from the same state after any reset
-xrun1 clk rst_sync vdd vss run1 run1b vdd vss dac_drv
+* edge that loads a converted D, so the loop starts from the same state after any reset. The
+* overload detector in the conversion control restarts the loop the same way by dropping resume
+* for a period.
+xrun1 clk rst_sync resume vss run1 run1b vdd vss dac_drv
 xrun2 clk rst_sync run1 vss run hold vdd vss dac_drv
 
 * fine comparator, and the direct-path flip-flop that also gives bs
@@ -31,9 +33,9 @@ xcomp clk qp qn bsf bsfb vdd vss fine_comp
 xdirect clk rst_sync bsf vss bs bsb vdd vss dac_drv
 
 * coarse SAR and conversion control
-xcoarse vinp vinn vrefp vrefn vcm clk rst_sync bsf k[3] k[2] k[1] k[0]
+xcoarse vinp vinn vrefp vrefn vcm clk rst_sync bsf bs k[3] k[2] k[1] k[0]
 + d[17] d[16] d[15] d[14] d[13] d[12] d[11] d[10] d[9] d[8] d[7] d[6] d[5] d[4] d[3] d[2] d[1] d[0]
-+ vdd vss coarse
++ resume vdd vss coarse
 
 * Estimated wire loads of the long nets between the cells, 0.1 fF per um of route, until the top
 * level is drawn. The leaves carry the loads of the nets they drive (summing nodes, integrator
