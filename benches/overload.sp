@@ -10,11 +10,12 @@ bathy-zoom overload and recovery: 20% beyond full scale, then back in range
 .param trim1_code=3 trim2_code=3
 .include benches/converter.inc
 
-* differential input from 50 ohm per side, back in range a quarter period after the eighth
-* falling edge, six periods after the integrators were released
-vinp_src vinp_s 0 pwl(0 {vcm + vin_over/2} {8.25*tclk} {vcm + vin_over/2} {8.25*tclk + 1n} {vcm + vin_back/2})
+* Differential input from 50 ohm per side. The loop runs about 18 periods in overload, longer
+* than the detector's run of ten equal bits, and comes back in range a quarter period after the
+* twentieth falling edge.
+vinp_src vinp_s 0 pwl(0 {vcm + vin_over/2} {20.25*tclk} {vcm + vin_over/2} {20.25*tclk + 1n} {vcm + vin_back/2})
 rinp vinp_s vinp 50
-vinn_src vinn_s 0 pwl(0 {vcm - vin_over/2} {8.25*tclk} {vcm - vin_over/2} {8.25*tclk + 1n} {vcm - vin_back/2})
+vinn_src vinn_s 0 pwl(0 {vcm - vin_over/2} {20.25*tclk} {vcm - vin_over/2} {20.25*tclk + 1n} {vcm - vin_back/2})
 rinn vinn_s vinn 50
 
 * reset released a quarter period before the first rising edge
@@ -22,14 +23,15 @@ vrst_src rst_s 0 pwl(0 0 {tclk/4} 0 {tclk/4 + 1n} {vdd})
 rrst rst_s rst_r 50
 xrstbuf rst_n rst_r vdd 0 sg13g2_buf_2
 
-.tran {tclk/8} {30.5*tclk} 0 {tclk/40}
+* 38 periods back in range, two recovery windows of 16 beyond the 20 that the row allows
+.tran {tclk/8} {58.5*tclk} 0 {tclk/40}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(k3) v(k2) v(k1) v(k0) v(bs) v(xdut.y1p) v(xdut.y1n)
+save v(k3) v(k2) v(k1) v(k0) v(bs) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.hold)
 run
-linearize v(k3) v(k2) v(k1) v(k0) v(bs) v(xdut.y1p) v(xdut.y1n)
-wrdata start_samples.txt v(k3) v(k2) v(k1) v(k0) v(bs) v(xdut.y1p) v(xdut.y1n)
+linearize v(k3) v(k2) v(k1) v(k0) v(bs) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.hold)
+wrdata start_samples.txt v(k3) v(k2) v(k1) v(k0) v(bs) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.hold)
 .endc
 .end

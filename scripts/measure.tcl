@@ -244,26 +244,106 @@ proc measure::peak_difference {table plus minus start stop} {
     return $peak
 }
 
-# Cycles after the start of a list until the loop is back: from that cycle on every output lies
-# within tolerance of target and every first-integrator difference within swing. The last
-# cycle must qualify, or the loop never came back in the record.
-proc measure::recovery_cycles {outputs differences target tolerance swing} {
-    if {[llength $outputs] == 0 || [llength $outputs] != [llength $differences]} {
-        error "recovery_cycles: [llength $outputs] outputs against [llength $differences] differences"
+# Rising crossings of half the supply by one column between start and stop (both in seconds)
+proc measure::rising_edges {table name vdd start stop} {
+    lassign $table names rows
+    set column [lsearch -exact $names $name]
+    if {$column < 0} {
+        error "rising_edges: no column $name"
     }
-    set back [llength $outputs]
-    for {set index [expr {[llength $outputs] - 1}]} {$index >= 0} {incr index -1} {
-        set output [lindex $outputs $index]
-        set difference [lindex $differences $index]
-        if {![string is double -strict $output] || ![string is double -strict $difference]} {
-            error "recovery_cycles: '$output' or '$difference' is not a number"
+    if {$stop <= $start} {
+        error "rising_edges: empty window $start to $stop"
+    }
+    if {[lindex $rows end 0] < $stop - 1e-12} {
+        error "rising_edges: the table ends at [lindex $rows end 0] s, before $stop s"
+    }
+    set edges 0
+    set previous {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time < $start || $time > $stop} {
+            continue
         }
-        if {abs($output - $target) > $tolerance || abs($difference) > $swing} {
+        set high [expr {[lindex $row $column] >= 0.5 * $vdd}]
+        if {$previous eq "0" && $high} {
+            incr edges
+        }
+        set previous $high
+    }
+    return $edges
+}
+
+# Fine bit of cycles first..last, 0 or 1, refused mid-edge as in decode_y
+proc measure::cycle_bits {table vdd first_read period first last} {
+    lassign $table names rows
+    if {[catch {
+        set column [columns $names {v(bs)}]
+        set read [read_rows $rows $first_read $period $first $last]
+    } message]} {
+        error "cycle_bits: $message"
+    }
+    set bits {}
+    foreach row $read {
+        set level [lindex $row $column]
+        if {$level > 0.2 * $vdd && $level < 0.8 * $vdd} {
+            error "cycle_bits: bs at $level V is neither low nor high"
+        }
+        lappend bits [expr {$level >= 0.5 * $vdd}]
+    }
+    return $bits
+}
+
+# Longest run of equal values in a list
+proc measure::longest_run {values} {
+    set longest 0
+    set length 0
+    set previous {}
+    foreach value $values {
+        set length [expr {$value eq $previous ? $length + 1 : 1}]
+        set longest [expr {max($longest, $length)}]
+        set previous $value
+    }
+    return $longest
+}
+
+# Cycles after the start of the lists until the loop converts again. A window of that many
+# cycles converts when the triangular average of its outputs lies within tolerance of target,
+# bs never holds one value for more than longest cycles and every first-integrator difference
+# lies within swing. The loop is back at the first cycle from which every window to the end of
+# the record converts, so the record must end with at least one converting window.
+proc measure::recovery_cycles {outputs bits differences target window tolerance longest swing} {
+    set count [llength $outputs]
+    if {[llength $bits] != $count || [llength $differences] != $count} {
+        error "recovery_cycles: $count outputs against [llength $bits] bits and [llength $differences] differences"
+    }
+    foreach value [concat $outputs $bits $differences [list $target $tolerance $swing]] {
+        if {![string is double -strict $value]} {
+            error "recovery_cycles: '$value' is not a number"
+        }
+    }
+    if {![string is integer -strict $window] || $window < 2 || ![string is integer -strict $longest] || $longest < 1} {
+        error "recovery_cycles: window '$window' or run '$longest' is not a count"
+    }
+    if {$count < $window} {
+        error "recovery_cycles: $count cycles are fewer than one window of $window"
+    }
+    set back {}
+    for {set start [expr {$count - $window}]} {$start >= 0} {incr start -1} {
+        set stop [expr {$start + $window - 1}]
+        set average [triangular_average [lrange $outputs $start $stop]]
+        set converts [expr {abs($average - $target) <= $tolerance
+                            && [longest_run [lrange $bits $start $stop]] <= $longest}]
+        foreach difference [lrange $differences $start $stop] {
+            if {abs($difference) > $swing} {
+                set converts 0
+            }
+        }
+        if {!$converts} {
             break
         }
-        set back $index
+        set back $start
     }
-    if {$back == [llength $outputs]} {
+    if {$back eq {}} {
         error "recovery_cycles: not back by the last cycle"
     }
     return $back
