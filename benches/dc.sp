@@ -33,7 +33,28 @@ xrstbuf rst_n rst_r vdd 0 sg13g2_buf_2
 set wr_singlescale
 set wr_vecnames
 save v(k3) v(k2) v(k1) v(k0) v(bs) i(vsupply) i(vrefp_src) i(vrefn_src) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+
+* Progress every four cycles into dc_progress.txt, which make dc reads while the run goes on.
+* Each stop is taken after an accepted point, so the steps are the same as in one plain run. A
+* run that stops short of the next mark has stalled, and the loop ends there.
+let period = 195.3125e-9
+let cycle = 4
+let mark = 4.5 * period
+stop when time > $&mark
 run
+while cycle < 96
+  let reached = time[length(time) - 1]
+  if reached < mark
+    break
+  end
+  echo cycle $&cycle time $&reached >> dc_progress.txt
+  delete all
+  let cycle = cycle + 4
+  let mark = (cycle + 0.5) * period
+  stop when time > $&mark
+  resume
+end
+delete all
 meas tran q_vdd integ i(vsupply) from=4.78515625u to=18.84765625u
 meas tran q_vrefp integ i(vrefp_src) from=4.78515625u to=18.84765625u
 meas tran q_vrefn integ i(vrefn_src) from=4.78515625u to=18.84765625u

@@ -34,9 +34,56 @@ if {$corner ni $corners} {
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-if {[catch {exec signoff sim signoff/bathy_zoom.toml dc --corner $corner --samples 0 --at vin=$vin 2>@1} output]} {
+
+# The run writes a line every four cycles, which is shown with an estimate of the time left
+set cycles 96
+set out [file join build dc_${corner}_$vin]
+set started [clock seconds]
+set channel [open "|signoff sim signoff/bathy_zoom.toml dc --corner $corner --samples 0 --at vin=$vin --out $out 2>@1" r]
+fconfigure $channel -blocking 0
+set output ""
+set shown 0
+set last {}
+puts "convert_dc: $corner, vin = $vin V, about 55 minutes of one core; progress every four cycles"
+while {1} {
+    append output [read $channel]
+    if {[eof $channel]} {
+        break
+    }
+    foreach path [glob -nocomplain [file join $out spec dc * dc_progress.txt]] {
+        set stream [open $path]
+        set lines [split [string trim [read $stream]] "\n"]
+        close $stream
+        if {[regexp {^cycle (\d+) time (\S+)$} [lindex $lines end] -> cycle time] && $cycle > $shown} {
+            set shown $cycle
+            set last [lindex $lines end]
+            set elapsed [expr {[clock seconds] - $started}]
+            set left [expr {round($elapsed * double($cycles - $cycle) / $cycle / 60.0)}]
+            puts [format "  cycle %2d of %d after %d min, about %d min left" $cycle $cycles \
+                      [expr {$elapsed / 60}] $left]
+            flush stdout
+        }
+    }
+    after 5000
+}
+fconfigure $channel -blocking 1
+if {[catch {close $channel} message]} {
     puts stderr $output
-    refuse "the simulation failed"
+    set where "before cycle 4"
+    if {$last ne {}} {
+        regexp {^cycle (\d+) time (\S+)$} $last -> cycle time
+        set where "after cycle $cycle (t = $time s)"
+    }
+    foreach path [glob -nocomplain [file join $out spec dc * run.log]] {
+        set stream [open $path]
+        foreach line [split [read $stream] "\n"] {
+            if {[regexp -nocase {timestep too small} $line]} {
+                set where "[string trim $line], $where"
+            }
+        }
+        close $stream
+    }
+    refuse "the simulation stopped $where"
 }
 
 set figures [dict create]
