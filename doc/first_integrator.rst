@@ -22,8 +22,9 @@ cell          ports, in netlist order
 OTA1 is non-inverting from ``inp`` to ``outp``, so ``int1`` ties ``sump`` to ``inp``, and
 (outp - outn) integrates +(vinp - vinn)/(R C). ``ibias`` takes 5 uA sourced by the bias cell into a
 diode to vss. A trim bit is set by 1.2 V. The complements are made inside ``int1_rc``. While
-``hold`` is high, transmission gates short both capacitors, which holds the integrator at reset
-until the first converted DAC level is loaded.
+``hold`` is high, transmission gates short both capacitors. The hold is high from reset until one
+period after the first converted DAC level is loaded, and it is also meant to restart the loop
+after an overload, for one or two clock periods while the converter keeps running.
 
 Sizing
 ------
@@ -41,6 +42,37 @@ Trim switches
   R C of about 1.5 ns for every bit. A minimum NMOS driven by the bit's complement ties each
   deselected plate to the output on its own side, so the unused capacitor is shorted and no plate
   floats at DC.
+
+Hold switches
+  Each side has a transmission gate from the output to the summing node, a 12 um NMOS in two
+  fingers and a 60 um PMOS in six, both at 0.13 um. The largest current it carries while held is
+  at reset, where the DAC sits at level 8. A full-scale input (0.3 V a side, 16.7 uA through
+  18 kohm) adds to one unit step below mid-scale (0.6 V across R_u = 288 kohm, 2.08 uA), so the
+  switch carries 18.75 uA. During an overload restart the SAR keeps converting, so the DAC is at k
+  or k + 3 and the residue is a few LSB (7.5 uA at 120% of full scale with k at its end). At slow
+  (1.08 V, -20 C) both devices get only 0.48 V of drive at 0.6 V. The NMOS alone is about
+  124 kohm there, so the PMOS carries the switch, as in the trim switches. The first cut of 4 um
+  and 8 um measured 6.1 kohm in the circuit at slow and held the output at 150 mV differential.
+
+  We sized for the drop and not for the restart time. From 150 mV a side the output comes within
+  5 mV of its held value in 99 ns at slow, and a copy three times as wide took 95 ns, because
+  OTA1 then slews at about 2.8 mV/ns a side while its summing nodes are pulled 110 mV apart. The
+  costs of the wider gate are small. At fast (1.32 V, 85 C) an open switch leaks at most 0.45 nA
+  with 150 mV across it (0.06 nA before), about 330 Mohm across C1, which alone would limit the
+  integrator's DC gain to about 86 dB, above OTA1's own 80.7 dB. Each terminal carries 40 fF
+  instead of 9 fF, which took 0.1 to 0.2 degrees off the differential phase margin. At release
+  the outputs move by 0.2 to 0.3 mV in common mode and the summing nodes by up to 13 mV, less than
+  0.2 mV is left 100 ns later, and the matched sides give no differential step. A bootstrapped gate would need a
+  charge pump to keep its boost through a reset of any length against leakage at fast, for
+  conductance that the restart cannot use, so the plain gate is kept. The holdb inverter was
+  widened to 1 um and 2 um and drives the 0.3 pF of PMOS gates in a 0.5 ns edge at slow.
+
+  The second integrator keeps its 4 um and 8 um gates. Only R2 (1.2 Mohm) feeds its switch, so
+  even with the first integrator's outputs 0.5 V from vcm the current is 0.42 uA, which leaves
+  16 mV differential at slow. Its switch measures 5.5 to 6.4 kohm in the circuit at slow. From
+  170 mV a side its output comes within 5 mV in 122 ns at slow. OTA2 sets that time, since a
+  copy with the first integrator's 12 um and 60 um gates took as long (121 against 119 ns from
+  130 mV a side). C2 is 1.47 pF at code 0 and 1.8 pF at code 3.
 
 Input stage
   M1 and M2 are 260 um by 2 um (520 um2) and run at 20 uA in weak inversion, with gm of 0.54 mS
@@ -292,6 +324,56 @@ thermal noise of R_in, the units and OTA1. The rest (6.3 uVrms at fast) is close
 5.5 uVrms for the resistors plus 3 uVrms of OTA thermal. The OTA's flicker is 7.2 uVrms at fast,
 above its 6 uVrms share, and the total still meets 12 uVrms. An extra rppd of R_in's size against an
 ideal resistor shows that the kit's poly resistors make noise.
+
+Hold switches
+-------------
+
+The switch figures are from the schematic, from a short deck in ``build/`` that was not
+committed. It holds ``int1_rc`` with OTA1, the bias cell, 18 real units a side and the next
+stages' loads as ``int1_loop`` wires them, at the code the trim procedure picks at each corner
+(2, 0 and 6), and runs with plain ngspice on each corner's models. The resistance comes from a
+1 uA differential test current at the held summing nodes (0.604 to 0.609 V). The held output is
+read with a full-scale input (+0.6 V differential) and the DAC at level 8. The restart ramps C1
+to about 150 mV a side with the hold open, then applies that input and level and raises
+``hold``, and its time runs from the hold edge until both outputs stay within 5 mV of their
+values 600 ns later. Leakage and capacitance are of one gate alone at 0.6 V with ``hold`` low.
+
+==============================================  ========  ================  ================
+figure                                          corner    4 um and 8 um     12 um and 60 um
+==============================================  ========  ================  ================
+switch resistance at 0.6 V (ohm)                tt        1073              199
+switch resistance at 0.6 V (ohm)                slow      6064              798
+switch resistance at 0.6 V (ohm)                fast      380               84
+held output, 18.75 uA (mV differential)         tt        38.8              6.1
+held output, 18.75 uA (mV differential)         slow      150.0             25.5
+held output, 18.75 uA (mV differential)         fast      14.3              2.2
+restart from 155 mV a side to 5 mV (ns)         slow      235               99
+restart from 140 to 155 mV a side to 5 mV (ns)  tt, fast                    44, 65
+leakage with 150 mV across, open (nA)           fast      0.06              0.45
+capacitance at each terminal, open (fF)         fast      9                 40
+==============================================  ========  ================  ================
+
+The benches that hold the first integrator were run again on the new switch with
+``signoff sim signoff/bathy_zoom.toml BENCH --corner CORNER``, schematic, each with the trim
+procedure in front, which picked the same codes (2, 0 and 6, step gain 0.987). Every row was met.
+Only the phase margins moved. ``int1_loop`` at slow on the old switch read 67.94 and
+63.80 degrees.
+
+==========================  ===================  ========  ========  ========  =========
+figure                      bench                tt        slow      fast      limit
+==========================  ===================  ========  ========  ========  =========
+pm_dm_deg                   int1_loop            63.93     67.82     59.20     55 min
+pm_cm_deg                   int1_loop            61.54     63.78     58.37     55 min
+ota_gain_db (at 10 Hz)      int1_loop            80.7      80.3      80.7      60 min
+cm_err_mv                   int1_startup         6.14      5.58      7.91      20 max
+cm_err_mv at 1.08 V         int1_startup         6.17      5.58      8.70      20 max
+vn_uv                       int1_noise           9.16      8.84      9.71      12 max
+ugf_err_pct                 trim                 1.11      4.27      1.12      8 max
+ugf_spread_pct (code 3)     trim                 -4.83     -21.07    +16.35    reported
+==========================  ===================  ========  ========  ========  =========
+
+``int2_rc`` kept its devices, so ``int2_loop`` was not run again. The whole-converter benches were
+not run on the new switch.
 
 Open points
 -----------

@@ -178,36 +178,37 @@ C {lab_pin.sym} 420 2200 0 1 {name=l109 lab=sumn}
 C {lab_pin.sym} 380 2230 0 0 {name=l110 lab=trimb0}
 C {lab_pin.sym} 420 2260 0 1 {name=l111 lab=tn0}
 C {lab_pin.sym} 420 2230 0 1 {name=l112 lab=vdd}
-T {Start-up hold: shorts each integrating capacitor while hold is high} -60 2660 0 0 0.3 0.3 {}
-T {Held until the first DAC load after reset, so the loop never integrates the reset level's residue} -60 2690 0 0 0.2 0.2 {}
-T {Wide enough that the reset residue current (up to 15 uA) leaves about 20 mV across a switch} -60 2720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MH1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Hold: shorts each integrating capacitor while hold is high} -60 2660 0 0 0.3 0.3 {}
+T {Held from reset to one period after the first DAC load, and for one or two periods to restart the loop after an overload} -60 2690 0 0 0.2 0.2 {}
+T {Sized at slow, where only the PMOS conducts at 0.6 V: 0.8 kohm, so the 18.75 uA of a full-scale input against reset level 8 leaves 14 mV a side (4/8 um: 6.1 kohm, 98 mV).
+Wider restarts no faster: 99 ns from 150 mV a side to 5 mV at slow is set by OTA1's slew. Off at fast, 0.45 nA at 150 mV and 40 fF a terminal} -60 2720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MH1 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2830 0 1 {name=lMH1d lab=outn}
 C {lab_pin.sym} -20 2860 0 0 {name=lMH1g lab=hold}
 C {lab_pin.sym} 20 2890 0 1 {name=lMH1s lab=sump}
 C {lab_pin.sym} 20 2860 0 1 {name=lMH1b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2860 0 0 {name=MH2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2860 0 0 {name=MH2 l=0.13u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2830 0 1 {name=lMH2d lab=outn}
 C {lab_pin.sym} 180 2860 0 0 {name=lMH2g lab=holdb}
 C {lab_pin.sym} 220 2890 0 1 {name=lMH2s lab=sump}
 C {lab_pin.sym} 220 2860 0 1 {name=lMH2b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2860 0 0 {name=MH3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2860 0 0 {name=MH3 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2830 0 1 {name=lMH3d lab=outp}
 C {lab_pin.sym} 380 2860 0 0 {name=lMH3g lab=hold}
 C {lab_pin.sym} 420 2890 0 1 {name=lMH3s lab=sumn}
 C {lab_pin.sym} 420 2860 0 1 {name=lMH3b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2860 0 0 {name=MH4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2860 0 0 {name=MH4 l=0.13u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2830 0 1 {name=lMH4d lab=outp}
 C {lab_pin.sym} 580 2860 0 0 {name=lMH4g lab=holdb}
 C {lab_pin.sym} 620 2890 0 1 {name=lMH4s lab=sumn}
 C {lab_pin.sym} 620 2860 0 1 {name=lMH4b lab=vdd}
-T {hold complement} 760 2760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3010 0 0 {name=MH5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold complement, 0.5 ns edge at slow into 0.3 pF of PMOS gates} 760 2760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3010 0 0 {name=MH5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2980 0 1 {name=lMH5d lab=holdb}
 C {lab_pin.sym} 780 3010 0 0 {name=lMH5g lab=hold}
 C {lab_pin.sym} 820 3040 0 1 {name=lMH5s lab=vss}
 C {lab_pin.sym} 820 3010 0 1 {name=lMH5b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2860 0 0 {name=MH6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2860 0 0 {name=MH6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 2830 0 1 {name=lMH6d lab=holdb}
 C {lab_pin.sym} 780 2860 0 0 {name=lMH6g lab=hold}
 C {lab_pin.sym} 820 2890 0 1 {name=lMH6s lab=vdd}

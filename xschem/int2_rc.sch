@@ -178,9 +178,10 @@ C {lab_pin.sym} 920 920 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 880 950 0 0 {name=l118 lab=trim[0]}
 C {lab_pin.sym} 920 980 0 1 {name=l119 lab=trimb0}
 C {lab_pin.sym} 920 950 0 1 {name=l120 lab=vdd}
-T {Start-up hold: shorts each integrating capacitor while hold is high} -60 1380 0 0 0.3 0.3 {}
-T {Held until the first DAC load after reset, so the loop never integrates the reset level's residue} -60 1410 0 0 0.2 0.2 {}
-T {Wide enough that the reset residue current (up to 15 uA) leaves about 20 mV across a switch} -60 1440 0 0 0.2 0.2 {}
+T {Hold: shorts each integrating capacitor while hold is high} -60 1380 0 0 0.3 0.3 {}
+T {Held with the first integrator, from reset and to restart the loop after an overload} -60 1410 0 0 0.2 0.2 {}
+T {Only R2 feeds it: 0.42 uA even with y1 at 0.5 V a side, 16 mV differential across 6 kohm at slow.
+OTA2 sets the restart (122 ns from 170 mV a side to 5 mV at slow), and a 12/60 um switch took as long} -60 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1580 0 0 {name=MH1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1550 0 1 {name=lMH1d lab=outn}
 C {lab_pin.sym} -20 1580 0 0 {name=lMH1g lab=hold}

@@ -15,3 +15,5 @@ closed while ``hold`` is high. A flip-flop of the DAC's own kind, reset with the
 The loop therefore starts from zero states with the DAC already at k or k + 3, and the bench no
 longer needs ``.ic``. The first cut of the switches (1 um by 0.5 um) left 0.16 V across them from
 the reset residue current, so they were widened to 4 um and 8 um at minimum length.
+The first integrator's were still too weak at slow and are now 12 um and 60 um (see
+``hold_switch_slow.rst``).
