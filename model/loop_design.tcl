@@ -125,6 +125,25 @@ proc loop::sqnr {coefficients rc delay count {leak 0.0}} {
     return [expr {10 * log10($signal / $noise)}]
 }
 
+# Fine bits of a run, from its outputs y = k - 1 + 3 bs with k = floor(x) clipped to 0..15
+proc loop::fine_bits {inputs outputs} {
+    set bits {}
+    foreach x $inputs y $outputs {
+        set k [expr {max(0, min(15, int(floor($x))))}]
+        lappend bits [expr {($y - $k + 1) / 3}]
+    }
+    return $bits
+}
+
+# Longest run of equal bits
+proc loop::longest_run {bits} {
+    set longest 0
+    foreach run [regexp -all -inline {0+|1+} [join $bits ""]] {
+        set longest [expr {max($longest, [string length $run])}]
+    }
+    return $longest
+}
+
 if {[info script] eq $::argv0} {
     set coefficients [loop::coefficients 0.0 0.0]
     puts [format "coefficients c0 %.3f c1 %.3f c2 %.3f" {*}$coefficients]
@@ -145,6 +164,30 @@ if {[info script] eq $::argv0} {
             }
             puts $line
         }
+    }
+
+    # Longest run of equal fine bits over DC inputs across full scale, while the loop settles
+    # from held integrators (first 40 periods) and after it (next 360), for the overload detector
+    if {"-runs" in $::argv} {
+        set worst {settling 0 at {} steady 0 at_steady {}}
+        for {set step 0} {$step <= 320} {incr step} {
+            set x [expr {0.05 * $step}]
+            set inputs [lrepeat 400 $x]
+            lassign [loop::run $inputs $coefficients 1.0 0.0] outputs
+            set bits [loop::fine_bits $inputs $outputs]
+            set settling [loop::longest_run [lrange $bits 0 39]]
+            set steady [loop::longest_run [lrange $bits 40 end]]
+            if {$settling > [dict get $worst settling]} {
+                dict set worst settling $settling
+                dict set worst at $x
+            }
+            if {$steady > [dict get $worst steady]} {
+                dict set worst steady $steady
+                dict set worst at_steady $x
+            }
+        }
+        puts [format "longest run of equal bs, 0 to 16 LSB: %d settling (at %.2f LSB), %d after 40 periods (at %.2f LSB)" \
+            [dict get $worst settling] [dict get $worst at] [dict get $worst steady] [dict get $worst at_steady]]
     }
 
     # In-band SQNR against the second integrator's leak T / (A tau2)
