@@ -74,14 +74,29 @@ proc bench::simulate {directory name} {
 }
 
 # ngspice retries a failed gmin or source stepping by itself, so only those lines are let through.
+# A deck's own stop points (the dc bench's progress) each print one "simulation interrupted", so
+# there must be exactly as many of those as stop conditions met.
 proc bench::check_log {log} {
+    set stops 0
+    set interruptions 0
     foreach line [split [read_file $log] "\n"] {
         if {[regexp -nocase {stepping} $line]} {
             continue
         }
-        if {[regexp -nocase {\merror\M|\mfailed|timestep too small|simulation interrupted} $line]} {
+        if {[regexp -nocase {condition met: stop} $line]} {
+            incr stops
+            continue
+        }
+        if {[regexp -nocase {simulation interrupted} $line]} {
+            incr interruptions
+            continue
+        }
+        if {[regexp -nocase {\merror\M|\mfailed|timestep too small} $line]} {
             error "ngspice: '[string trim $line]' in $log"
         }
+    }
+    if {$interruptions != $stops} {
+        error "ngspice: $interruptions interruptions for $stops stop points in $log"
     }
 }
 

@@ -110,4 +110,9 @@ harness::fails deck_split_code_line {bench::compose_deck "title\n.param trim1_co
 # ngspice logs: a failed measure and an error fail the run, a clean log passes
 harness::equal log_clean {bench::check_log [file join $cases log_measures.txt]} {}
 harness::fails log_failed_measure {bench::check_log [file join $cases log_failed_measure.txt]} "*failed*"
+
+# The dc bench's own stop points each print one interruption; any other interruption is a failure
+harness::equal log_progress_stops {bench::check_log [file join $cases log_progress_stops.txt]} {}
+harness::fails log_interrupted {bench::check_log [file join $cases log_interrupted.txt]} "*2 interruptions for 1 stop points*"
+harness::fails log_timestep {bench::check_log [file join $cases log_timestep.txt]} "*Timestep too small*"
 harness::equal log_figures {bench::figures [file join $cases log_ngspice_figures.txt]} {{pm_dm_deg = 64.427} {fc_dm = 1.5408e+07} {vn_uv = 9.0144}}
