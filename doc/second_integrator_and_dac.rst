@@ -18,7 +18,7 @@ cell           ports, in netlist order
 ``int2``       inp inn outp outn trim[2] trim[1] trim[0] hold vcm ibias vdd vss
 ``summer``     v1p v1n v2p v2n dp dn outp outn vss
 ``fine_comp``  clk inp inn bs bsb vdd vss
-``dac_drv``    clk rst_n d init q qb vdd vss
+``dac_drv``    clk rst_n rst d init q qb vdd vss
 ``dac_unit``   ctl vrefp vrefn out vdd vss
 ``dac``        clk rst_n d[17] ... d[0] vrefp vrefn outp outn vdd vss
 =============  ==================================================================================
@@ -27,7 +27,8 @@ OTA2 is non-inverting from ``inp`` to ``outp``, so ``int2`` ties ``sump`` to ``i
 (outp - outn) integrates +(inp - inn)/(R2 C2). ``ibias`` takes 2.5 uA at tt (1.75 uA at slow,
 3.5 uA at fast) sourced by the bias cell into a diode to vss. A trim bit is set by vdd. ``bs`` goes high when ``inp`` > ``inn`` at the rising
 edge and holds until the next one. ``dac_drv`` loads ``d`` at the falling edge of ``clk``, and
-``rst_n`` low forces ``q`` to the level on ``init`` whatever the clock does. In ``dac``, d[i] set
+``rst_n`` low forces ``q`` to the level on ``init`` whatever the clock does. ``rst`` is ``rst_n``
+inverted, from one inverter shared by every cell on that reset net. In ``dac``, d[i] set
 puts unit i of ``outp`` on vrefp (its ``ctl`` is ``qb``) and unit i of ``outn`` on vrefn, so ``outp``
 is 0.3 + 0.6 L/18 V and ``outn`` is 0.9 - 0.6 L/18 V, each behind R_u/18. Units 0 to 7 have
 ``init`` on vdd, so reset gives L = 8.
@@ -137,11 +138,14 @@ drove a NAND SR latch directly and decided wrongly at 1 mV (see
 Unit driver and DAC unit
 ------------------------
 
-``dac_drv`` is a true single-phase clock flip-flop that loads ``d`` on the falling edge, with an
-asynchronous force to ``init`` and two output inverters, 16 transistors in all. It replaced a
+``dac_drv`` is a true single-phase clock flip-flop that loads ``d`` on the falling edge, with a
+static force to ``init`` and two output inverters, 18 transistors in all. It replaced a
 28-transistor static master-slave cell that made the whole-converter run too slow (see
-``doc/failures/dac_drv_size.rst``). The clock drives four small gates (three of 0.3/0.13 um and
-one of 0.15/0.3 um), about half the gate area of the old cell and no clock inverter.
+``doc/failures/dac_drv_size.rst``). The first single-phase cell had 16 transistors, the static
+reset made it 20 (``doc/failures/dac_drv_leakage_reset.rst``), and taking its reset inverter out of
+the cell made it 18 (see the end of this section). The clock drives four small gates (three of
+0.3/0.13 um and one of 0.15/0.3 um), about half the gate area of the old cell and no clock
+inverter.
 
 ==============  ================================================================================
 node            behaviour
@@ -160,21 +164,22 @@ floats high while ``clk`` is low once ``d`` has fallen after the edge, and ``sta
 is negative. The clearing NMOS on ``second`` is 0.15/0.3 um. Note that in this kit a longer NMOS
 leaks more at ff and 85 C (a 0.15/0.6 um device let ``second`` fall from 1.32 V to 0.85 V in
 195 ns), while a minimum-length one pulled ``second`` down to 0.72 V at fast in the reset fight
-described below.
+of the 16-transistor cell, which M17 has since removed.
 
-Reset uses three PMOS gated by ``rst_n``. One pulls ``first`` high, so ``second`` cannot be set
-while ``clk`` is low. One (1/0.3 um) pulls ``second`` to ``init``. The third bypasses the clocked
-PMOS of the state stage, so that the stage drives ``state`` = not ``second`` whatever the clock
-does. With ``init`` on vdd the 1 um device holds ``second`` at 0.92 to 1.02 V against the clearing
-NMOS while ``clk`` is high. With ``init`` on vss it pulls ``second`` down only to about the PMOS threshold, but
-``second`` is already low then unless the unit was holding 1 when reset came during a low clock
-phase. Two ratioed fights are accepted while ``rst_n`` is low and ``clk`` is high: the ``first``
-pull-up against the input stage when ``d`` is high, and the ``init`` device against the clearing
-NMOS when ``init`` is on vdd. Together they cost about 25 uA per unit at tt, during reset only.
+Reset uses five devices. A PMOS on ``rst_n`` (M10) pulls ``first`` high, which drives ``first``
+and keeps ``second`` from being set while ``clk`` is low. A transmission gate (M11 on ``rst_n``, M18
+on ``rst``) drives ``second`` to ``init``. An NMOS on ``rst_n`` (M17) in series with the clearing
+NMOS opens the clearing path, so that it does not fight ``init`` on vdd while ``clk`` is high. A
+PMOS on ``rst_n`` (M12) bypasses the clocked PMOS of the state stage, so that the stage drives
+``state`` = not ``second`` whatever the clock does. Every storage node is then driven by a
+conducting path during reset, whichever rail ``init`` is on and whatever ``clk`` and ``d`` do. One
+ratioed fight is accepted while ``rst_n`` is low, ``clk`` is high and ``d`` is high: the ``first``
+pull-up against the input stage, which leaves ``first`` at 0.91 V at slow and costs 18, 26 and
+33 uA per cell at slow, tt and fast, during reset only.
 
-The cell was checked with a scratch deck (not committed) of 35 drivers on one ``sg13g2_buf_4``
-clock, each output loaded with a DAC unit's two switches or a full ``dac_unit``. Figures are from
-the schematic:
+The 16-transistor cell, before the static reset, was checked with a scratch deck (not committed)
+of 35 drivers on one ``sg13g2_buf_4`` clock, each output loaded with a DAC unit's two switches or a
+full ``dac_unit``. Figures are from the schematic:
 
 ===========================================  ========  ========  ========
 figure                                       tt        slow      fast
@@ -193,6 +198,73 @@ were loaded at every corner. ``second`` can sit above the supply because ``first
 into it. With the clock stopped low or high for 489 to 587 ns, every ``q`` kept its value. ``rst_n`` forced ``q`` to ``init`` for both levels with the clock running, stopped high
 and stopped low, and ``q`` held ``init`` after ``rst_n`` rose while ``clk`` was high or low, until
 the next falling edge.
+
+The reset inverter (M19 and M20, making ``rst`` from ``rst_n``) was then taken out of the cell. The
+cell has 22 instances in the converter (the 18 in ``dac``, and ``xsync``, ``xrun1``, ``xrun2`` and
+``xdirect`` in ``bathy_zoom``), and most of the run time is the evaluation of every PSP device at
+every Newton iteration, switching or not (``doc/simulation_time.rst``). The cell now takes ``rst``
+beside ``rst_n``, and one inverter drives each group of cells on a reset net: a ``sg13g2_inv_1`` in
+``dac`` for its 18 flip-flops (on ``rst_sync`` in the converter), a ``sg13g2_inv_1`` on ``rst_n`` for
+``xsync``, and for ``xrun1``, ``xrun2`` and ``xdirect`` on ``rst_sync`` the ``qb`` output of
+``xsync``, ``rst_syncb``, which is already ``rst_sync`` inverted (a 1.6/3.2 um inverter) and was
+not used. ``int2_loop`` holds its flip-flop in reset with ``rst_n`` on 0, so its ``rst`` is tied to
+vdd. Counted from the top cell down, the converter goes from 1,078 to 1,038 MOS: 396 in the
+flip-flops in place of 440, and 4 in the two new inverters. A pilot of the ``dc`` deck at tt and
+0 V over 4.5 periods (trim code 3, schematic, not committed) gave the same edges of ``rst_sync``,
+``run1``, ``hold`` and ``bs`` within 0.05 ns and the same samples, in 105 s of one core against
+112 s (one run each on a shared machine, so only a rough figure). Only M18 sees ``rst``, and ``rst`` moves only at reset and at its release; at slow one
+``sg13g2_inv_1`` with 18 cells and 100 fF of wire moves it 0.49 ns after ``rst_n`` falls and 0.40 ns
+after it rises. In the converter the release comes on a rising edge, half a period before the
+next loading edge.
+
+No other device was cut:
+
+- M11 and M18 stay a pair. ``init`` is on vdd in some cells and on vss in others, and one device
+  passes only one rail fully, which leaves the other level at a threshold, held by leakage
+  (``doc/failures/dac_drv_leakage_reset.rst``).
+- M10 alone drives ``first`` in reset while ``clk`` is low and ``d`` is high, and keeps ``second``
+  from being set against ``init`` on vss.
+- While ``clk`` is high in reset, M17 is needed for ``init`` on vdd and M12 for ``init`` on vss.
+  With ``init`` fixed, two of M11, M12, M17 and M18 do nothing (M12 and M18 for vdd, M11 and M17
+  for vss), so a cell for each rail would have 16 transistors. That changes the cells of the
+  whole-converter benches and was not done.
+- Each stage has the three devices that a single-phase stage needs, and ``q`` and ``qb`` need their
+  two inverters.
+
+Before and after the change, on the schematic: ``dac_levels`` at tt, slow and fast gave the same
+figures (0.29, 0.48 and 0.19 ns clock to output, 56, 100 and 36 ps between ``q`` and ``qb``,
+errors within 0.001 mV at tt and fast), except 0.03 uW less driver power at fast, the leak of 18
+small inverters against one, and 0.007 mV (12 ppm of the level) less error at L = 0 and L = 18 at
+slow, within reltol = 1e-4: the new cell reads the same at reltol = 1e-5, as did the
+16-transistor cell. ``int2_loop`` at tt printed the same figures to the last digit (94.51 and
+79.76 deg of phase margin, 26.44 dB at the swing). ``fine_comp`` does not read ``dac_drv``. A
+scratch deck (not committed) held the cell alone, each output on a full ``dac_unit`` at vcm, with its
+``rst`` from its own ``sg13g2_inv_1``; the clock came through a ``sg13g2_buf_4`` with 100 fF for
+the delays and was ideal with 100 ps edges for the window and the floating nodes, and ``d`` had
+100 ps edges:
+
+===============================================================  =========  =========  =========
+figure                                                           slow       tt         fast
+===============================================================  =========  =========  =========
+clk to q, q edges (ps)                                           399-433    239-262    158-173
+clk to qb, qb edges (ps)                                         481-534    289-318    192-209
+latest change of d before the edge still loaded, rise/fall (ps)  175/130    135/150    115/180
+earliest change of d before the edge not loaded, rise/fall (ps)  170/125    130/145    110/175
+===============================================================  =========  =========  =========
+
+The window was read on a 5 ps grid, 19 ns after the edge. Every node that floats was then left
+floating for a whole period (195.3 ns) at fast (ff, 1.32 V, 85 C), with ``init`` on vss and on vdd:
+``first`` high ended at 1.29 and 1.30 V, ``second`` low at 0.06 and 0.17 V, ``second`` high at
+1.01 and 1.12 V, ``state`` low at 0.10 V and ``state`` high at 1.31 V; no ``q`` moved, and each
+loaded correctly when the clock resumed. The 20- and 18-transistor cells gave the same figures in
+every case, the delays within 0.3 ps, the window on the same grid points and the floating nodes
+within 1 mV. In an operating point at slow with ``rst_n`` low, for each combination of ``init``,
+``clk`` and ``d``, every node sat at a rail but ``first`` (0.91 V in the fight above), and ``q`` on
+``init``. With 18 cells at slow and the clock running, ``q`` followed ``init`` through a reset over
+two falling edges, one across a rising edge, one within a high phase and one within a low phase,
+held it after each release until the next falling edge, and then loaded ``d``. An operating point
+of the whole converter at slow, from the ``dc`` deck with its options, converged with KLU and with
+the default solver, before and after, with every flip-flop node that was printed at a rail.
 
 ``dac_unit`` keeps four series rppd segments of 2.5 by 693.7 um (6,937 um2). ngspice gives
 287.9 kohm for a unit at tt with its switch (``dac_levels`` reads 15.99 kohm for 18 in parallel),
@@ -294,8 +366,8 @@ was 14.7, 11.5 and 18.3 mV. The cause of the rise was not looked into.
 (L = 18) with the clock running, with both outputs held at vcm. The Thevenin voltage of each side
 is vcm plus its current times the source resistance found in the operating point. It was run the
 same way as the comparator deck. Errors are of outp - outn against 0.6 (2L/18 - 1) V. The table is from
-``signoff sim signoff/bathy_zoom.toml dac_levels --corner CORNER`` on the schematic with the
-16-transistor ``dac_drv``:
+``signoff sim signoff/bathy_zoom.toml dac_levels --corner CORNER --schematic`` with the
+18-transistor ``dac_drv``:
 
 ===========================  ======  ======  ======
 figure                       tt      slow    fast
@@ -304,10 +376,14 @@ source resistance (kohm)     15.99   17.48   14.55
 error at L = 0 (mV)          +0.116  +0.069  +0.128
 error at L = 8 (mV)          +0.012  +0.007  +0.014
 error at L = 18 (mV)         -0.121  -0.074  -0.133
-clk_to_q_ns, unit 0          0.28    0.47    0.19
-q_qb_skew_ps, unit 0         56      101     36
-drivers clocked, idle (uW)   0.62    0.45    1.29
+clk_to_q_ns, unit 0          0.29    0.48    0.19
+q_qb_skew_ps, unit 0         56      100     36
+drivers clocked, idle (uW)   0.59    0.42    1.27
 ===========================  ======  ======  ======
+
+The 16-transistor cell gave the same levels, 0.28, 0.47 and 0.19 ns, 56, 101 and 36 ps, and 0.62,
+0.45 and 1.29 uW. The 20-transistor cell gave the figures of the table but for 1.30 uW at fast and
++0.076 and -0.081 mV at slow (see the end of "Unit driver and DAC unit").
 
 At tt the error is 0.02% of the 1.2 V span, about 0.002 of a DAC level. It is linear in L, so it
 is a gain error of the whole ladder (switch resistances and reference pins), not a level error.
@@ -318,8 +394,9 @@ again every period while a unit holds 1, and its ``qb`` comes one inverter after
 
 Bench run times on one core: ``int2_loop`` 4.4 s at tt and 7.0 s at slow, ``fine_comp`` 4 s,
 ``dac_levels`` 23 to 29 s (33 to 40 s with the old flip-flop). The DAC alone, with 360
-transistors and 144 rppd segments, takes that long for 2.3 us of transient at a 2 ns step limit,
-which is worth watching in the whole-converter run.
+transistors then (398 with the 18-transistor cell and its reset inverter) and 144 rppd segments,
+takes that long for 2.3 us of transient at a 2 ns step limit, which is worth watching in the
+whole-converter run.
 
 Open points
 -----------
@@ -330,8 +407,11 @@ Open points
 - The summer's output resistance falls from about 170 to 76 kohm with the smaller R_s2, which
   speeds the summer node. Its delay has not been measured again.
 - The comparator's offset with mismatch has not been checked.
-- A ``dac_drv`` with ``init`` on vss that holds 1 and sees a reset that starts and ends within
-  one low clock phase keeps ``second`` at about the PMOS threshold. In the scratch deck, with the clock stopped
-  low, ``q`` went back to 1 after ``rst_n`` rose at slow (it stayed at 0 at tt and fast).
-  ``rst_n`` should therefore stay low across at least one rising clock edge, or start low at
-  power-up as in ``dc.sp``.
+- In the 16-transistor cell, a ``dac_drv`` with ``init`` on vss that held 1 and saw a reset that
+  started and ended within one low clock phase kept ``second`` at about the PMOS threshold, and
+  with the clock stopped low ``q`` went back to 1 after ``rst_n`` rose at slow. The transmission
+  gate now drives ``second`` to vss in that case. In the scratch deck of the 18-transistor cell at
+  slow, with the clock running, a 50 ns reset within a low phase put ``second`` at 0 V, and ``q``
+  stayed at 0 after ``rst_n`` rose until the next falling edge. It has not been run at tt and
+  fast or with the clock stopped, so ``rst_n`` should still stay low across at least one rising
+  clock edge, or start low at power-up as in ``dc.sp``.

@@ -6,15 +6,17 @@ S {}
 E {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=clk}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=rst_n}
-C {iopin.sym} -400 -240 0 0 {name=p3 lab=d}
-C {iopin.sym} -400 -210 0 0 {name=p4 lab=init}
-C {iopin.sym} -400 -180 0 0 {name=p5 lab=q}
-C {iopin.sym} -400 -150 0 0 {name=p6 lab=qb}
-C {iopin.sym} -400 -120 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 -90 0 0 {name=p8 lab=vss}
-T {True single-phase flip-flop, loads d on the falling edge of clk} -160 -430 0 0 0.25 0.25 {}
+C {iopin.sym} -400 -240 0 0 {name=p3 lab=rst}
+C {iopin.sym} -400 -210 0 0 {name=p4 lab=d}
+C {iopin.sym} -400 -180 0 0 {name=p5 lab=init}
+C {iopin.sym} -400 -150 0 0 {name=p6 lab=q}
+C {iopin.sym} -400 -120 0 0 {name=p7 lab=qb}
+C {iopin.sym} -400 -90 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 -60 0 0 {name=p9 lab=vss}
+T {True single-phase flip-flop, loads d on the falling edge of clk. 18 devices: rst, rst_n inverted, comes in from a shared inverter} -160 -430 0 0 0.25 0.25 {}
 T {first, second and state are dynamic: first while clk is low and d is high, second while clk is low, state while clk is high} -160 -400 0 0 0.25 0.25 {}
 T {Each holds its level for a whole clock period at ff, 1.32 V, 85 C} -160 -370 0 0 0.25 0.25 {}
+T {Checked with 18 devices against 20: dac_levels at tt, slow and fast, int2_loop at tt, and a scratch deck of the cell alone (delays, d window, nodes left floating a whole period at ff, reset), all unchanged (doc/second_integrator_and_dac.rst)} -160 -350 0 0 0.25 0.25 {}
 T {Input stage, follows not d while clk is high. Long d devices slow it, which makes the hold time negative} -160 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -200 0 0 {name=M1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -230 0 1 {name=l1 lab=vdd}
@@ -32,7 +34,7 @@ C {lab_pin.sym} 280 -200 0 0 {name=l10 lab=d}
 C {lab_pin.sym} 320 -170 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 320 -200 0 1 {name=l12 lab=vss}
 T {Second stage, cleared while clk is high and set after the falling edge when first is low} -160 -100 0 0 0.25 0.25 {}
-T {The clearing NMOS is 0.3 um long, because shorter ones leak second away at ff and 85 C. Reset opens its path} -160 -80 0 0 0.25 0.25 {}
+T {The clearing NMOS is 0.3 um long, because shorter ones leak second away at ff and 85 C. M17 opens its path during reset, so that it does not fight init on vdd while clk is high} -160 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 0 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} -120 0 0 0 {name=l14 lab=clk}
@@ -71,6 +73,8 @@ C {lab_pin.sym} 320 230 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 320 200 0 1 {name=l36 lab=vss}
 T {Reset: first is pulled high, second is driven to init through a transmission gate, and the state stage is kept driving} -160 300 0 0 0.25 0.25 {}
 T {Every node is then driven statically, whichever rail init is on and whatever clk does} -160 320 0 0 0.25 0.25 {}
+T {rst comes from one inverter for all the cells on a reset net (spice/dac.spice, spice/bathy_zoom.spice); the cell's own, two devices, was moved there} -160 340 0 0 0.25 0.25 {}
+T {None of the five reset devices can go while one cell serves both rails of init: M10 drives first and keeps second from being set, M12 drives state for init on vss and M17 stops the clear for init on vdd, both while clk is high} -160 360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 440 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 410 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} -120 440 0 0 {name=l38 lab=rst_n}
@@ -91,16 +95,7 @@ C {lab_pin.sym} 520 410 0 1 {name=l69 lab=init}
 C {lab_pin.sym} 480 440 0 0 {name=l70 lab=rst}
 C {lab_pin.sym} 520 470 0 1 {name=l71 lab=second}
 C {lab_pin.sym} 520 440 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 440 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 410 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} 680 440 0 0 {name=l74 lab=rst_n}
-C {lab_pin.sym} 720 470 0 1 {name=l75 lab=rst}
-C {lab_pin.sym} 720 440 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 440 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 410 0 1 {name=l77 lab=rst}
-C {lab_pin.sym} 880 440 0 0 {name=l78 lab=rst_n}
-C {lab_pin.sym} 920 470 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 920 440 0 1 {name=l80 lab=vss}
+T {M11 and M18 are one transmission gate. init is on vdd in some cells and on vss in others, and one device passes only one rail fully: the other is left at a threshold, held by leakage (doc/failures/dac_drv_leakage_reset.rst)} -160 500 0 0 0.25 0.25 {}
 T {Output drivers for the DAC unit switch gates. qb follows q by one stage, so its driver is the larger one} -160 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 640 0 0 {name=M13 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 610 0 1 {name=l49 lab=q}
