@@ -35,8 +35,9 @@ set wr_vecnames
 save v(k3) v(k2) v(k1) v(k0) v(bs) i(vsupply) i(vrefp_src) i(vrefn_src) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 
 * Progress every four cycles into dc_progress.txt, which make dc reads while the run goes on.
-* Each stop is taken after an accepted point, so the steps are the same as in one plain run. A
-* run that stops short of the next mark has stalled, and the loop ends there.
+* A stop and resume costs a few time points: on an 8.5-period pilot at tt and 0 V one stop at
+* 4.5 T added 6 of 4,352, with the same k and bs and integrator outputs within 0.002 mV. A run
+* that stops short of the next mark has stalled, and the loop ends there.
 let period = 195.3125e-9
 let cycle = 4
 let mark = 4.5 * period
