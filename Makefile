@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS    := ota1 int1_rc ota2 int2_rc summer fine_comp dac_drv dac_unit sar_rc sar_core bias
+CELLS    := ota1 int1_rc ota2 int2_rc summer fine_comp dac_drv_set dac_drv_clear dac_unit sar_rc sar_core bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC    := build/logic/conv_ctrl.spice
 CONFIGS  := $(wildcard signoff/*.toml)

@@ -36,10 +36,9 @@ iinjn 0 gn dc 0 ac 0
 vinjc vcmi vcmd dc 0 ac 0
 xota gp gn outp outn vcmi ibias vddota 0 ota2
 
-* Load: summer into the fine comparator, direct path from a flip-flop held in reset (rst_n on 0,
-* so its rst is tied to vdd in place of the inverter that makes it in the converter)
+* Load: summer into the fine comparator, direct path from a flip-flop held set (rst_n on 0)
 xsum v1 v1 outp outn dp dn cmpp cmpn 0 summer
-xdrv 0 0 vdd vdd vdd dp dn vdd 0 dac_drv
+xdrv 0 0 vdd dp dn vdd 0 dac_drv_set
 vclk clksrc 0 0
 rclk clksrc clkin 50
 xclkbuf clk clkin vdd 0 sg13g2_buf_4

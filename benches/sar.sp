@@ -63,8 +63,8 @@ xcoarse inp inn vrefp vrefn vcm clk rst_n bs bs_out k3 k2 k1 k0
 
 * the direct-path flip-flop that gives bs_out, and the start-up flip-flop that takes resume
 xrstinv rst rst_n vdd 0 sg13g2_inv_1
-xdirect clk rst_n rst bs 0 bs_out bs_outb vdd 0 dac_drv
-xrun1 clk rst_n rst resume 0 run1 run1b vdd 0 dac_drv
+xdirect clk rst_n rst bs bs_out bs_outb vdd 0 dac_drv_clear
+xrun1 clk rst_n rst resume run1 run1b vdd 0 dac_drv_clear
 
 * k goes to the output pins
 xk3 kb3 k3 vdd 0 sg13g2_inv_1

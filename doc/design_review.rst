@@ -85,7 +85,7 @@ Findings
      - With the integrating capacitors open at the operating point both OTAs start at a rail and the
        unit flip-flops have no reset, which left 0.06 to 0.09 LSB in the triangular average.
      - medium
-     - ``rst_n`` clears ``conv_ctrl`` and every ``dac_drv`` to L = 8, and every bench starts both
+     - ``rst_n`` clears ``conv_ctrl`` and every unit flip-flop to L = 8, and every bench starts both
        integrators at 0.6 V.
      - Every ``dc`` run starts from reset with both integrators held until the first converted D is loaded (``doc/failures/startup_overload.rst``). Row ``model_agreement`` comes *later* with the model.
    * - 10

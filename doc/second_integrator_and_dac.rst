@@ -10,28 +10,30 @@ flip-flops, each driving one rppd unit on either side.
 Ports
 -----
 
-=============  ==================================================================================
-cell           ports, in netlist order
-=============  ==================================================================================
-``ota2``       inp inn outp outn vcm ibias vdd vss
-``int2_rc``    inp inn sump sumn outp outn trim[2] trim[1] trim[0] hold vdd vss
-``int2``       inp inn outp outn trim[2] trim[1] trim[0] hold vcm ibias vdd vss
-``summer``     v1p v1n v2p v2n dp dn outp outn vss
-``fine_comp``  clk inp inn bs bsb vdd vss
-``dac_drv``    clk rst_n rst d init q qb vdd vss
-``dac_unit``   ctl vrefp vrefn out vdd vss
-``dac``        clk rst_n d[17] ... d[0] vrefp vrefn outp outn vdd vss
-=============  ==================================================================================
+=================  ==============================================================================
+cell               ports, in netlist order
+=================  ==============================================================================
+``ota2``           inp inn outp outn vcm ibias vdd vss
+``int2_rc``        inp inn sump sumn outp outn trim[2] trim[1] trim[0] hold vdd vss
+``int2``           inp inn outp outn trim[2] trim[1] trim[0] hold vcm ibias vdd vss
+``summer``         v1p v1n v2p v2n dp dn outp outn vss
+``fine_comp``      clk inp inn bs bsb vdd vss
+``dac_drv_set``    clk rst_n d q qb vdd vss
+``dac_drv_clear``  clk rst_n rst d q qb vdd vss
+``dac_unit``       ctl vrefp vrefn out vdd vss
+``dac``            clk rst_n d[17] ... d[0] vrefp vrefn outp outn vdd vss
+=================  ==============================================================================
 
 OTA2 is non-inverting from ``inp`` to ``outp``, so ``int2`` ties ``sump`` to ``inp`` and
 (outp - outn) integrates +(inp - inn)/(R2 C2). ``ibias`` takes 2.5 uA at tt (1.75 uA at slow,
 3.5 uA at fast) sourced by the bias cell into a diode to vss. A trim bit is set by vdd. ``bs`` goes high when ``inp`` > ``inn`` at the rising
-edge and holds until the next one. ``dac_drv`` loads ``d`` at the falling edge of ``clk``, and
-``rst_n`` low forces ``q`` to the level on ``init`` whatever the clock does. ``rst`` is ``rst_n``
-inverted, from one inverter shared by every cell on that reset net. In ``dac``, d[i] set
+edge and holds until the next one. Both unit flip-flops load ``d`` at the falling edge of
+``clk``. While ``rst_n`` is low, ``dac_drv_set`` forces ``q`` high and ``dac_drv_clear`` forces it
+low, whatever the clock does. ``rst`` of ``dac_drv_clear`` is ``rst_n`` inverted, from one inverter
+shared by every cell on that reset net. In ``dac``, d[i] set
 puts unit i of ``outp`` on vrefp (its ``ctl`` is ``qb``) and unit i of ``outn`` on vrefn, so ``outp``
-is 0.3 + 0.6 L/18 V and ``outn`` is 0.9 - 0.6 L/18 V, each behind R_u/18. Units 0 to 7 have
-``init`` on vdd, so reset gives L = 8.
+is 0.3 + 0.6 L/18 V and ``outn`` is 0.9 - 0.6 L/18 V, each behind R_u/18. Units 0 to 7 are
+``dac_drv_set`` and units 8 to 17 ``dac_drv_clear``, so reset gives L = 8.
 
 Second integrator
 -----------------
@@ -138,12 +140,14 @@ drove a NAND SR latch directly and decided wrongly at 1 mV (see
 Unit driver and DAC unit
 ------------------------
 
-``dac_drv`` is a true single-phase clock flip-flop that loads ``d`` on the falling edge, with a
-static force to ``init`` and two output inverters, 18 transistors in all. It replaced a
-28-transistor static master-slave cell that made the whole-converter run too slow (see
-``doc/failures/dac_drv_size.rst``). The first single-phase cell had 16 transistors, the static
-reset made it 20 (``doc/failures/dac_drv_leakage_reset.rst``), and taking its reset inverter out of
-the cell made it 18 (see the end of this section). The clock drives four small gates (three of
+The unit flip-flop is a true single-phase clock flip-flop that loads ``d`` on the falling edge,
+with a static reset and two output inverters. It comes as two cells of 16 transistors, one for each
+reset level: ``dac_drv_set`` (``q`` high in reset) and ``dac_drv_clear`` (``q`` low). They differ
+only in their reset devices. The design replaced a 28-transistor static master-slave cell that made
+the whole-converter run too slow (see ``doc/failures/dac_drv_size.rst``). The first single-phase
+cell had 16 transistors, the static reset made it 20 (``doc/failures/dac_drv_leakage_reset.rst``),
+taking its reset inverter out of the cell made it 18, and splitting ``dac_drv`` by reset level
+gave the two 16-transistor cells (see the end of this section). The clock drives four small gates (three of
 0.3/0.13 um and one of 0.15/0.3 um), about half the gate area of the old cell and no clock
 inverter.
 
@@ -166,14 +170,26 @@ leaks more at ff and 85 C (a 0.15/0.6 um device let ``second`` fall from 1.32 V 
 195 ns), while a minimum-length one pulled ``second`` down to 0.72 V at fast in the reset fight
 of the 16-transistor cell, which M17 has since removed.
 
-Reset uses five devices. A PMOS on ``rst_n`` (M10) pulls ``first`` high, which drives ``first``
-and keeps ``second`` from being set while ``clk`` is low. A transmission gate (M11 on ``rst_n``, M18
-on ``rst``) drives ``second`` to ``init``. An NMOS on ``rst_n`` (M17) in series with the clearing
-NMOS opens the clearing path, so that it does not fight ``init`` on vdd while ``clk`` is high. A
-PMOS on ``rst_n`` (M12) bypasses the clocked PMOS of the state stage, so that the stage drives
-``state`` = not ``second`` whatever the clock does. Every storage node is then driven by a
-conducting path during reset, whichever rail ``init`` is on and whatever ``clk`` and ``d`` do. One
-ratioed fight is accepted while ``rst_n`` is low, ``clk`` is high and ``d`` is high: the ``first``
+Each cell resets with three devices, all of minimum size:
+
+=========  ==================  ====================================================================
+device     cell                function in reset
+=========  ==================  ====================================================================
+M10        both                PMOS on ``rst_n``, pulls ``first`` high, so ``first`` is driven and
+                               ``second`` cannot be set while ``clk`` is low
+M11        ``dac_drv_set``     PMOS on ``rst_n``, drives ``second`` to vdd
+M17        ``dac_drv_set``     NMOS on ``rst_n`` in series with the clearing NMOS M6, opens the
+                               clearing path so that it does not fight M11 while ``clk`` is high
+M18        ``dac_drv_clear``   NMOS on ``rst``, drives ``second`` to vss
+M12        ``dac_drv_clear``   PMOS on ``rst_n`` across the clocked PMOS M8, so that the state
+                               stage drives ``state`` high while ``clk`` is high
+=========  ==================  ====================================================================
+
+Each cell drives ``second`` with the one device type that passes its rail fully, so no node is left
+at a threshold (``doc/failures/dac_drv_leakage_reset.rst``). In ``dac_drv_set``, ``state`` is then
+pulled low by M9 whatever the clock does, and in ``dac_drv_clear`` the clearing NMOS pulls the same
+way as M18. Every storage node is driven by a conducting path during reset, whatever ``clk`` and
+``d`` do. One ratioed fight is accepted while ``rst_n`` is low, ``clk`` is high and ``d`` is high: the ``first``
 pull-up against the input stage, which leaves ``first`` at 0.91 V at slow and costs 18, 26 and
 33 uA per cell at slow, tt and fast, during reset only.
 
@@ -202,7 +218,7 @@ the next falling edge.
 The reset inverter (M19 and M20, making ``rst`` from ``rst_n``) was then taken out of the cell. The
 cell has 22 instances in the converter (the 18 in ``dac``, and ``xsync``, ``xrun1``, ``xrun2`` and
 ``xdirect`` in ``bathy_zoom``), and most of the run time is the evaluation of every PSP device at
-every Newton iteration, switching or not (``doc/simulation_time.rst``). The cell now takes ``rst``
+every Newton iteration, switching or not (``doc/simulation_time.rst``). The cell then took ``rst``
 beside ``rst_n``, and one inverter drives each group of cells on a reset net: a ``sg13g2_inv_1`` in
 ``dac`` for its 18 flip-flops (on ``rst_sync`` in the converter), a ``sg13g2_inv_1`` on ``rst_n`` for
 ``xsync``, and for ``xrun1``, ``xrun2`` and ``xdirect`` on ``rst_sync`` the ``qb`` output of
@@ -217,7 +233,7 @@ flip-flops in place of 440, and 4 in the two new inverters. A pilot of the ``dc`
 after it rises. In the converter the release comes on a rising edge, half a period before the
 next loading edge.
 
-No other device was cut:
+No other device was cut at that step:
 
 - M11 and M18 stay a pair. ``init`` is on vdd in some cells and on vss in others, and one device
   passes only one rail fully, which leaves the other level at a threshold, held by leakage
@@ -226,8 +242,7 @@ No other device was cut:
   from being set against ``init`` on vss.
 - While ``clk`` is high in reset, M17 is needed for ``init`` on vdd and M12 for ``init`` on vss.
   With ``init`` fixed, two of M11, M12, M17 and M18 do nothing (M12 and M18 for vdd, M11 and M17
-  for vss), so a cell for each rail would have 16 transistors. That changes the cells of the
-  whole-converter benches and was not done.
+  for vss), so a cell for each rail would have 16 transistors. That was the next step (below).
 - Each stage has the three devices that a single-phase stage needs, and ``q`` and ``qb`` need their
   two inverters.
 
@@ -265,6 +280,84 @@ two falling edges, one across a rising edge, one within a high phase and one wit
 held it after each release until the next falling edge, and then loaded ``d``. An operating point
 of the whole converter at slow, from the ``dc`` deck with its options, converged with KLU and with
 the default solver, before and after, with every flip-flop node that was printed at a rail.
+
+With the reset level fixed by the instance, two of M11, M12, M17 and M18 did nothing in each cell,
+so ``dac_drv`` was split into ``dac_drv_set`` (M12 and M18 removed) and ``dac_drv_clear`` (M11 and
+M17 removed, M6 to vss directly), and ``dac_drv`` was deleted. Neither cell has an ``init`` port,
+and ``dac_drv_set`` has no ``rst`` either. Units 0 to 7 of ``dac`` are ``dac_drv_set``, and units 8
+to 17, ``xsync``, ``xrun1``, ``xrun2`` and ``xdirect`` are ``dac_drv_clear``. The flip-flop in
+``int2_loop`` had ``init`` on vdd and is now ``dac_drv_set``. The inverter in ``dac`` now drives
+the ten ``rst`` gates of the clearing cells. No inverter could go, because every reset net has at
+least one clearing cell. Counted from the top cell down on this netlist, the converter goes from
+1,226 to 1,182 MOS (``dac`` from 398 to 362), 352 of them in the 22 flip-flops in place of 396.
+
+No transient of the whole converter was run with the new cells. The scratch deck of the cell alone
+was run on both cells, and the same deck on the 18-transistor cell for comparison. For the window,
+both directions of ``d`` were run on both cells, on the same 5 ps grid. Figures are from the
+schematic:
+
+==============================================  ===========  ===========  ===========
+figure, ``dac_drv_set`` / ``dac_drv_clear``     slow         fast         18 devices
+==============================================  ===========  ===========  ===========
+clk to q, q edges (ps)                          372-421 /    149-172 /    399-433,
+                                                380-435      153-173      158-173
+clk to qb, qb edges (ps)                        453-521 /    183-207 /    481-534,
+                                                462-536      186-209      192-209
+d rises before the edge, loaded / not (ps)      175/170      115/110      175/170, 115/110
+d falls before the edge, loaded / not (ps)      150/145 /    190/185 /    130/125, 180/175
+                                                145/140      185/180
+==============================================  ===========  ===========  ===========
+
+Both cells load on the falling edge and the hold time stays negative. A falling ``d`` must now
+come 15 to 20 ps earlier at slow and 5 to 10 ps earlier at fast to be loaded (150 ps before the
+edge in place of 130 ps at slow), and the hold time is that much more negative. ``second`` has one reset drain in place of two, so it is most likely set
+sooner from a ``first`` that is still rising. Rising edges of ``q`` come up to 27 ps earlier at
+slow, for the same reason, and falling edges within 2 ps. The output inverters are unchanged, so
+``q`` and ``qb`` keep their slopes and their skew.
+
+Every floating node was then left a whole period at ff, 1.32 V, 85 C:
+
+=====================  ======================================  ================
+node                   ``dac_drv_set`` / ``dac_drv_clear``     18 devices,
+                       (V)                                     init vdd / vss
+=====================  ======================================  ================
+``first`` high         1.30 / 1.29                             1.30 / 1.29
+``second`` low         0.20 / 0.07                             0.17 / 0.06
+``second`` high        1.09 / 0.99                             1.12 / 1.01
+``state`` low          0.04 / 0.10                             0.10 / 0.10
+``state`` high         1.31 / 1.31                             1.31 / 1.31
+=====================  ======================================  ================
+
+No ``q`` moved, and each loaded correctly when the clock resumed. ``second`` high in
+``dac_drv_clear`` loses 20 mV more, because M6 now leaks to vss without M17 below it. In the
+operating point at slow with ``rst_n`` low, for both cells and each combination of ``clk`` and
+``d``, every storage node sat at a rail but ``first`` (0.91 V in the fight above), and ``q`` on
+its reset level, as before. Stack nodes that drive no gate may sit between two devices that are
+off, as ``first_tail``, ``second_top`` and ``second_tail`` already did. In ``dac_drv_set`` that now
+includes ``state_top`` while ``clk`` is high (1.04 V at slow), since M12 is gone. With 18 cells at
+slow and the clock running, every ``q`` sample of the reset sequence above had the same level as
+with the 18-transistor cell. The deck was not run at tt, and ``sar`` and the whole-converter
+benches were not run.
+
+On the schematic, ``dac_levels`` at tt, slow and fast gave the same levels (within 0.0004 mV at
+tt and equal at slow and fast), 0.29, 0.47 and 0.20 ns from clock to output against 0.29, 0.48
+and 0.19 ns, 56, 100 and 36 ps between ``q`` and ``qb`` as before, and 0.52, 0.38 and 1.17 uW of
+driver power against 0.59, 0.42 and 1.27 uW. The 0.01 ns at fast is the falling ``q`` edge of
+unit 0, read at the bench's 2 ns step limit. The deck above, with a 2 ps step, puts that edge
+within 2 ps of the 18-transistor cell. ``int2_loop`` at tt printed the same figures (26.44 dB at
+the swing). ``make test`` passed.
+
+``dac_levels`` took 27 and 25 s of one core at slow and fast against 38 and 34 s, but 56 s at tt
+against 33 s. In a scratch copy of the deck with ``rusage``, the transient took 7,223 iterations
+against 7,210, and the time went into the third operating point, after ``vop`` returns to vcm,
+where dynamic and true gmin stepping failed and source stepping took 3,500 iterations against
+about 220. That operating point starts from the one at 0.7 V, and it is fragile with either cell:
+with the second one at 0.71 V in place of 0.7 V the 18-transistor cell failed gmin stepping in the
+same way. An operating point of the whole converter from the ``dc`` deck with its options (scratch
+copy, not committed) converged with dynamic gmin stepping at tt and at slow, with KLU and with the
+default solver, as it did with the 18-transistor cell. Every flip-flop storage node was at a rail
+but ``first`` of ``xsync`` (1.02 V at tt, 0.91 V at slow), whose ``d`` and ``clk`` are high in
+reset.
 
 ``dac_unit`` keeps four series rppd segments of 2.5 by 693.7 um (6,937 um2). ngspice gives
 287.9 kohm for a unit at tt with its switch (``dac_levels`` reads 15.99 kohm for 18 in parallel),
@@ -366,20 +459,23 @@ was 14.7, 11.5 and 18.3 mV. The cause of the rise was not looked into.
 (L = 18) with the clock running, with both outputs held at vcm. The Thevenin voltage of each side
 is vcm plus its current times the source resistance found in the operating point. It was run the
 same way as the comparator deck. Errors are of outp - outn against 0.6 (2L/18 - 1) V. The table is from
-``signoff sim signoff/bathy_zoom.toml dac_levels --corner CORNER --schematic`` with the
-18-transistor ``dac_drv``:
+``signoff sim signoff/bathy_zoom.toml dac_levels --corner CORNER`` with ``dac_drv_set`` and
+``dac_drv_clear``:
 
 ===========================  ======  ======  ======
 figure                       tt      slow    fast
 ===========================  ======  ======  ======
 source resistance (kohm)     15.99   17.48   14.55
-error at L = 0 (mV)          +0.116  +0.069  +0.128
+error at L = 0 (mV)          +0.117  +0.069  +0.128
 error at L = 8 (mV)          +0.012  +0.007  +0.014
 error at L = 18 (mV)         -0.121  -0.074  -0.133
-clk_to_q_ns, unit 0          0.29    0.48    0.19
+clk_to_q_ns, unit 0          0.29    0.47    0.20
 q_qb_skew_ps, unit 0         56      100     36
-drivers clocked, idle (uW)   0.59    0.42    1.27
+drivers clocked, idle (uW)   0.52    0.38    1.17
 ===========================  ======  ======  ======
+
+The 18-transistor ``dac_drv`` gave the same figures but for +0.116 mV at L = 0 at tt, 0.48 and
+0.19 ns, and 0.59, 0.42 and 1.27 uW.
 
 The 16-transistor cell gave the same levels, 0.28, 0.47 and 0.19 ns, 56, 101 and 36 ps, and 0.62,
 0.45 and 1.29 uW. The 20-transistor cell gave the figures of the table but for 1.30 uW at fast and
@@ -394,7 +490,8 @@ again every period while a unit holds 1, and its ``qb`` comes one inverter after
 
 Bench run times on one core: ``int2_loop`` 4.4 s at tt and 7.0 s at slow, ``fine_comp`` 4 s,
 ``dac_levels`` 23 to 29 s (33 to 40 s with the old flip-flop). The DAC alone, with 360
-transistors then (398 with the 18-transistor cell and its reset inverter) and 144 rppd segments,
+transistors then (398 with the 18-transistor cell and its reset inverter, 362 with the split
+cells) and 144 rppd segments,
 takes that long for 2.3 us of transient at a 2 ns step limit, which is worth watching in the
 whole-converter run.
 
@@ -409,9 +506,9 @@ Open points
 - The comparator's offset with mismatch has not been checked.
 - In the 16-transistor cell, a ``dac_drv`` with ``init`` on vss that held 1 and saw a reset that
   started and ended within one low clock phase kept ``second`` at about the PMOS threshold, and
-  with the clock stopped low ``q`` went back to 1 after ``rst_n`` rose at slow. The transmission
-  gate now drives ``second`` to vss in that case. In the scratch deck of the 18-transistor cell at
-  slow, with the clock running, a 50 ns reset within a low phase put ``second`` at 0 V, and ``q``
-  stayed at 0 after ``rst_n`` rose until the next falling edge. It has not been run at tt and
-  fast or with the clock stopped, so ``rst_n`` should still stay low across at least one rising
-  clock edge, or start low at power-up as in ``dc.sp``.
+  with the clock stopped low ``q`` went back to 1 after ``rst_n`` rose at slow. M18 of
+  ``dac_drv_clear`` now drives ``second`` to vss in that case. In the scratch deck of the
+  18-transistor cell and of the split cells at slow, with the clock running, a 50 ns reset within
+  a low phase put ``second`` at 0 V, and ``q`` stayed at 0 after ``rst_n`` rose until the next
+  falling edge. It has not been run at tt and fast or with the clock stopped, so ``rst_n`` should
+  still stay low across at least one rising clock edge, or start low at power-up as in ``dc.sp``.

@@ -6,12 +6,12 @@
 * rst_n clears everything at once, but the converter leaves reset only on the rising edge after
 * rst_n returns, so the SAR always gets a whole high phase for its first conversion, wherever in
 * the period rst_n rises.
-* Each dac_drv takes rst, the complement of its rst_n, from one inverter per reset net: xrstinv
-* for rst_n, and for rst_sync the qb driver of xsync itself (1.6/3.2 um), whose rst_syncb is
-* rst_sync inverted. The DAC has its own inverter for its 18 flip-flops.
+* Each dac_drv_clear takes rst, the complement of its rst_n, from one inverter per reset net:
+* xrstinv for rst_n, and for rst_sync the qb driver of xsync itself (1.6/3.2 um), whose rst_syncb
+* is rst_sync inverted. The DAC has its own inverter for its ten clearing flip-flops.
 xclkinv clkb clk vdd vss sg13g2_inv_1
 xrstinv rst rst_n vdd vss sg13g2_inv_1
-xsync clkb rst_n rst vdd vss rst_sync rst_syncb vdd vss dac_drv
+xsync clkb rst_n rst vdd rst_sync rst_syncb vdd vss dac_drv_clear
 
 * bias currents and common mode
 xbias vrefp vrefn ibias1 ibias2 vcm vdd vss bias
@@ -29,12 +29,12 @@ xsummer y1p y1n y2p y2n bsb bs qp qn vss summer
 * edge that loads a converted D, so the loop starts from the same state after any reset. The
 * overload detector in the conversion control restarts the loop the same way by dropping resume
 * for a period.
-xrun1 clk rst_sync rst_syncb resume vss run1 run1b vdd vss dac_drv
-xrun2 clk rst_sync rst_syncb run1 vss run hold vdd vss dac_drv
+xrun1 clk rst_sync rst_syncb resume run1 run1b vdd vss dac_drv_clear
+xrun2 clk rst_sync rst_syncb run1 run hold vdd vss dac_drv_clear
 
 * fine comparator, and the direct-path flip-flop that also gives bs
 xcomp clk qp qn bsf bsfb vdd vss fine_comp
-xdirect clk rst_sync rst_syncb bsf vss bs bsb vdd vss dac_drv
+xdirect clk rst_sync rst_syncb bsf bs bsb vdd vss dac_drv_clear
 
 * coarse SAR and conversion control
 xcoarse vinp vinn vrefp vrefn vcm clk rst_sync bsf bs k[3] k[2] k[1] k[0]

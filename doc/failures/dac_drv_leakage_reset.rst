@@ -20,3 +20,9 @@ found), while KLU finds it (``doc/failures/reference_timestep.rst``).
 ``dac_levels`` with the new cell (schematic, ``signoff sim ... dac_levels`` at tt, slow and fast)
 gave the three DAC levels within 0.13 mV, 0.29, 0.48 and 0.19 ns from clock to output and 56, 101
 and 36 ps between ``q`` and ``qb``, the figures of the 16-transistor cell.
+
+The cell was later split by reset level into ``dac_drv_set`` and ``dac_drv_clear``, and each keeps
+only the half of the gate that passes its rail fully: M11 (PMOS to vdd) in ``dac_drv_set`` and M18
+(NMOS to vss) in ``dac_drv_clear``. In a scratch operating point at slow with ``rst_n`` low, for both
+cells and every combination of ``clk`` and ``d``, ``second`` and ``state`` sat within 0.1 uV of
+their rails. ``first`` was at 0.91 V with ``clk`` and ``d`` high, as in the 20-transistor cell.

@@ -17,7 +17,7 @@ second-order loop, a 4-bit SAR and M = 1 in place of its third-order loop and 5-
              |   each to vrefp or vrefn                                v   |
              |                 ^                                 fine_comp (rising edge)
              |                 |                                       | bs
-             |        dac_drv x18 (falling edge) <-- D[17:0] <-- conv_ctrl <-- sar_core
+             |   unit flip-flops x18 (falling edge) <-- D[17:0] <-- conv_ctrl <-- sar_core
              +--[sar_rc]-----------------------------------------------------> (sampler)
 ```
 
