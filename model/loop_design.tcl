@@ -190,6 +190,31 @@ if {[info script] eq $::argv0} {
             [dict get $worst settling] [dict get $worst at] [dict get $worst steady] [dict get $worst at_steady]]
     }
 
+    # Worst error of a triangular average over a short window in steady state, across full
+    # scale, for the recovery criterion of the overload bench
+    if {"-windows" in $::argv} {
+        foreach window {8 16} {
+            set weights {}
+            for {set i 0} {$i < $window} {incr i} {
+                lappend weights [expr {min($i + 1, $window - $i)}]
+            }
+            set total [tcl::mathop::+ {*}$weights]
+            set worst 0.0
+            for {set step 0} {$step <= 160} {incr step} {
+                set x [expr {0.1 * $step}]
+                lassign [loop::run [lrepeat 300 $x] $coefficients 1.0 0.0] outputs
+                for {set start 60} {$start + $window <= 300} {incr start} {
+                    set sum 0.0
+                    foreach y [lrange $outputs $start [expr {$start + $window - 1}]] weight $weights {
+                        set sum [expr {$sum + $weight * $y}]
+                    }
+                    set worst [expr {max($worst, abs($sum / $total - $x))}]
+                }
+            }
+            puts [format "triangular average over %d periods, 0 to 16 LSB: worst error %.3f LSB" $window $worst]
+        }
+    }
+
     # In-band SQNR against the second integrator's leak T / (A tau2)
     if {"-leak" in $::argv} {
         foreach {rc delay} {0.92 0.2 1.0 0.1 1.08 0.2} {

@@ -1,0 +1,70 @@
+Overload recovery
+=================
+
+A second-order single-bit loop that has run out of its window keeps its fine bit at one value, and
+once both integrators have wound up it does not come back by itself (``doc/failures/overload_windup.rst``).
+The conversion control therefore watches bs and restarts the loop when it stops toggling.
+
+Detector
+--------
+
+``conv_ctrl`` compares bs, the fine comparator's decision of this period, with ``bs_out``, the
+output flip-flop's copy of the decision before, on every falling edge. A 4-bit XNOR shift register
+counts the periods in which they are equal and clears on the first change. At ten equal bits
+(``RunLimit``) it drops ``resume`` for one period. ``resume`` is the data input of ``xrun1``, the
+first flip-flop of the start-up chain, so the restart goes the way of a reset release:
+
+============================  ==============================================================
+falling edge                  event
+============================  ==============================================================
+n                             the tenth equal bit, ``resume`` falls
+n + 1                         ``run1`` falls
+n + 2                         ``hold`` rises and both integrators are shorted; ``run1`` rises
+n + 3                         ``hold`` falls and the loop runs again from empty integrators
+============================  ==============================================================
+
+The SAR and the DAC keep converting through the hold, so k stays right and only the fine loop
+restarts. While the integrators are held the summer sees only the direct path, which makes bs
+toggle, so the count clears by itself. A bs that does not toggle at all restarts the loop every
+15 periods, the length of the shift register's sequence. The hold goes through the first
+integrator's hold switch, which was widened to settle C1 within a period at slow
+(``doc/failures/hold_switch_slow.rst``).
+
+The limit of ten sits between what normal conversion does and what recovery needs. In steady
+state the ideal loop of ``model/loop_design.tcl -runs`` never holds bs for more than 4 periods
+at any DC input from 0 to 16 LSB, and the transistor ``dc`` runs for more than 7. While the loop
+settles from held integrators it holds bs for up to 11 periods within 0.05 LSB of negative full
+scale, so an input that close to full scale may take one restart after reset before it settles. A
+longer limit lets the integrators wind up further before the restart and lengthens the recovery.
+The detector costs 188 transistors of kit cells (four flip-flops, the feedback gate, the clear
+and the compare), which is evaluated at every time point of every whole-converter run
+(``doc/simulation_time.rst``).
+
+Bench
+-----
+
+``benches/overload.sp`` holds the input about 18 periods beyond full scale (120%, 0.72 V
+differential) from reset, then returns it to 0.3 V a quarter period after the twentieth falling
+edge and records 38 more periods. Recovery is counted from the first read after the return to the
+first period from which every window of 16 periods to the end of the record converts, which means
+that the triangular average of y lies within 0.5 LSB of the input, no run of bs is longer than 8
+periods and the first integrator stays within 300 mV differential. In steady state the ideal
+loop's triangular averages over 16 periods stay within 0.083 LSB of a DC input and those over 8
+within 0.30 LSB (``model/loop_design.tcl -windows``), so 16 periods leave room for the longer runs
+of the transistor loop without letting a wrong average through. A loop whose bs is stuck fails the criterion
+whatever its output code (``tests/test_recovery.tcl``). The bench runs at tt from +120% back to
++0.3 V and at slow from -120% back to -0.3 V, rows ``overload_recovery`` and
+``overload_recovery_negative`` (at most 20 periods each).
+
+Results
+-------
+
+In a run of both cases on commit 7c6bab5 (schematic, ``signoff sim signoff/bathy_zoom.toml
+overload``, before the hold switch was widened and the unit flip-flops were split), the first
+integrator reached 509 mV differential at tt and the second 337 mV, where normal conversion keeps
+them within about 160 and 60 mV. The detector restarted the loop in period 13 of the record,
+during the overload. Back at +0.3 V from period 20, bs held 1 for five more periods while the
+stored state drained, the detector restarted the loop again in period 26, and from there it
+converted: 6 periods of recovery. At slow the first integrator reached 287 mV, the restarts came
+in periods 10 and 25, and the loop converted after 5 periods. Once back, bs held one value for at
+most 6 periods at tt and 5 at slow.
