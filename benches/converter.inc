@@ -6,6 +6,7 @@
 .include spice/int2.spice
 .include spice/dac.spice
 .include spice/coarse.spice
+.include spice/overload.spice
 .include spice/bathy_zoom.spice
 
 * supply and references, 5 ohm with 100 nF at each reference pin, the capacitor with 1 nH of ESL

@@ -58,13 +58,8 @@ xint1 inp inn sump sumn y1p y1n tie_lo tie_hi tie_hi tie_hi vcm ibias1 vdd 0 int
 xdac clk rst_n d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + vrefp vrefn sumn sump vdd 0 dac
 
-xcoarse inp inn vrefp vrefn vcm clk rst_n bs bs_out k3 k2 k1 k0
-+ d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 resume vdd 0 coarse
-
-* the direct-path flip-flop that gives bs_out, and the start-up flip-flop that takes resume
-xrstinv rst rst_n vdd 0 sg13g2_inv_1
-xdirect clk rst_n rst bs bs_out bs_outb vdd 0 dac_drv_clear
-xrun1 clk rst_n rst resume run1 run1b vdd 0 dac_drv_clear
+xcoarse inp inn vrefp vrefn vcm clk rst_n bs k3 k2 k1 k0
++ d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 coarse
 
 * k goes to the output pins
 xk3 kb3 k3 vdd 0 sg13g2_inv_1

@@ -193,7 +193,7 @@ if {[info script] eq $::argv0} {
     # Worst error of a triangular average over a short window in steady state, across full
     # scale, for the recovery criterion of the overload bench
     if {"-windows" in $::argv} {
-        foreach window {8 16} {
+        foreach window {8 12 16} {
             set weights {}
             for {set i 0} {$i < $window} {incr i} {
                 lappend weights [expr {min($i + 1, $window - $i)}]

@@ -6,27 +6,19 @@
 // trial from bit 3 to bit 0 and open each bit's result latch only between the falling edge of rdy
 // that follows the previous decision and the rising edge that follows its own. A result only
 // changes when its bit is decided again in the next conversion, so the unit data d and the code
-// k, which follows the result while clk is low, hold through the whole low phase. A counter of
-// the periods in which the fine bit has not changed drops resume after ten of them, which
-// restarts the loop from held integrators (overload recovery).
+// k, which follows the result while clk is low, hold through the whole low phase.
 module conv_ctrl (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        bs,
-  input  logic        bs_out,
   input  logic        outp,
   input  logic        outn,
   input  logic        rdy,
   output logic        cclk,
   output logic [3:0]  b,
   output logic [3:0]  k,
-  output logic [17:0] d,
-  output logic        resume
+  output logic [17:0] d
 );
-
-  // Run of equal fine bits that restarts the loop. In steady state the behavioural loop runs at
-  // most 6 and the transistor dc runs 7.
-  localparam int unsigned RunLimit = 10;
 
   logic        clear_n;
   logic        open;
@@ -142,35 +134,5 @@ module conv_ctrl (
       sg13g2_nor2_1 unit (.Y(d[15]), .A(row_n[3]), .B(borrow));
     end
   end
-
-  // Overload detector
-  // A loop that has run out of its window keeps bs at one value. bs_out is the fine bit of the
-  // period before, from the direct-path flip-flop, which changes only after this falling edge.
-  // After RunLimit equal bits resume is low for one period. The start-up chain samples it on the
-  // falling edge and holds both integrators from the next one, and the hold makes bs toggle
-  // through the direct path, so the count clears and the loop starts again from held
-  // integrators. A bs that still does not toggle restarts the loop every 15 periods.
-  logic [3:0] run_length;
-  logic [3:0] limit_state;
-
-  // The count is a 4-bit XNOR shift register from 0000, which needs one gate of feedback
-  always_comb begin
-    limit_state = '0;
-    for (int step = 1; step < RunLimit; step++) begin
-      limit_state = {limit_state[2:0], ~(limit_state[3] ^ limit_state[2])};
-    end
-  end
-
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      run_length <= '0;
-    end else if (bs == bs_out) begin
-      run_length <= {run_length[2:0], ~(run_length[3] ^ run_length[2])};
-    end else begin
-      run_length <= '0;
-    end
-  end
-
-  assign resume = run_length != limit_state;
 
 endmodule

@@ -27,8 +27,7 @@ xsummer y1p y1n y2p y2n bsb bs qp qn vss summer
 
 * Both integrators are held, their capacitors shorted, until one period after the first falling
 * edge that loads a converted D, so the loop starts from the same state after any reset. The
-* overload detector in the conversion control restarts the loop the same way by dropping resume
-* for a period.
+* overload detector restarts the loop the same way by dropping resume for a period.
 xrun1 clk rst_sync rst_syncb resume run1 run1b vdd vss dac_drv_clear
 xrun2 clk rst_sync rst_syncb run1 run hold vdd vss dac_drv_clear
 
@@ -37,9 +36,12 @@ xcomp clk qp qn bsf bsfb vdd vss fine_comp
 xdirect clk rst_sync rst_syncb bsf bs bsb vdd vss dac_drv_clear
 
 * coarse SAR and conversion control
-xcoarse vinp vinn vrefp vrefn vcm clk rst_sync bsf bs k[3] k[2] k[1] k[0]
+xcoarse vinp vinn vrefp vrefn vcm clk rst_sync bsf k[3] k[2] k[1] k[0]
 + d[17] d[16] d[15] d[14] d[13] d[12] d[11] d[10] d[9] d[8] d[7] d[6] d[5] d[4] d[3] d[2] d[1] d[0]
-+ resume vdd vss coarse
++ vdd vss coarse
+
+* overload detector: resume falls after ten equal fine bits and restarts the loop
+xoverload clk rst_sync rst_syncb bsf bsfb bs bsb resume vdd vss overload
 
 * Estimated wire loads of the long nets between the cells, 0.1 fF per um of route, until the top
 * level is drawn. The leaves carry the loads of the nets they drive (summing nodes, integrator
