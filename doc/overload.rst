@@ -3,16 +3,17 @@ Overload recovery
 
 A second-order single-bit loop that has run out of its window keeps its fine bit at one value, and
 once both integrators have wound up it does not come back by itself (``doc/failures/overload_windup.rst``).
-The conversion control therefore watches bs and restarts the loop when it stops toggling.
+A detector therefore watches bs and restarts the loop when it stops toggling.
 
 Detector
 --------
 
-``conv_ctrl`` compares bs, the fine comparator's decision of this period, with ``bs_out``, the
-output flip-flop's copy of the decision before, on every falling edge. A 4-bit XNOR shift register
-counts the periods in which they are equal and clears on the first change. At ten equal bits
-(``RunLimit``) it drops ``resume`` for one period. ``resume`` is the data input of ``xrun1``, the
-first flip-flop of the start-up chain, so the restart goes the way of a reset release:
+The detector is a block of its own beside the conversion control (``spice/overload.spice``).
+On every falling edge it compares bs, the fine comparator's decision of this period, with
+``bs_out``, the output flip-flop's copy of the decision before. A 4-bit XNOR shift register counts
+the periods in which they are equal and clears on the first change. At ten equal bits it drops
+``resume`` for one period. ``resume`` is the data input of ``xrun1``, the first flip-flop of the
+start-up chain, so the restart goes the way of a reset release:
 
 ============================  ==============================================================
 falling edge                  event
@@ -22,6 +23,16 @@ n + 1                         ``run1`` falls
 n + 2                         ``hold`` rises and both integrators are shorted; ``run1`` rises
 n + 3                         ``hold`` falls and the loop runs again from empty integrators
 ============================  ==============================================================
+
+The register is built from the converter's own unit flip-flop (``dac_drv_clear``, 16 devices)
+with four NOR gates for the clear, an AOI gate each for the compare and the feedback, and a NAND
+for the limit, 104 transistors in all. The same counter written in ``rtl/conv_ctrl.sv`` and
+synthesised took 188, because each of the kit's flip-flops with reset has 32 devices, and every
+device is evaluated at every time point of every whole-converter run (``doc/simulation_time.rst``).
+The unit flip-flop loads about 170 ps before its falling edge, so ``bs_out`` and the count may
+change right after the edge. ``benches/overload_detect.sp`` drives the block with a run of
+fourteen and a run of nine equal bits at every corner: it must restart once, after the tenth bit
+of the first run (rows ``overload_detect_run`` and ``overload_detect_restarts``).
 
 The SAR and the DAC keep converting through the hold, so k stays right and only the fine loop
 restarts. While the integrators are held the summer sees only the direct path, which makes bs
@@ -36,9 +47,6 @@ at any DC input from 0 to 16 LSB, and the transistor ``dc`` runs for more than 7
 settles from held integrators it holds bs for up to 11 periods within 0.05 LSB of negative full
 scale, so an input that close to full scale may take one restart after reset before it settles. A
 longer limit lets the integrators wind up further before the restart and lengthens the recovery.
-The detector costs 188 transistors of kit cells (four flip-flops, the feedback gate, the clear
-and the compare), which is evaluated at every time point of every whole-converter run
-(``doc/simulation_time.rst``).
 
 Bench
 -----
@@ -60,7 +68,8 @@ Results
 -------
 
 In a run of both cases on commit 7c6bab5 (schematic, ``signoff sim signoff/bathy_zoom.toml
-overload``, before the hold switch was widened and the unit flip-flops were split), the first
+overload``, with the same counter in the conversion control, before the hold switch was widened
+and the unit flip-flops were split), the first
 integrator reached 509 mV differential at tt and the second 337 mV, where normal conversion keeps
 them within about 160 and 60 mV. The detector restarted the loop in period 13 of the record,
 during the overload. Back at +0.3 V from period 20, bs held 1 for five more periods while the

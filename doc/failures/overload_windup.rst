@@ -26,8 +26,8 @@ which the coarse code alone keeps within tolerance.
 Fix
 ---
 
-The conversion control counts the periods in which bs has not changed (``rtl/conv_ctrl.sv``,
-"Overload detector"). After ten equal bits it drops ``resume`` for one period, the start-up
+A detector beside the conversion control counts the periods in which bs has not changed
+(``spice/overload.spice``). After ten equal bits it drops ``resume`` for one period, the start-up
 flip-flops hold both integrators through their hold switches from the next falling edge, and the
 hold releases one period after ``resume`` returns, as after a reset. During the hold the direct path
 makes bs toggle, so the count clears by itself. A bs that does not toggle at all restarts the loop
