@@ -34,19 +34,16 @@ xrstbuf rst_n rst_gen vdd 0 sg13g2_buf_1
 * timed window holds only the SAR's decisions and the decoder that follows them.
 vbs bs_gen 0 pwl(
 + 0n {1*vdd} 390.6n {1*vdd} 391.6n {0*vdd} 585.9n {0*vdd} 586.9n {1*vdd} 781.2n {1*vdd}
-+ 782.2n {0*vdd} 976.5n {0*vdd} 977.5n {1*vdd} 1171.8n {1*vdd} 1172.8n {0*vdd} 1367.1n {0*vdd}
-+ 1368.1n {1*vdd})
++ 782.2n {0*vdd} 976.5n {0*vdd} 977.5n {1*vdd})
 xbsbuf bs bs_gen vdd 0 sg13g2_buf_1
 
 * input steps 5 ns after each sampling edge, 50 ohm per side
 vinp inp_src 0 pwl(
 + 0n 0.325 45n 0.325 46n 0.875 240.3n 0.875 241.3n 0.599 435.6n 0.599
-+ 436.6n 0.601 630.9n 0.601 631.9n 0.43125 826.2n 0.43125 827.2n 0.73125 1021.5n 0.73125
-+ 1022.5n 0.6425 1216.8n 0.6425 1217.8n 0.5575)
++ 436.6n 0.601 630.9n 0.601 631.9n 0.6425 826.2n 0.6425 827.2n 0.5575)
 vinn inn_src 0 pwl(
 + 0n 0.875 45n 0.875 46n 0.325 240.3n 0.325 241.3n 0.601 435.6n 0.601
-+ 436.6n 0.599 630.9n 0.599 631.9n 0.76875 826.2n 0.76875 827.2n 0.46875 1021.5n 0.46875
-+ 1022.5n 0.5575 1216.8n 0.5575 1217.8n 0.6425)
++ 436.6n 0.599 630.9n 0.599 631.9n 0.5575 826.2n 0.5575 827.2n 0.6425)
 rinp inp_src inp 50
 rinn inn_src inn 50
 
@@ -67,13 +64,19 @@ xk2 kb2 k2 vdd 0 sg13g2_inv_1
 xk1 kb1 k1 vdd 0 sg13g2_inv_1
 xk0 kb0 k0 vdd 0 sg13g2_inv_1
 
+* In reset the run counter's kit flip-flops leave stack nodes between two off devices, held only
+* by leakage. At slow the operating point then failed, gmin and source stepping and the transient
+* fallback alike (doc/failures/sar_slow_operating_point.rst). 1 Tohm to ground on every node lets
+* gmin stepping converge and moves a 1 pF node by under 1 uV in the run.
+.option rshunt=1e12
+
 .control
-* Every step is bounded to 100 ps. Without the bound the run at tt stopped with "timestep too small"
-* 4 ns after the eighth rising edge, and the dc bench's windowed bound stopped it at 38 ns, or at
-* 819 ns with KLU (doc/failures/reference_timestep.rst).
+* Every step is bounded to 100 ps. Without the bound the eight-conversion form of this bench
+* stopped at tt with "timestep too small" 4 ns after the eighth rising edge, and the dc bench's
+* windowed bound stopped it at 38 ns, or at 819 ns with KLU (doc/failures/reference_timestep.rst).
 save vdd clk bs k3 k2 k1 k0 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 xcoarse.rdy
 + xcoarse.xcore.topp xcoarse.xcore.topn
-tran 1n 1607.4n 0 100p
+tran 1n 1150n 0 100p
 
 let supply = vdd[0]
 let half = supply / 2
@@ -88,13 +91,16 @@ let npts = length(time)
 let later = time[1,npts-1]
 let ready = v(xcoarse.rdy) gt half
 let rdy_rises = ready[1,npts-1] - ready[0,npts-2]
-foreach applied -0.55 0.55 -0.002 0.002 -0.3375 0.2625 0.085 -0.085
+foreach applied -0.55 0.55 -0.002 0.002 0.085 -0.085
   meas tran rise_$&n when v(clk)=$&half rise=$&n
   meas tran fall_$&n when v(clk)=$&half fall=$&n
   let t_rise = rise_$&n
   let t_fall = fall_$&n
   let t_end = t_fall - 0.3n
   let t_read = t_rise + 195.3n - 1n
+  if n eq 6
+    let t_read = t_fall + 30n
+  end
   let t_sample = t_rise - 0.3n
   let window = (time gt t_rise) * (time lt t_end)
 
@@ -124,13 +130,16 @@ foreach applied -0.55 0.55 -0.002 0.002 -0.3375 0.2625 0.085 -0.085
       let last_move = last
     end
   end
+  let bits_ns = (t_decided - t_rise) * 1e9
+  let update_ns = (last_move - t_rise) * 1e9
   if decisions eq 4
     if last_move - t_rise gt worst
       let worst = last_move - t_rise
     end
   end
 
-  * code registered by the falling edge, read before the next rising edge
+  * Code registered by the falling edge, read before the next rising edge. The run ends 30 ns
+  * after the last falling edge, so the last code is read there.
   meas tran code3_$&n find v(k3) at=$&t_read
   meas tran code2_$&n find v(k2) at=$&t_read
   meas tran code1_$&n find v(k1) at=$&t_read
@@ -158,7 +167,7 @@ foreach applied -0.55 0.55 -0.002 0.002 -0.3375 0.2625 0.085 -0.085
     end
     let d_index = d_index - 1
   end
-  echo conversion $&n vin $applied code $&code ideal $&ideal bs $&fine decisions $&decisions d_errors $&d_errors
+  echo conversion $&n vin $applied code $&code ideal $&ideal bs $&fine decisions $&decisions d_errors $&d_errors bits_ns $&bits_ns update_ns $&update_ns
 
   * Top-plate attenuation from the two end codes: the DAC step that the comparator saw, from the
   * sampled input to the last trial with the comparator back in reset, against (code - 8) LSB.
@@ -187,7 +196,7 @@ end
 * figures only from a transient that ran to the end with four decisions in every conversion,
 * and the times only when every conversion also gave its code
 let t_last = vecmax(time)
-if (t_last ge 1606.4n) and (stalled eq 0)
+if (t_last ge 1149n) and (stalled eq 0)
   echo k_errors = $&k_errors
   if k_errors eq 0
     let t_update_ns = worst * 1e9

@@ -1,4 +1,4 @@
-SAR comparator input-referred offset, MSB decisions on a slow differential ramp
+SAR comparator input-referred offset, MSB decisions of a binary search on the input
 
 * supply and references, as in the sar bench
 vdd vdd 0 {vdd}
@@ -31,9 +31,27 @@ xtie2 b2 0 vdd 0 sg13g2_buf_2
 xtie1 b1 0 vdd 0 sg13g2_buf_2
 xtie0 b0 0 vdd 0 sg13g2_buf_2
 
-* Differential ramp from -25 mV to +25 mV over 50 periods, 1 mV a conversion, from 50 ohm a side.
-vinp inp_src 0 pwl(0 {vcm-0.0125} 4.922u {vcm+0.0125})
-vinn inn_src 0 pwl(0 {vcm+0.0125} 4.922u {vcm-0.0125})
+* Binary search for the input that flips the MSB decision. An ideal integrator moves the
+* differential input after each decision, down after a high one and up after a low one, by 16, 8,
+* 4, 2, 1 and 0.5 mV, so seven conversions bracket the offset anywhere within +-31 mV. The step
+* is taken 16 to 19 ns after each sampling edge, once the decision has been read. At slow the
+* sampled input still lags a large step by about a tenth, so the bracket of the sampled values
+* is wider than the last step, 0.3 to 1.2 mV over 20 samples. The last step is 0.5 mV for that
+* reason.
+vstep step 0 pwl(
++ 0n 0 55.5n 0 56n 16m 59n 16m 59.5n 0
++ 153.15n 0 153.65n 8m 156.65n 8m 157.15n 0
++ 250.8n 0 251.3n 4m 254.3n 4m 254.8n 0
++ 348.45n 0 348.95n 2m 351.95n 2m 352.45n 0
++ 446.1n 0 446.6n 1m 449.6n 1m 450.1n 0
++ 543.75n 0 544.25n 0.5m 547.25n 0.5m 547.75n 0)
+bsearch 0 search i = v(step) * (v(outn) - v(outp)) / ({vdd} * 3.5n) * 1n
+csearch search 0 1n
+rsearch search 0 1e15
+
+* from 50 ohm a side
+binp inp_src 0 v = {vcm} + v(search) / 2
+binn inn_src 0 v = {vcm} - v(search) / 2
 rinp inp_src inp 50
 rinn inn_src inn 50
 
@@ -56,18 +74,16 @@ xlr4 lr4 rdy vdd 0 sg13g2_inv_2
 
 .control
 save clk outp outn xcore.topp xcore.topn vdd
-tran 0.5n 4.922u
+tran 0.5n 645.6n
 
 let half = vdd[0] / 2
 let lows = 0
 let highs = 0
-let flips = 0
 let undecided = 0
-let previous = -1
-let below = 0
-let above = 0
+let below = -1
+let above = 1
 let n = 1
-repeat 50
+repeat 7
   meas tran edge_$&n when v(clk)=$&half rise=$&n
   let t_edge = edge_$&n
   let t_sample = t_edge - 0.3n
@@ -84,32 +100,29 @@ repeat 50
   else
     if up
       let highs = highs + 1
-      if previous eq 0
-        let flips = flips + 1
+      if vd lt above
         let above = vd
       end
-      let previous = 1
     else
       let lows = lows + 1
-      if previous eq 1
-        let flips = flips + 1
+      if vd gt below
+        let below = vd
       end
-      let below = vd
-      let previous = 0
     end
   end
   let n = n + 1
 end
 
-* a figure only when every trial decided, both ways, with exactly one change on the ramp
-echo lows $&lows highs $&highs flips $&flips undecided $&undecided
-if (undecided eq 0) and (lows gt 0) and (highs gt 0) and (flips eq 1)
+* A figure only when every trial decided, both ways, and every input decided high lies above
+* every input decided low. The bracket is then the lowest high and the highest low.
+echo lows $&lows highs $&highs undecided $&undecided
+if (undecided eq 0) and (lows gt 0) and (highs gt 0) and (above gt below)
   let offset_mv = 1000 * (below + above) / 2
   let step_mv = 1000 * (above - below)
   echo offset_mv = $&offset_mv
   echo step_mv = $&step_mv
 else
-  echo no offset figure: the comparator did not decide both ways once
+  echo no offset figure: the comparator did not decide both ways, or not in order
 end
 .endc
 

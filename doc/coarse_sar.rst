@@ -191,9 +191,26 @@ with it. The comparator inputs of ``fine_comp`` already see the 20 fF wire of ``
 Testbenches
 -----------
 
-``sar`` converts eight inputs, steps between -0.55 V and +0.55 V among them, and inputs 2 mV
-either side of the MSB threshold. Each input comes from a 50 ohm source per side and is loaded
-as in the converter: ``int1`` hangs on the pins with its rppd input resistors and OTA1, held at
+``sar`` converts six inputs:
+
+=========  =====  ==  =================================================================
+vin (V)    code   bs  purpose
+=========  =====  ==  =================================================================
+-0.55      0      1   end code, top-plate attenuation
++0.55      15     1   end code after a full-scale step, top-plate attenuation
+-0.002     7, 8   0   2 mV under the MSB threshold, the slowest decision
++0.002     8, 7   1   2 mV over the MSB threshold
++0.085     9      0   10 mV over the code-9 threshold
+-0.085     6      1   10 mV under the code-7 threshold
+=========  =====  ==  =================================================================
+
+The two inputs next to the MSB threshold may give either code and are not counted as errors.
+Earlier forms of the bench also converted -0.3375 V and +0.2625 V (codes 3 and 11, 37.5 mV from
+the nearest threshold). They added no check that the six inputs above do not make, and they cost
+a quarter of the run, so they were dropped. The run ends 30 ns after the last falling edge, where
+the last code is read, instead of just before a ninth rising edge.
+
+Each input comes from a 50 ohm source per side and is loaded as in the converter: ``int1`` hangs on the pins with its rppd input resistors and OTA1, held at
 trim code 3, the zoom DAC sits on its summing nodes, and the DAC's 18 unit flip-flops load d. The
 bias cell gives vcm and OTA1's current. The fine bit bs is set 40 ns before each sampling edge, so
 it has settled when the conversion starts and the window after the edge holds only the SAR's
@@ -216,8 +233,7 @@ atten_pct        loss of the DAC step at the comparator inputs at codes 0 and 15
 
 A conversion counts only when ``rdy`` rises exactly four times between its sampling edge and the
 falling edge. The bench prints no figure at all unless the transient ran to its end and every
-conversion counted, and it prints the two times only when ``k_errors`` is 0. The runs below were
-made before that last condition was added, and every one of them had ``k_errors`` = 0.
+conversion counted, and it prints the two times only when ``k_errors`` is 0.
 ``atten_pct`` compares the top plates' differential voltage just before the sampling edge with
 the one just before the falling edge, when the comparator is back in reset, against the ideal
 DAC step of (k - 8) x 75 mV. It includes the references' drop through the bottom-plate switches.
@@ -230,18 +246,26 @@ stayed at its reset value 8, and the bench printed "no figures" and no ``t_updat
 ``k_errors``. The previous form of the bench printed about 21 ns for any SAR, because bs moved d
 20.5 ns after every edge.
 
-``sar_offset`` finds the comparator's input-referred offset in each mismatch sample. ``sar_rc`` and
-``sar_core`` convert a slow differential ramp from -25 mV to +25 mV, 1 mV a conversion, with b held
-at 1000, so every trial is the MSB decision against 0 V and the DAC does not move. The clock runs
-at twice the converter's rate, and ``cclk`` comes from a kit buffer 1 ns after the sampling edge
-and stays high for 20 ns. Kit inverters stand in for ``conv_ctrl``'s four gates on each comparator
-output. Each sample's input is read on the top plates just before the sampling edge, so neither
-the lag of ``sar_rc`` nor incomplete tracking enters the figure, while the sampler's charge
-injection and the comparator's kickback do. The offset is the mean of the last input decided low
-and the first decided high. The bench prints ``offset_mv`` only when every trial decided, some
-low and some high, and the decision changed exactly once along the ramp. Row
+``sar_offset`` finds the comparator's input-referred offset in each mismatch sample. ``sar_rc``
+and ``sar_core`` convert with b held at 1000, so every trial is the MSB decision against 0 V and
+the DAC does not move. The clock runs at twice the converter's rate, and ``cclk`` comes from a kit
+buffer 1 ns after the sampling edge and stays high for 20 ns. Kit inverters stand in for
+``conv_ctrl``'s four gates on each comparator output. The input follows a binary search. After
+each decision an ideal integrator moves the differential input by 16, 8, 4, 2, 1 and then 0.5 mV,
+down after a high decision and up after a low one, so seven conversions bracket any offset within
+31 mV. Each input is read on the top plates just before its sampling edge, so neither the lag of
+``sar_rc`` nor incomplete tracking enters the figure, while the sampler's charge injection and the
+comparator's kickback do. The offset is the mean of the highest input decided low and the lowest
+input decided high. The bench prints ``offset_mv`` only when every trial decided, some low and
+some high, and every input decided high lies above every input decided low. Row
 ``sar_offset_sigma`` takes the sigma of 20 samples at slow, where the pair has the least
 overdrive, against the 5 mV of the plan.
+
+Until this form the bench ran a ramp from -25 mV to +25 mV, 1 mV a conversion, 50 conversions a
+sample. At slow the sampled input lags a step of the search by about a tenth, because tracking
+does not settle at twice the clock rate. A search that ended on a 1 mV step therefore left
+brackets of 0.66 to 1.76 mV between the sampled values at slow, and the 0.5 mV step was added.
+With it the brackets were 0.31 to 1.21 mV over the 20 samples, against about 1 mV for the ramp.
 
 Error budget
 ------------
@@ -284,34 +308,62 @@ Figures from the schematic netlists with the estimated wire loads and the presen
 from one run of ``signoff sim signoff/bathy_zoom.toml BENCH --corner CORNER``, whose run folder is
 named below:
 
-``sar`` (``build/sim_sar_CORNER_e``):
+``sar`` with eight inputs (the bench of 14c5335, ``build/sim_sar_CORNER_before``) and with six
+and ``rshunt`` (``build/sim_sar_CORNER_rshunt`` at tt and fast, ``build/sim_sar_slow_after``),
+both on the conversion control of 14c5335:
 
-======  =============  ===========  ========  ==========  ========
-corner  t_update (ns)  t_bits (ns)  k_errors  atten (%)   CPU (s)
-======  =============  ===========  ========  ==========  ========
-tt      13.5           13.5         0         3.32        822
-slow    18.5           18.5         0         3.11        868
-fast    12.2           12.2         0         3.59        741
-======  =============  ===========  ========  ==========  ========
+======  ======  =============  ===========  ========  ==========  ========
+corner  inputs  t_update (ns)  t_bits (ns)  k_errors  atten (%)   CPU (s)
+======  ======  =============  ===========  ========  ==========  ========
+tt      8       14.30          14.30        0         3.32        872
+tt      6       14.30          14.30        0         3.32        585
+slow    8       none                                              
+slow    6       20.01          20.01        0         3.11        569
+fast    8       12.62          12.62        0         3.59        770
+fast    6       12.62          12.62        0         3.59        565
+======  ======  =============  ===========  ========  ==========  ========
 
-Every conversion decided four times at every corner. The input 2 mV under the MSB threshold gave 7
-at tt and fast and 8 at slow, which the bench does not count as an error. In every run d settled
-before the fourth edge of ``rdy``, so ``t_update_ns`` equals ``t_bits_ns``. The CPU time is the
-wall time of one single-threaded run on the shared machine. The 100 ps step bound makes the run
-about half again as long (14.5 minutes at slow against 9.5 minutes without it, which gave the same
-codes, 18.5 ns and 3.11%).
+At slow the eight-input bench gives no figure, because its operating point fails with this
+conversion control (``doc/failures/sar_slow_operating_point.rst``). With the conversion control of
+6ab491d, before the overload detector, it gave 20.00 ns, no code error and 3.11% at slow
+(``build/sim_prev_slow`` in a checkout of 6ab491d, 690 s). The six-input bench without
+``rshunt`` (``build/sim_sar_CORNER_after``) gave the same figures as the eight-input one at tt
+and fast, 14.30 and 12.62 ns, in 607 and 517 s. Every conversion decided four times, and d
+settled before the fourth edge of ``rdy`` except at +0.085 V, where its last bit settled 0.03 to
+0.04 ns after that edge, which ``t_update_ns`` includes. The input 2 mV under the MSB
+threshold gave 7 at tt and fast and 8 at slow, which the bench does not count as an error.
+
+The slowest conversion is one of the two next to the MSB threshold, the one 2 mV under it at tt
+(14.30 ns against 14.07 to 14.21 ns for the others) and the one 2 mV over it at slow (20.01 ns
+against 19.84 to 19.97 ns). The fixed ready delay sets most of the time, so the six conversions
+lie within 0.2 ns of each other.
+
+The 100 ps step bound made the eight-input run about half again as long (14.5 minutes at slow
+against 9.5 minutes without it, which gave the same codes) in an earlier run with the first-cut
+conversion control.
 
 The larger comparator made the conversion at slow 1.1 ns longer (17.4 ns with the first-cut
 comparator in a scratch copy of the same deck), far inside the 90 ns of ``sar_time``. Its power was
 not simulated. By estimate, the larger devices add about 60 fF of switched capacitance, which at
 four decisions a period costs under 2 uW against the SAR's 40 uW share.
 
-``sar_offset`` at slow, 20 samples (``build/sim_off_slow_b``): 3.52 mV sigma, +0.37 mV mean and
-8.6 mV at most, against 6.54 mV sigma, +1.7 mV mean and 13.6 mV at most for the first-cut
-comparator (``build/sim_off_slow_a``). A sample took about 1.8 minutes. At tt and fast only two
-samples were run (``build/sim_off_tt``, ``build/sim_off_fast``), which gives the spread of
-those corners no sigma. Samples 1 and 2 read +1.50 and -2.47 mV at tt and +0.55 and -2.42 mV at
-fast, where the same samples read +2.31 and -1.67 mV at slow.
+``sar_offset`` at slow, 20 samples, from the ramp (``build/sim_off_slow_before`` in a checkout of
+6ab491d, whose bench and SAR core are those of 14c5335) and from the search
+(``build/sim_off_slow_after7``):
+
+=======  ==========  =========  ===========  =========
+bench    sigma (mV)  mean (mV)  largest      CPU (s)
+=======  ==========  =========  ===========  =========
+ramp     3.52        +0.37      -8.60 mV     1647
+search   3.45        +0.29      -8.02 mV     199
+=======  ==========  =========  ===========  =========
+
+The two benches differ by at most 0.62 mV in any sample, inside the resolution of either. The
+first-cut comparator gave 6.54 mV sigma, +1.7 mV mean and 13.6 mV at most on the ramp
+(``build/sim_off_slow_a``). At tt and fast only two samples were run on the ramp
+(``build/sim_off_tt``, ``build/sim_off_fast``), which gives the spread of those corners no sigma.
+Samples 1 and 2 read +1.50 and -2.47 mV at tt and +0.55 and -2.42 mV at fast, where the same
+samples read +2.31 and -1.67 mV at slow.
 
 ``fine_comp`` with its wire loads (``build/sim_fc_CORNER``):
 

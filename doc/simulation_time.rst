@@ -355,3 +355,30 @@ the 20-minute step, and CI twice the 45 minutes of the plan. About 89% of the CP
 evaluation of about 1,100 PSP transistors, 800 of them in the conversion control and the unit
 flip-flops, and the SAR's decisions hold about 60% of the time points; neither has been cut in
 this step.
+
+SAR block benches
+-----------------
+
+The ``sar`` bench simulates the coarse SAR with its loads on a 100 ps step bound, and
+``sar_offset`` runs once for each of the 20 mismatch samples of its row. Both now make fewer
+conversions with the same checks and step settings (``doc/coarse_sar.rst``). ``sar`` converts six
+inputs instead of eight and ends 30 ns after the last falling edge, 1.15 us instead of 1.61 us.
+``sar_offset`` finds each offset by a binary search of seven conversions instead of a ramp of
+fifty, 0.65 us instead of 4.92 us a sample. The times are the CPU seconds of the ngspice processes,
+read from ``/proc`` every 2 s while they ran, from the schematic netlists, with six to eight other
+runs on the machine:
+
+==========================  ======  ==========  =========  ===============================================
+bench                       corner  before (s)  after (s)  run folders (``build/``)
+==========================  ======  ==========  =========  ===============================================
+``sar``                     tt      872         585        ``sim_sar_tt_before``, ``sim_sar_tt_rshunt``
+``sar``                     fast    770         565        ``sim_sar_fast_before``, ``sim_sar_fast_rshunt``
+``sar``                     slow    690         569        ``sim_prev_slow``, ``sim_sar_slow_after``
+``sar_offset``, 20 samples  slow    1647        199        ``sim_off_slow_before``, ``sim_off_slow_after7``
+==========================  ======  ==========  =========  ===============================================
+
+The fast time before was read from ``ps`` within 25 s of the end and is good to about 15 s. At slow
+the eight-input bench gives no figure on the present conversion control, because its operating
+point fails (``doc/failures/sar_slow_operating_point.rst``), so the time before is that of the
+conversion control of 6ab491d. In all, the three ``sar`` corners now take about 29 minutes of
+one core instead of 39, and ``sar_offset`` 3.3 minutes instead of 27.
