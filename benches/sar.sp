@@ -64,12 +64,6 @@ xk2 kb2 k2 vdd 0 sg13g2_inv_1
 xk1 kb1 k1 vdd 0 sg13g2_inv_1
 xk0 kb0 k0 vdd 0 sg13g2_inv_1
 
-* In reset the run counter's kit flip-flops leave stack nodes between two off devices, held only
-* by leakage. At slow the operating point then failed, gmin and source stepping and the transient
-* fallback alike (doc/failures/sar_slow_operating_point.rst). 1 Tohm to ground on every node lets
-* gmin stepping converge and moves a 1 pF node by under 1 uV in the run.
-.option rshunt=1e12
-
 .control
 * Every step is bounded to 100 ps. Without the bound the eight-conversion form of this bench
 * stopped at tt with "timestep too small" 4 ns after the eighth rising edge, and the dc bench's

@@ -1,13 +1,16 @@
-SAR bench operating point at slow
-==================================
+SAR bench operating point with kit flip-flops
+=============================================
 
-With the overload detector in ``conv_ctrl`` (e27c063, bench wiring 14c5335), the ``sar`` bench
-gives no figure at slow. Gmin and source stepping fail, as they do at every corner of this bench,
-and the transient operating point that ngspice falls back to then stops with "timestep too small"
-at its initial time point, every node at NaN (``build/sim_sar_slow_before``). At tt and fast the
-transient operating point still converges and the bench meets its rows.
+Failure
+-------
 
-What was run, all at slow on copies of the deck that ``signoff sim`` wrote:
+With the overload detector first written into ``conv_ctrl`` and synthesised (commit e27c063, four
+``sg13g2_dfrbpq_1`` flip-flops), the ``sar`` bench gave no figure at slow. Gmin and source
+stepping failed, as they do at every corner of this bench, and the transient operating point that
+ngspice falls back to then stopped with "timestep too small" at its first time point, every node
+at NaN. At tt and fast the transient operating point still converged.
+
+What was run, all at slow on copies of the deck that ``signoff sim`` wrote (schematic):
 
 =====================================================================  ==========================
 deck                                                                   transient operating point
@@ -21,14 +24,21 @@ the same conversion control with the four flip-flops replaced by
 detector placed by hand with four ``sg13g2_dfrbp_1``                   fails
 =====================================================================  ==========================
 
-The four flip-flops of the run counter are therefore what the operating point cannot get
-through. In reset several of their stack nodes lie between two devices that are off (in
+Cause
+-----
+
+In reset several stack nodes of the kit's flip-flops lie between two devices that are off (in
 ``sg13g2_dfrbpq_1`` the nodes between the ``RESET_B`` devices and the data, master and slave
 devices), so only leakage holds them. With ``.option rshunt=1e12`` in a copy of the slow deck,
-dynamic gmin stepping converged at once, and those nodes settled at 6 to 7 mV and 0.12 V. At tt
-a plain ``op`` of the deck also converges by gmin stepping once either the first integrator with
-its DAC or the coarse SAR is taken out, so the DC problem of the whole deck is older than the
-detector, and the flip-flops only tipped it over at slow.
+gmin stepping converged at once, and those nodes settled at 6 to 7 mV and 0.12 V. At tt a plain
+``op`` of the deck also converges by gmin stepping once either the first integrator with its DAC
+or the coarse SAR is taken out, so the DC problem of the whole deck is older than the detector,
+and the flip-flops only tipped it over at slow.
 
-The nodes belong to kit cells and cannot be driven from outside, so the ``sar`` deck now sets
-``rshunt=1e12``. 1 Tohm moves a 1 pF node by under 1 uV over the 1.15 us run.
+Fix
+---
+
+The nodes belong to kit cells and cannot be driven from outside, and ``rshunt`` would only hide
+them. The detector is now a block of its own built on the unit flip-flop, whose reset drives every
+node (``spice/overload.spice``, ``doc/overload.rst``), and the conversion control has no
+flip-flop again. The ``sar`` bench runs without ``rshunt`` (``doc/coarse_sar.rst``).
