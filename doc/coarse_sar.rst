@@ -305,33 +305,31 @@ Results
 -------
 
 Figures from the schematic netlists with the estimated wire loads and the present comparator, each
-from one run of ``signoff sim signoff/bathy_zoom.toml BENCH --corner CORNER``, whose run folder is
-named below:
+from one run of ``signoff sim signoff/bathy_zoom.toml BENCH --corner CORNER``.
 
-``sar`` with eight inputs (the bench of 14c5335, ``build/sim_sar_CORNER_before``) and with six
-and ``rshunt`` (``build/sim_sar_CORNER_rshunt`` at tt and fast, ``build/sim_sar_slow_after``),
-both on the conversion control of 14c5335:
+``sar`` with the six inputs of the present bench, on commit 594aea5 (conversion control of 368
+transistors, split unit flip-flops), and the CPU of the eight-input bench of 6ab491d against the
+six-input one. The CPU was read from ``/proc`` with six to eight other runs on the machine, on
+the intermediate commit 14c5335 whose conversion control held a synthesised overload counter,
+except the eight-input time at slow, which is from 6ab491d:
 
-======  ======  =============  ===========  ========  ==========  ========
-corner  inputs  t_update (ns)  t_bits (ns)  k_errors  atten (%)   CPU (s)
-======  ======  =============  ===========  ========  ==========  ========
-tt      8       14.30          14.30        0         3.32        872
-tt      6       14.30          14.30        0         3.32        585
-slow    8       none                                              
-slow    6       20.01          20.01        0         3.11        569
-fast    8       12.62          12.62        0         3.59        770
-fast    6       12.62          12.62        0         3.59        565
-======  ======  =============  ===========  ========  ==========  ========
+======  =============  ===========  ========  ==========  ==============  ==============
+corner  t_update (ns)  t_bits (ns)  k_errors  atten (%)   CPU, 8 inputs   CPU, 6 inputs
+======  =============  ===========  ========  ==========  ==============  ==============
+tt      14.30          14.30        0         3.32        872 s           607 s
+slow    20.01          20.01        0         3.11        690 s           569 s
+fast    12.62          12.62        0         3.59        770 s           517 s
+======  =============  ===========  ========  ==========  ==============  ==============
 
-At slow the eight-input bench gives no figure, because its operating point fails with this
-conversion control (``doc/failures/sar_slow_operating_point.rst``). With the conversion control of
-6ab491d, before the overload detector, it gave 20.00 ns, no code error and 3.11% at slow
-(``build/sim_prev_slow`` in a checkout of 6ab491d, 690 s). The six-input bench without
-``rshunt`` (``build/sim_sar_CORNER_after``) gave the same figures as the eight-input one at tt
-and fast, 14.30 and 12.62 ns, in 607 and 517 s. Every conversion decided four times, and d
-settled before the fourth edge of ``rdy`` except at +0.085 V, where its last bit settled 0.03 to
-0.04 ns after that edge, which ``t_update_ns`` includes. The input 2 mV under the MSB
-threshold gave 7 at tt and fast and 8 at slow, which the bench does not count as an error.
+The eight-input bench gave the same times, codes and attenuation at every corner (20.00 ns at
+slow). Every conversion decided four times, and d settled before the fourth edge of ``rdy`` except
+at +0.085 V, where its last bit settled 0.03 to 0.04 ns after that edge, which ``t_update_ns``
+includes. The input 2 mV under the MSB threshold gave 7 at tt and fast and 8 at slow, which the
+bench does not count as an error. The six inputs do not cover every code: the eight of the
+earlier bench gave 8 of the 16 result codes and 13 of the 15 trial codes, and the two inputs that
+were dropped (codes 3 and 11, 37.5 mV from any threshold) added none of those. With the overload
+counter synthesised into the conversion control, the bench had no operating point at slow
+(``doc/failures/sar_slow_operating_point.rst``).
 
 The slowest conversion is one of the two next to the MSB threshold, the one 2 mV under it at tt
 (14.30 ns against 14.07 to 14.21 ns for the others) and the one 2 mV over it at slow (20.01 ns
@@ -347,9 +345,9 @@ comparator in a scratch copy of the same deck), far inside the 90 ns of ``sar_ti
 not simulated. By estimate, the larger devices add about 60 fF of switched capacitance, which at
 four decisions a period costs under 2 uW against the SAR's 40 uW share.
 
-``sar_offset`` at slow, 20 samples, from the ramp (``build/sim_off_slow_before`` in a checkout of
-6ab491d, whose bench and SAR core are those of 14c5335) and from the search
-(``build/sim_off_slow_after7``):
+``sar_offset`` at slow, 20 samples, from the 50-conversion ramp of 6ab491d and from the
+seven-conversion search of the present bench (``--samples 20``; the search on commit 594aea5,
+the CPU of both on the runs described above):
 
 =======  ==========  =========  ===========  =========
 bench    sigma (mV)  mean (mV)  largest      CPU (s)

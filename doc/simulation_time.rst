@@ -356,6 +356,46 @@ evaluation of about 1,100 PSP transistors, 800 of them in the conversion control
 flip-flops, and the SAR's decisions hold about 60% of the time points; neither has been cut in
 this step.
 
+Design cut of the second review
+-------------------------------
+
+Every MOS of the netlist is evaluated at every Newton iteration, whether it switches or not, so
+the CPU of a run goes with the device count times the iterations. This landing changed the logic
+in three ways: the unit flip-flop lost its own reset inverter and was split into a set and a clear
+cell of 16 devices each (``doc/second_integrator_and_dac.rst``), the first integrator's hold switch
+was widened (``doc/failures/hold_switch_slow.rst``), and the overload detector was added
+(``doc/overload.rst``). The pilots below are the ``dc`` deck at tt and 0 V cut at 6.5 periods,
+as before. CPU is comparable only within a pair that ran side by side on the machine, so each
+figure names its partner.
+
+=====  ===========================================  ======  ====  ====  ====  ===  =====  ==========  ===============
+pilot  netlist                                      MOS     SAR   high  fall  low  total  iterations  CPU (s)
+=====  ===========================================  ======  ====  ====  ====  ===  =====  ==========  ===============
+35     commit 6ab491d                               1,078   341   72    88    25   526    15,636      178.7 (37),
+                                                                                                      156.0 (38)
+36     as 35, detector synthesised into             1,266   344   71    90    25   530    15,858      \-
+       ``conv_ctrl`` (556 devices)
+37     as 36, lean unit flip-flops and the wider    1,182   344   72    89    25   530    15,849      201.9 (35)
+       hold switch
+38     as 37, detector as a block of unit           1,098   341   72    89    25   527    15,753      161.7 (35)
+       flip-flops (104 devices), ``conv_ctrl`` at
+       368 again
+=====  ===========================================  ======  ====  ====  ====  ===  =====  ==========  ===============
+
+MOS counts the transistors of ``bathy_zoom`` from the composed deck. The detector synthesised from
+RTL cost 188 devices, since each of the kit's flip-flops with reset has 32, and it put pilot 37
+13% over pilot 35. Built from unit flip-flops it costs 104, which the leaner unit flip-flops
+nearly pay for: pilot 38 takes 0.7% more iterations and 3.6% more CPU than pilot 35, so a
+96-cycle run costs about 57 minutes of one core.
+
+Where the points of the SAR window come from, per nanosecond after the rising edge in pilot 35:
+about 10.4 to 11.2 points a nanosecond wherever nothing switches, which is the floor that the
+1 GHz bound sets over the 24 ns of its window, and 25 to 33 at the four decisions. So about 250 of
+the 341 points of that window are the bound's, and cutting devices or decoder edges leaves them.
+The bound is there because steps grow along the slow ramp of the SAR's ready delay
+(``doc/failures/reference_timestep.rst``); a ready delay without such a ramp, which would let the
+bound go, is the next cut.
+
 SAR block benches
 -----------------
 
@@ -364,21 +404,7 @@ The ``sar`` bench simulates the coarse SAR with its loads on a 100 ps step bound
 conversions with the same checks and step settings (``doc/coarse_sar.rst``). ``sar`` converts six
 inputs instead of eight and ends 30 ns after the last falling edge, 1.15 us instead of 1.61 us.
 ``sar_offset`` finds each offset by a binary search of seven conversions instead of a ramp of
-fifty, 0.65 us instead of 4.92 us a sample. The times are the CPU seconds of the ngspice processes,
-read from ``/proc`` every 2 s while they ran, from the schematic netlists, with six to eight other
-runs on the machine:
-
-==========================  ======  ==========  =========  ===============================================
-bench                       corner  before (s)  after (s)  run folders (``build/``)
-==========================  ======  ==========  =========  ===============================================
-``sar``                     tt      872         585        ``sim_sar_tt_before``, ``sim_sar_tt_rshunt``
-``sar``                     fast    770         565        ``sim_sar_fast_before``, ``sim_sar_fast_rshunt``
-``sar``                     slow    690         569        ``sim_prev_slow``, ``sim_sar_slow_after``
-``sar_offset``, 20 samples  slow    1647        199        ``sim_off_slow_before``, ``sim_off_slow_after7``
-==========================  ======  ==========  =========  ===============================================
-
-The fast time before was read from ``ps`` within 25 s of the end and is good to about 15 s. At slow
-the eight-input bench gives no figure on the present conversion control, because its operating
-point fails (``doc/failures/sar_slow_operating_point.rst``), so the time before is that of the
-conversion control of 6ab491d. In all, the three ``sar`` corners now take about 29 minutes of
-one core instead of 39, and ``sar_offset`` 3.3 minutes instead of 27.
+fifty, 0.65 us instead of 4.92 us a sample. With six to eight other runs on the machine, the three
+``sar`` corners took about 28 minutes of one core instead of 39, and the 20 samples of
+``sar_offset`` 3.3 minutes instead of 27 (CPU of the ngspice processes from ``/proc``, schematic,
+table in ``doc/coarse_sar.rst``).
