@@ -277,12 +277,12 @@ their worst, at slow, and in coarse LSB (75 mV differential):
 ===========================================  ==========  ==========================================
 error                                        LSB         source
 ===========================================  ==========  ==========================================
-3 sigma comparator offset (3.52 mV sigma)    0.141       ``sar_offset``, slow, 20 samples
-mean comparator offset (+0.37 mV)            0.005       the same run
+3 sigma comparator offset (3.45 mV sigma)    0.138       ``sar_offset``, slow, 20 samples
+mean comparator offset (+0.29 mV)            0.004       the same run
 top-plate attenuation, 7a (a = 3.11%)        0.218       ``sar`` at slow, ``atten_pct``
 slope of a full-scale 20 kHz sine            0.328       75.4 mV/us over 1.5 T + 33 ns
 gain mismatch of the SAR and the fine DAC    0.08        1% of the plan over 8 LSB
-total                                        0.772       against 0.70
+total                                        0.768       against 0.70
 ===========================================  ==========  ==========================================
 
 The time constant of ``sar_rc`` with the sampler and the DAC is an Elmore estimate from the kit's
