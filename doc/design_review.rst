@@ -26,14 +26,14 @@ Findings
      - high
      - ``bs`` is an input of ``conv_ctrl``, and D_i = (i < k) | ((i < k + 3) & bs) is loaded at the
        falling edge.
-     - Row ``dc_typical`` at vin = +0.51 V (k = 14): 14.7883 against 14.8, an error of 0.0117 LSB (schematic, ``.ci/run`` at commit ec4fd61). A 30-cycle pilot at +0.51 V settled at k = 14 with bs toggling and averaged 14.83 LSB against 14.8, and the 96-cycle run at fast and +0.51 V of the first sign-off run (commit 4d12524) reached the end with an error of 0.014 LSB. The logic bench that checks D against k and bs, and the flow's constraint on bs, come *later*.
+     - Row ``dc_typical`` at vin = +0.51 V (k = 14): 14.7883 against 14.8, an error of 0.0117 LSB (schematic, ``.ci/run`` of commit 58ad0a1, the run that the README quotes). A 30-cycle pilot at +0.51 V settled at k = 14 with bs toggling and averaged 14.83 LSB against 14.8, and the 96-cycle run at fast and +0.51 V of the first sign-off run (commit 4d12524) reached the end with an error of 0.014 LSB. The logic bench that checks D against k and bs, and the flow's constraint on bs, come *later*.
    * - 2
      - OTA2's output common mode had no reference.
      - A resistive CMFB with no vcm input sets the outputs at vdd - Vsg,p, about 0.40 V at 1.08 V,
        and a 250 mV swing then takes the low output under the input pair's sources.
      - high
      - ``ota2`` has a ``vcm`` input, and its resistive sense is compared against it.
-     - ``int2_loop`` prints the output common mode and swing at every corner: 605, 603 and 609 mV, and 180, 128 and 140 mV per side at tt, slow and fast (schematic, ``signoff sim ... int2_loop``). Row ``dc_corners``.
+     - ``int2_loop`` prints the output common mode and swing at every corner: 613, 605 and 625 mV, and 174, 241 and 121 mV per side at tt, slow and fast (schematic, ``.ci/run`` of commit 58ad0a1). Row ``dc_corners``.
    * - 3
      - The whole-converter run had no CPU budget.
      - About 1,850 PSP devices and 30 switching events a cycle gave an estimated 27 minutes for a
@@ -41,14 +41,14 @@ Findings
      - high
      - A budget of 8 minutes a run on one core, one run shared by every ``dc`` row, and a
        four-cycle pilot timed before the blocks are frozen.
-     - Pilots and the 96-cycle time in ``doc/simulation_time.rst``. The 8-minute budget is missed by far (about 46 to 53 minutes of CPU for each 96-cycle run in the ``.ci/run`` of commit 1ff88f2, see R1), and that note keeps the record.
+     - Pilots and the 96-cycle time in ``doc/simulation_time.rst``. The 8-minute budget is missed by far (about 46 minutes of CPU for each 96-cycle run in the ``.ci/run`` of commit 58ad0a1, see R1 and R15), and that note keeps the record.
    * - 4
      - The noise row rested on an unsized input pair and an unstated R_in.
      - A 100 um2 NMOS pair gives 12.6 uVrms of flicker noise alone, and a 40 kohm DAC 8.7 uVrms of
        resistor noise at 85 C.
      - high
      - R_in = 18 kohm and R_u = 288 kohm, an input pair of 520 um2 a device in weak inversion.
-     - Row ``int1_noise`` at every corner: 9.0, 8.7 and 9.6 uVrms at tt, slow and fast, of which OTA flicker 6.6, 6.3 and 7.2 and the rest 6.1, 5.9 and 6.3 (schematic, ``.noise`` estimate, ``signoff sim ... int1_noise``; ``doc/first_integrator.rst``).
+     - Row ``int1_noise`` at every corner: 9.16, 8.84 and 9.71 uVrms at tt, slow and fast, of which OTA flicker 6.8, 6.5 and 7.3 and the rest 6.2, 6.0 and 6.4 (schematic, ``.noise`` estimate, ``.ci/run`` of commit 58ad0a1; ``doc/first_integrator.rst``).
    * - 5
      - The over-range was spent twice.
      - A 393 ns ``sar_rc`` delay lets a full-scale 20 kHz sine drift 0.39 LSB, and a 10 mV 3-sigma
@@ -56,22 +56,23 @@ Findings
      - medium
      - Offset sigma 5 mV, top-plate attenuation under 3%, tau_rc under 40 ns and 1% gain mismatch.
      - *later*: a model run with a full-scale 20 kHz sine and a +3-sigma SAR offset. The SAR's
-       offset is a hand estimate of 6 to 7 mV sigma so far (``doc/coarse_sar.rst``). Row
-       ``dc_mismatch``: no figure yet (solver stall).
+       offset is 3.45 mV sigma at slow over 20 samples (row ``sar_offset_sigma``), and row
+       ``dc_mismatch`` reads 0.0158 LSB at worst over three samples (schematic, ``.ci/run`` of
+       commit 58ad0a1; ``doc/coarse_sar.rst``).
    * - 6
      - OTA1's budget left out its summing-node load.
      - Each unit carries about 0.33 pF at each end, so a 15 MHz crossover needs 300 to 350 uW.
      - medium
      - R_in is one resistor, the summing node is budgeted at 8 pF, OTA1 has 350 uW, and each unit is
        four series segments.
-     - Rows ``int1_pm_dm`` and ``int1_pm_cm`` with 18 real units on each summing node: 63.8, 66.0 and 61.5 deg and 61.1, 63.3 and 58.5 deg at tt, slow and fast, OTA1 322 uW at tt (schematic, ``int1_loop``). Row ``power_typical``: no figure yet (solver stall); a stopped tt sample measured about 380 uW.
+     - Rows ``int1_pm_dm`` and ``int1_pm_cm`` with 18 real units on each summing node: 63.9, 67.8 and 59.2 deg and 61.5, 63.8 and 58.4 deg at tt, slow and fast, OTA1 322 uW at tt. Row ``power_typical``: 393 uW at worst at tt (schematic, ``.ci/run`` of commit 58ad0a1).
    * - 7
      - The trim step and range contradicted each other.
      - A binary array C0 (1 + n s) spans 1 + 7 s, so 0.80 to 1.22 needs s = 7.5%, not 6%.
      - medium
      - C = Cfix (1 + 0.075 n) with Cfix = 0.8163 Cnom, so codes 0 to 7 span 0.816 to 1.245 and code 3
        is nominal.
-     - ``trim`` at the nominal code: -4.8, -21.1 and +16.2% at tt, slow and fast, and codes 0 and 7 move the unity-gain frequency by +22.5% and -20% (schematic). Row ``ugf_trimmed`` with the trim procedure in front: 1.10, 4.28 and 1.22% at codes 2, 0 and 6 (schematic, ``signoff sim ... trim`` at each corner).
+     - ``trim`` at the nominal code: -4.8, -21.1 and +16.4% at tt, slow and fast, and codes 0 and 7 move the unity-gain frequency by +22.5% and -20% (schematic). Row ``ugf_trimmed`` with the trim procedure in front: 1.11, 4.27 and 1.12% at codes 2, 0 and 6 (schematic, ``.ci/run`` of commit 58ad0a1).
    * - 8
      - The quantisation share was too small.
      - A behavioural run of the ideal loop gave 5.3 uVrms in band at -1 dBFS, not the 1.55 uVrms of
@@ -151,10 +152,11 @@ in ``signoff/pending``.
        ``int1_rc`` are tied to their outputs. The settings were checked against ``reltol=1e-4``
        on the schematic (same k and bs over the first six cycles, outputs within 0.074 mV) and cut the iterations a period to about half
        (``doc/simulation_time.rst``, ``doc/failures/ci_time.rst``).
-     - The twelve ``dc`` runs (schematic) of the ``.ci/run`` of commit 1ff88f2, all of which ended. The CPU
-       of one 96-cycle run is still about 46 to 53 minutes, more than twice the 20-minute step,
-       and that CI run took 97 minutes against the 45 of the plan (``doc/simulation_time.rst``);
-       ``reltol=1e-3`` stalled in every pilot that tried it.
+     - The twelve ``dc`` runs (schematic) of the ``.ci/run`` of commit 1ff88f2, all of which
+       ended, and again those of commit 58ad0a1. The CPU of one 96-cycle run is still about 46
+       minutes, more than twice the 20-minute step, and the CI run of 58ad0a1 took 85 minutes
+       against the 45 of the plan (``doc/simulation_time.rst``, R15); ``reltol=1e-3`` stalled in
+       every pilot that tried it.
    * - R2
      - ``sar`` cannot fail ``sar_time``.
      - Its figure is the last move of any d bit, and bs moves d 20.5 ns after every rising edge,
@@ -166,8 +168,8 @@ in ``signoff/pending``.
        its figures only when the transient ends and every conversion has exactly four ``rdy``
        edges before the falling edge. ``k_errors`` also counts a d that does not decode k with bs,
        and is row ``sar_k_errors`` (max 0, every corner).
-     - ``sar`` at slow: 18.5 ns, no code error (schematic, ``signoff sim signoff/bathy_zoom.toml
-       sar --corner slow``, ``doc/coarse_sar.rst``). Run once by hand on a scratch copy with the
+     - ``sar`` at slow: 20.0 ns, no code error at any corner (schematic, ``.ci/run`` of commit
+       58ad0a1, ``doc/coarse_sar.rst``). Run once by hand on a scratch copy with the
        comparator's tail gate on vss: no ``rdy`` edge in any of the eight conversions, k stayed at
        8, and the bench printed no figure, so ``sar_time`` and ``sar_k_errors`` both fail there.
    * - R3
@@ -216,9 +218,9 @@ in ``signoff/pending``.
        ``sar_offset_sigma`` (max 5 mV sigma, 20 samples). The first cut measured 6.54 mV, so the
        comparator's input pair and latch devices were made four times larger
        (``doc/failures/sar_comparator_offset.rst``).
-     - Row ``sar_offset_sigma``: 3.52 mV sigma and +0.37 mV mean at slow over 20 samples, against
-       6.54 mV for the first cut (schematic, ``signoff sim signoff/bathy_zoom.toml sar_offset
-       --corner slow --samples 20``). Partly closed: the recomputed budget sums to 0.77 LSB against
+     - Row ``sar_offset_sigma``: 3.45 mV sigma and +0.29 mV mean at slow over 20 samples, against
+       6.54 mV for the first cut (schematic, ``.ci/run`` of commit 58ad0a1). Partly closed: the
+       recomputed budget sums to 0.77 LSB against
        0.70 LSB, mostly from the input slope (0.33 LSB) and the 3.1% top-plate attenuation
        (0.22 LSB), and stays open in ``signoff/pending`` (``doc/coarse_sar.rst``). *later*: the
        model run with a full-scale 20 kHz sine and a +3-sigma offset.
@@ -244,8 +246,8 @@ in ``signoff/pending``.
        internal reset. Shorter pulses were not simulated.
      - Rows ``reset_code_errors`` and ``reset_y1_peak`` of the project's configuration, from the
        ``reset_late`` bench (rst_n rising 1 ns before the falling clock edge, slow, +0.51 V):
-       0 code errors and a peak of 97.7 mV against 300 mV (schematic, ``.ci/run`` of commit
-       2f94396). The same deck with the previous top netlist, which released the hold on the first
+       0 code errors and a peak of 66.0 mV against 300 mV (schematic, ``.ci/run`` of commit
+       58ad0a1; 97.7 mV before the hold switch was widened, R13). The same deck with the previous top netlist, which released the hold on the first
        falling edge, read 348.3 mV and fails (run once by hand).
    * - R9
      - Overload recovery is never shown.
@@ -255,12 +257,10 @@ in ``signoff/pending``.
        loop, then 0.30 V, and counts the periods until every output is within 2.5 LSB of the
        input and the first integrator within 300 mV for the rest of the 23 outputs read. The
        row ``overload_recovery`` allows 20 periods (3.9 us).
-     - Row ``overload_recovery`` at tt: 11 periods (schematic, ``signoff sim
-       signoff/bathy_zoom.toml overload --corner tt`` on commit 3b2d34b, whose netlists and deck
-       are those of 2f94396). In the ``.ci/run`` of commit 2f94396 the run hit its 60-minute
-       wall-clock time-out on the shared machine and printed nothing, so the row failed there. The
-       time-out is now 200 minutes, and CI has not been run since. *later*: the model at every
-       corner.
+     - Row ``overload_recovery`` at tt read 11 periods on commit 3b2d34b, but the loop had not
+       come back (R16). The bench and the design were then rebuilt: 6 periods at tt and 6 at slow
+       in the ``.ci/run`` of commit 58ad0a1 (R16, ``doc/overload.rst``). *later*: the model at
+       every corner.
    * - R10
      - The trim aims at RC while the row measures the unity-gain frequency.
      - At tt the nominal code gives -4.8% with R_in within 0.1% of nominal, so about 5% of the
@@ -271,8 +271,90 @@ in ``signoff/pending``.
        47.8 at 552 kHz accounts for 4.4%. It is taken into the target: the step fit of R_in C1
        already carries most of it, and the procedure aims at 0.982 of 1 / (2 pi tau), the ratio
        that the ``trim`` bench gave at every corner within 0.2% (``doc/first_integrator.rst``).
-     - Row ``ugf_trimmed``: 1.10, 4.28 and 1.22% at tt, slow and fast, at codes 2, 0 and 6
-       (schematic, ``signoff sim signoff/bathy_zoom.toml trim --corner CORNER``).
+     - Row ``ugf_trimmed``: 1.11, 4.27 and 1.12% at tt, slow and fast, at codes 2, 0 and 6
+       (schematic, ``.ci/run`` of commit 58ad0a1).
+
+Review of the second landing
+----------------------------
+
+The corners work was reviewed again from its files and runs after three landings, with every short
+bench rerun at tt, slow and fast in a clean clone and single benches run on edited copies. Rows R11
+to R16 are its findings. The figures of the failing cases come from that review's runs of the
+schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 7 22 25
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - Static timing cannot see the result latches' set path.
+     - ``conv_ctrl`` builds its step flags and result latches from cross-coupled kit gates. OpenSTA
+       cuts its 49 combinational loops where it chooses and finds no path from ``outp`` to any
+       ``d`` or to ``cclk`` at slow or fast, so the flow's slack rows would pass on nothing.
+     - high
+     - *later*, with the flow: the kit's latch cells or ``set_disable_timing`` on each feedback
+       arc, and ``set_max_delay`` from ``outp``, ``outn``, ``rdy`` and ``bs`` to ``d`` and ``k``.
+     - *later*: ``report_checks -from outp -to d[*]`` at slow and fast, a slowed decoder gate in a
+       copy, rows ``flow_setup`` and ``flow_hold`` (``signoff/pending``).
+   * - R12
+     - The kit's cell models do not compile in Icarus.
+     - Icarus 13 stops on ``sg13g2_stdcell.v`` with or without ``-gno-specify``, so the reset test
+       of ``conv_ctrl`` cannot run.
+     - medium
+     - *later*, with the logic bench: a functional copy of the cell models without their specify
+       blocks, written by the build and never committed.
+     - *later*: row ``logic_reset`` in CI (``signoff/pending``).
+   * - R13
+     - The first integrator's hold switch was five times weaker at slow than its comment.
+     - 6.1 kohm at slow in the circuit against about 1.3 kohm meant, so 150 mV differential held
+       at 18.75 uA and 235 ns to settle from 155 mV a side.
+     - low
+     - 12 um NMOS and 60 um PMOS: 0.8 kohm at slow, 25.5 mV held, 99 ns to settle
+       (``doc/failures/hold_switch_slow.rst``). ``reset_late`` prints y1 at the end of the hold.
+     - The switch deck and the int1 benches at tt, slow and fast (``doc/first_integrator.rst``).
+       ``reset_late`` at slow in the ``.ci/run`` of commit 58ad0a1: y1 at -3.4 mV differential at the end of the hold (136 mV before), and a peak of 66.0 mV after its release (97.8 mV before).
+   * - R14
+     - The review table quoted older runs than the README.
+     - ``power_typical`` and ``dc_mismatch`` were given no figure, and noise, phase margins and
+       the SAR time came from older runs than the README's.
+     - low
+     - Every figure of the review tables that the README also gives is now the README's, from the
+       ``.ci/run`` that it names.
+     - This table read against the README's results.
+   * - R15
+     - The whole converter costs about 55 minutes of one core, and CI 81 to 116 of its 120.
+     - 880 of the 1,078 MOS of the converter are logic and DAC switches, every one evaluated at
+       every Newton iteration, and the SAR window holds about 60% of the time points.
+     - high
+     - The unit flip-flop went from 20 to 16 devices (shared reset inverter, one cell for each
+       reset level), the overload detector was built from unit flip-flops (104 devices instead of
+       188 from the kit), and ``sar`` and ``sar_offset`` make six and seven conversions instead of
+       eight and fifty. The converter has 1,098 MOS with the detector, and a 6.5-period pilot takes
+       0.7% more iterations and 3.6% more CPU than that of 6ab491d run beside it
+       (``doc/simulation_time.rst``). About 250 of the 341 points of the SAR window are the floor
+       of the 1 GHz step bound, which only a ready delay without a slow ramp can remove.
+     - ``doc/simulation_time.rst``. The ``.ci/run`` of commit 58ad0a1 on a clean clone took
+       85 minutes, every ``dc`` run ended with about 46 minutes of CPU.
+   * - R16
+     - The overload row passed a loop that had not recovered.
+     - After six periods at 120% of full scale, bs stayed at 1 for 6 periods and at 0 for the 16
+       to the end of the record, and y1 slewed from +327 to -504 mV, while the row read 11 periods
+       from the output code alone.
+     - high
+     - A detector restarts the loop from held integrators after ten equal fine bits, and the bench
+       counts recovery only once every 16 periods to the end of the record average within 0.5 LSB
+       with no run of bs over 8 and y1 within 300 mV, after about 18 periods at 120% of full scale,
+       at tt from the positive side and at slow from the negative (``doc/overload.rst``,
+       ``doc/failures/overload_windup.rst``). Row ``overload_detect_run`` and a planted fault
+       check the detector alone at every corner.
+     - Rows ``overload_recovery`` and ``overload_recovery_negative`` in the ``.ci/run`` of commit
+       58ad0a1: 6 periods at tt and 6 at slow, after the first integrator had reached 507 and 352 mV (``doc/overload.rst``). *later*: the model's overload case at every corner.
 
 Notes kept from the review
 --------------------------

@@ -67,13 +67,13 @@ whatever its output code (``tests/test_recovery.tcl``). The bench runs at tt fro
 Results
 -------
 
-In a run of both cases on commit 7c6bab5 (schematic, ``signoff sim signoff/bathy_zoom.toml
-overload``, with the same counter in the conversion control, before the hold switch was widened
-and the unit flip-flops were split), the first
-integrator reached 509 mV differential at tt and the second 337 mV, where normal conversion keeps
-them within about 160 and 60 mV. The detector restarted the loop in period 13 of the record,
-during the overload. Back at +0.3 V from period 20, bs held 1 for five more periods while the
-stored state drained, the detector restarted the loop again in period 26, and from there it
-converted: 6 periods of recovery. At slow the first integrator reached 287 mV, the restarts came
-in periods 10 and 25, and the loop converted after 5 periods. Once back, bs held one value for at
-most 6 periods at tt and 5 at slow.
+In the ``.ci/run`` of commit 58ad0a1 on a clean clone (schematic), the first integrator reached
+507 mV differential at tt and the second 334 mV before the detector restarted the loop, where
+normal conversion keeps them within about 160 and 60 mV. The detector restarted the loop in period
+13 of the record, during the overload. Back at +0.3 V from period 20, bs held 1 for five more
+periods while the stored state drained, the detector restarted the loop again in period 26, and
+from there it converted: 6 periods of recovery (row ``overload_recovery``, at most 20). At slow
+from the negative side the integrators reached 352 and 173 mV, the restarts came in periods 12
+and 26, and the loop converted after 6 periods (row ``overload_recovery_negative``). From period
+27 on, bs held one value for at most 4 periods at tt and 6 at slow. The detector alone
+(``overload_detect``) restarted after exactly ten equal bits and only once at every corner.

@@ -385,8 +385,8 @@ pilot  netlist                                      MOS     SAR   high  fall  lo
 MOS counts the transistors of ``bathy_zoom`` from the composed deck. The detector synthesised from
 RTL cost 188 devices, since each of the kit's flip-flops with reset has 32, and it put pilot 37
 13% over pilot 35. Built from unit flip-flops it costs 104, which the leaner unit flip-flops
-nearly pay for: pilot 38 takes 0.7% more iterations and 3.6% more CPU than pilot 35, so a
-96-cycle run costs about 57 minutes of one core.
+nearly pay for: pilot 38 takes 0.7% more iterations and 3.6% more CPU than pilot 35. Scaled from
+pilot 38's 162 s for 6.5 periods, a 96-cycle run alone would take about 45 minutes of one core.
 
 Where the points of the SAR window come from, per nanosecond after the rising edge in pilot 35:
 about 10.4 to 11.2 points a nanosecond wherever nothing switches, which is the floor that the
@@ -395,6 +395,14 @@ the 341 points of that window are the bound's, and cutting devices or decoder ed
 The bound is there because steps grow along the slow ramp of the SAR's ready delay
 (``doc/failures/reference_timestep.rst``); a ready delay without such a ramp, which would let the
 bound go, is the next cut.
+
+The ``.ci/run`` of commit 58ad0a1 on a clean clone, with the netlists of pilot 38, the benches
+below and the longer ``overload`` bench at tt and slow (``doc/overload.rst``), took 85 minutes
+(5,077 s) on 8 cores and ended SIGNOFF OPEN. All twelve ``dc`` runs ended without a stall. Read
+from ``ps`` 79 minutes after the start, each had 43 to 44 minutes of CPU, and they ended a few
+minutes later. The two ``overload`` runs, 58.5 periods each, had about 23 minutes of CPU after
+49 minutes and ended before 59. That is inside the 100 minutes that CI may take, and still nearly
+twice the 45 minutes of the plan.
 
 SAR block benches
 -----------------

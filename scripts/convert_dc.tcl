@@ -44,7 +44,7 @@ fconfigure $channel -blocking 0
 set output ""
 set shown 0
 set last {}
-puts "convert_dc: $corner, vin = $vin V, about 55 minutes of one core; progress every four cycles"
+puts "convert_dc: $corner, vin = $vin V, about 45 minutes of one core; progress every four cycles"
 while {1} {
     append output [read $channel]
     if {[eof $channel]} {

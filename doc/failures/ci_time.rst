@@ -34,3 +34,8 @@ periods, with the same k and bs as ``reltol=1e-4`` (``doc/simulation_time.rst``)
 The ``.ci/run`` of commit 1ff88f2 on a clean clone then took 97 minutes and ended SIGNOFF OPEN, with
 all twelve ``dc`` runs ended at about 46 to 53 minutes of CPU each. That is inside the two hours,
 but still twice the 45 minutes of the plan.
+
+A later ``.ci/run`` of 6ab491d took 116 minutes with other runs on the machine. The landing that
+added the overload detector and the longer ``overload`` bench paid for them with leaner unit
+flip-flops and shorter ``sar`` and ``sar_offset`` benches, and its ``.ci/run`` of commit 58ad0a1
+took 85 minutes (``doc/simulation_time.rst``).

@@ -44,6 +44,13 @@ falling edge that follows loads the first converted DAC level, and both integrat
 one period later. Hold rst_n low for at least one clock period (195.3 ns). Shorter pulses have not
 been simulated.
 
+Beyond full scale the fine loop runs out of its window and bs stops toggling. After ten periods of
+equal bs an overload detector (`spice/overload.spice`) restarts the fine loop the way a reset
+release does: both integrators are held for one period from the second falling edge after it,
+while the SAR and the DAC go on converting, so k stays valid throughout. An input within
+0.05 LSB of negative full scale can take one such restart while the loop settles after reset
+(`doc/overload.rst`).
+
 ## Status
 
 Every block is a transistor schematic, the conversion control is synthesised to the kit's standard
@@ -56,17 +63,16 @@ which CI prints.
 ### Results
 
 Every figure below is from the schematic netlists on transistors, from `.ci/run` in a fresh clone
-of commit 1ff88f2 (`signoff run -j 16 signoff/bathy_zoom.toml`), which took 97 minutes on 8 cores
-and ended SIGNOFF OPEN (exit 0): every row that failed is on the pending list. A second `.ci/run`
-in a fresh clone of commit 260d773, which changed only notes, took 81 minutes and printed the same
-figures.
-Noise is an estimate from `.noise`. Rows of the model, the logic and the flow are not built yet.
-The trim procedure picked code 2 at tt, 0 at slow and 6 at fast in every bench.
+of commit 58ad0a1 (`signoff run -j 16 signoff/bathy_zoom.toml`), which took 85 minutes
+(5,077 s) on 8 cores and ended SIGNOFF OPEN (exit 0): every row that failed is on the pending
+list, and both planted faults were caught. Noise is an estimate from `.noise`. Rows of the model,
+the logic and the flow are not built yet. The trim procedure picked code 2 at tt, 0 at slow and 6
+at fast in every bench.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| int1_pm_dm, phase margin (deg) | >= 55 | 64.1 | 67.9 | 59.3 | met |
-| int1_pm_cm, CMFB phase margin (deg) | >= 55 | 61.6 | 63.8 | 58.4 | met |
+| int1_pm_dm, phase margin (deg) | >= 55 | 63.9 | 67.8 | 59.2 | met |
+| int1_pm_cm, CMFB phase margin (deg) | >= 55 | 61.5 | 63.8 | 58.4 | met |
 | int1_startup, CM error after start-up (mV) | <= 20 | 6.1 | 5.6 | 7.9 | met |
 | int1_noise, input noise 20 Hz to 20 kHz (uVrms) | <= 12 | 9.16 | 8.84 | 9.71 | met |
 | ugf_trimmed, UGF error after trim (%) | <= 8 | 1.11 | 4.27 | 1.12 | met |
@@ -75,9 +81,9 @@ The trim procedure picked code 2 at tt, 0 at slow and 6 at fast in every bench.
 | int2_pm_cm, CMFB phase margin (deg) | >= 55 | 79.8 | 80.1 | 86.3 | met |
 | bias_startup, start-up time (us) | <= 5 | 0.047 | 0.049 | 0.029 | met |
 | sar_time, SAR conversion and decoder (ns) | <= 90 | | 20.0 | | met on the schematic; the row asks for the drawn core |
-| dc_typical, error of the averaged code (LSB) | <= 0.25 | 0.0117 | | | met (worst of three inputs, below) |
-| dc_corners, the same at every corner (LSB) | <= 0.25 | 0.0117 | 0.0059 | 0.0149 | met |
-| dc_mismatch, three mismatch samples (LSB) | <= 0.25 | 0.0090 | | | met |
+| dc_typical, error of the averaged code (LSB) | <= 0.25 | 0.0149 | | | met (worst of three inputs, below) |
+| dc_corners, the same at every corner (LSB) | <= 0.25 | 0.0149 | 0.0059 | 0.0171 | met |
+| dc_mismatch, three mismatch samples (LSB) | <= 0.25 | 0.0158 | | | met |
 | power_typical, supply and references (uW) | <= 600 | 393 | | | met |
 
 Rows of the project's own configuration:
@@ -86,37 +92,40 @@ Rows of the project's own configuration:
 |---|---|---|---|---|---|
 | int2_gain_at_swing, OTA2 gain at 40 mV a side (dB) | >= 22 | 26.4 | 23.2 | 26.9 | met |
 | sar_k_errors, SAR code errors | 0 | 0 | 0 | 0 | met |
-| sar_offset_sigma, SAR comparator offset over 20 samples (mV) | <= 5 | | 3.52 | | met |
+| sar_offset_sigma, SAR comparator offset over 20 samples (mV) | <= 5 | | 3.45 | | met |
 | int1_startup_low_supply, CM error at 1.08 V (mV) | <= 20 | 6.2 | 5.6 | 8.7 | met |
 | reset_code_errors, after a late reset release, +0.51 V | 0 | | 0 | | met |
-| reset_y1_peak, first integrator after that release (mV) | <= 300 | | 97.8 | | met |
-| overload_recovery, periods after 120% of full scale | <= 20 | 11 | | | met |
+| reset_y1_peak, first integrator after that release (mV) | <= 300 | | 66.0 | | met |
+| overload_recovery, periods from +120% back to +0.3 V | <= 20 | 6 | | | met |
+| overload_recovery_negative, periods from -120% back to -0.3 V | <= 20 | | 6 | | met |
+| overload_detect_run, equal fine bits that restart the loop | 10 | 10 | 10 | 10 | met |
+| overload_detect_restarts, restarts in a run of 14 and one of 9 | 1 | 1 | 1 | 1 | met |
 | step_gain_*, gain of the trim step bench | 0.9 to 1.1 | 0.987 | 0.987 | 0.987 | met |
 
 The same run printed OTA1 at 322 uW (tt), 201 uW (slow) and 502 uW (fast), OTA2 at 24, 14 and
 38 uW, the bias cell at 16, 10 and 25 uW, and OTA2's output common mode at 613, 605 and 625 mV.
 The noise splits into OTA1 flicker (6.8, 6.5, 7.3 uVrms) and the resistors with OTA1's thermal
-noise (6.2, 6.0, 6.4 uVrms).
+noise (6.2, 6.0, 6.4 uVrms). The first integrator was held at -3.4 mV differential at the end of
+the hold in `reset_late`. In `overload` the first integrator reached 507 mV at tt and 352 mV at
+slow before the detector restarted the loop (`doc/overload.rst`).
 
 The `dc` runs of that CI run gave these averaged codes over cycles 24 to 95, where the ideal
-code is 8 + vin / 75 mV, at the trim code that each run picked. All twelve ended without a stall,
-87 to 97 minutes after the start, with about 46 to 53 minutes of CPU each (read from `ps` shortly
-before each ended).
+code is 8 + vin / 75 mV, at the trim code that each run picked. All twelve ended without a stall.
 
 | run | code | averaged code | error (LSB) | power (uW) | supply, references (uW) |
 |---|---|---|---|---|---|
-| tt, -0.48 V | 2 | 1.6081 | 0.0081 | 393.37 | 377.36, 16.00 |
-| tt, 0 V | 2 | 8.0023 | 0.0023 | 391.01 | 376.75, 14.25 |
-| tt, +0.51 V | 2 | 14.7883 | 0.0117 | 390.76 | 376.73, 14.03 |
-| tt, 0 V, mismatch sample 1 | 2 | 7.9910 | 0.0090 | 393.23 | 377.35, 15.88 |
-| tt, 0 V, mismatch sample 2 | 2 | 8.0090 | 0.0090 | 398.12 | 383.89, 14.24 |
-| tt, 0 V, mismatch sample 3 | 2 | 7.9977 | 0.0023 | 393.09 | 378.77, 14.32 |
-| slow, -0.48 V | 0 | 1.6059 | 0.0059 | 252.67 | 237.55, 15.12 |
-| slow, 0 V | 0 | 8.0000 | 0.0000 | 250.33 | 237.02, 13.31 |
-| slow, +0.51 V | 0 | 14.7950 | 0.0050 | 250.44 | 237.19, 13.25 |
-| fast, -0.48 V | 6 | 1.6149 | 0.0149 | 604.09 | 587.25, 16.84 |
-| fast, 0 V | 6 | 7.9955 | 0.0045 | 601.91 | 586.65, 15.26 |
-| fast, +0.51 V | 6 | 14.7860 | 0.0140 | 602.21 | 586.94, 15.28 |
+| tt, -0.48 V | 2 | 1.6149 | 0.0149 | 393.19 | 377.40, 15.79 |
+| tt, 0 V | 2 | 7.9910 | 0.0090 | 390.80 | 376.79, 14.01 |
+| tt, +0.51 V | 2 | 14.7883 | 0.0117 | 391.43 | 377.25, 14.18 |
+| tt, 0 V, mismatch sample 1 | 2 | 7.9842 | 0.0158 | 394.74 | 380.54, 14.20 |
+| tt, 0 V, mismatch sample 2 | 2 | 7.9910 | 0.0090 | 395.85 | 379.87, 15.99 |
+| tt, 0 V, mismatch sample 3 | 2 | 7.9955 | 0.0045 | 380.71 | 366.26, 14.45 |
+| slow, -0.48 V | 0 | 1.6059 | 0.0059 | 252.21 | 237.41, 14.80 |
+| slow, 0 V | 0 | 8.0023 | 0.0023 | 250.58 | 237.27, 13.30 |
+| slow, +0.51 V | 0 | 14.7950 | 0.0050 | 250.54 | 237.34, 13.19 |
+| fast, -0.48 V | 6 | 1.6171 | 0.0171 | 604.84 | 587.93, 16.91 |
+| fast, 0 V | 6 | 8.0000 | 0.0000 | 602.76 | 587.40, 15.36 |
+| fast, +0.51 V | 6 | 14.7860 | 0.0140 | 602.74 | 587.43, 15.31 |
 
 ## Running it
 
@@ -125,15 +134,17 @@ Yosys with `read_slang`, Tcl 8.6, make, and `signoff`, the project's sign-off co
 a tool the project needs but does not contain. Only a run whose last line reads SIGNOFF PASS is
 signed off; SIGNOFF OPEN means every failure is on the pending list.
 
-One DC conversion of the whole converter on transistors (about 50 minutes of CPU, see
-`doc/simulation_time.rst`; `doc/failures/reference_timestep.rst` has the solver stalls and the
+One DC conversion of the whole converter on transistors, about 45 minutes of one core
+(`doc/simulation_time.rst`; `doc/failures/reference_timestep.rst` has the solver stalls and the
 settings that avoid them):
 
     make dc VIN=0.25 CORNER=tt
 
-It prints the triangular average of the output over cycles 24 to 95, its error against the input
-in coarse LSB, and the power from the supply and both references. An input outside +-0.6 V or a
-corner other than tt, slow and fast is refused with a message.
+Every four cycles it prints the cycle reached and an estimate of the time left. At the end it
+prints the triangular average of the output over cycles 24 to 95, its error against the input in
+coarse LSB, and the power from the supply and both references. A run that stalls ends with the
+cycle and time it reached and the solver's message, and exits with status 2. An input outside
++-0.6 V or a corner other than tt, slow and fast is refused with a message.
 
 The block benches at the crossed corners (slow cold transistors with fast passives and the
 reverse, outside CI, about 15 minutes on two cores; results in `doc/crossed_corners.rst`):
