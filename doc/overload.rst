@@ -27,7 +27,7 @@ n + 3                         ``hold`` falls and the loop runs again from empty 
 The register is built from the converter's own unit flip-flop (``dac_drv_clear``, 16 devices)
 with four NOR gates for the clear, an AOI gate each for the compare and the feedback, and a NAND
 for the limit, 104 transistors in all. The same counter written in ``rtl/conv_ctrl.sv`` and
-synthesised took 188, because each of the kit's flip-flops with reset has 32 devices, and every
+synthesised (commit e27c063) took 188, because each of the kit's flip-flops with reset has 32 devices, and every
 device is evaluated at every time point of every whole-converter run (``doc/simulation_time.rst``).
 The unit flip-flop loads about 170 ps before its falling edge, so ``bs_out`` and the count may
 change right after the edge. ``benches/overload_detect.sp`` drives the block with a run of
@@ -43,7 +43,8 @@ integrator's hold switch, which was widened to settle C1 within a period at slow
 
 The limit of ten sits between what normal conversion does and what recovery needs. In steady
 state the ideal loop of ``model/loop_design.tcl -runs`` never holds bs for more than 4 periods
-at any DC input from 0 to 16 LSB, and the transistor ``dc`` runs for more than 7. While the loop
+at any DC input from 0 to 16 LSB, and the transistor ``dc`` runs of the ``.ci/run`` of 6ab491d
+for more than 7 at +0.51 V. While the loop
 settles from held integrators it holds bs for up to 11 periods within 0.05 LSB of negative full
 scale, so an input that close to full scale may take one restart after reset before it settles. A
 longer limit lets the integrators wind up further before the restart and lengthens the recovery.

@@ -27,9 +27,9 @@ Fix
 ---
 
 A detector beside the conversion control counts the periods in which bs has not changed
-(``spice/overload.spice``). After ten equal bits it drops ``resume`` for one period, the start-up
-flip-flops hold both integrators through their hold switches from the next falling edge, and the
-hold releases one period after ``resume`` returns, as after a reset. During the hold the direct path
+(``spice/overload.spice``). After ten equal bits it drops ``resume`` for one period, and the
+start-up flip-flops hold both integrators through their hold switches for one period from the
+second falling edge after that, as after a reset. During the hold the direct path
 makes bs toggle, so the count clears by itself. A bs that does not toggle at all restarts the loop
 every 15 periods, and a loop that is back in range converts from empty integrators. The ideal loop of
 ``model/loop_design.tcl -runs`` never holds bs for more than 4 periods once settled and for 11
