@@ -29,8 +29,9 @@ with four NOR gates for the clear, an AOI gate each for the compare and the feed
 for the limit, 104 transistors in all. The same counter written in ``rtl/conv_ctrl.sv`` and
 synthesised (commit e27c063) took 188, because each of the kit's flip-flops with reset has 32 devices, and every
 device is evaluated at every time point of every whole-converter run (``doc/simulation_time.rst``).
-The unit flip-flop loads about 170 ps before its falling edge, so ``bs_out`` and the count may
-change right after the edge. ``benches/overload_detect.sp`` drives the block with a run of
+The unit flip-flop takes its data 110 to 190 ps before its falling edge at slow and fast (its
+own deck, ``doc/second_integrator_and_dac.rst``), so ``bs_out`` and the count may change right
+after the edge. ``benches/overload_detect.sp`` drives the block with a run of
 fourteen and a run of nine equal bits at every corner: it must restart once, after the tenth bit
 of the first run (rows ``overload_detect_run`` and ``overload_detect_restarts``).
 

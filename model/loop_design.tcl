@@ -1,6 +1,8 @@
 # Loop coefficients of the fine modulator for a half-period DAC delay, and an ideal
 # behavioural check of the zoom loop (DC error, state swings, in-band noise)
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts measure.tcl]
+
 namespace eval loop {
     variable period 195.3125e-9
 }
@@ -135,15 +137,6 @@ proc loop::fine_bits {inputs outputs} {
     return $bits
 }
 
-# Longest run of equal bits
-proc loop::longest_run {bits} {
-    set longest 0
-    foreach run [regexp -all -inline {0+|1+} [join $bits ""]] {
-        set longest [expr {max($longest, [string length $run])}]
-    }
-    return $longest
-}
-
 if {[info script] eq $::argv0} {
     set coefficients [loop::coefficients 0.0 0.0]
     puts [format "coefficients c0 %.3f c1 %.3f c2 %.3f" {*}$coefficients]
@@ -175,8 +168,8 @@ if {[info script] eq $::argv0} {
             set inputs [lrepeat 400 $x]
             lassign [loop::run $inputs $coefficients 1.0 0.0] outputs
             set bits [loop::fine_bits $inputs $outputs]
-            set settling [loop::longest_run [lrange $bits 0 39]]
-            set steady [loop::longest_run [lrange $bits 40 end]]
+            set settling [measure::longest_run [lrange $bits 0 39]]
+            set steady [measure::longest_run [lrange $bits 40 end]]
             if {$settling > [dict get $worst settling]} {
                 dict set worst settling $settling
                 dict set worst at $x
@@ -194,21 +187,13 @@ if {[info script] eq $::argv0} {
     # scale, for the recovery criterion of the overload bench
     if {"-windows" in $::argv} {
         foreach window {8 12 16} {
-            set weights {}
-            for {set i 0} {$i < $window} {incr i} {
-                lappend weights [expr {min($i + 1, $window - $i)}]
-            }
-            set total [tcl::mathop::+ {*}$weights]
             set worst 0.0
             for {set step 0} {$step <= 160} {incr step} {
                 set x [expr {0.1 * $step}]
                 lassign [loop::run [lrepeat 300 $x] $coefficients 1.0 0.0] outputs
                 for {set start 60} {$start + $window <= 300} {incr start} {
-                    set sum 0.0
-                    foreach y [lrange $outputs $start [expr {$start + $window - 1}]] weight $weights {
-                        set sum [expr {$sum + $weight * $y}]
-                    }
-                    set worst [expr {max($worst, abs($sum / $total - $x))}]
+                    set average [measure::triangular_average [lrange $outputs $start [expr {$start + $window - 1}]]]
+                    set worst [expr {max($worst, abs($average - $x))}]
                 }
             }
             puts [format "triangular average over %d periods, 0 to 16 LSB: worst error %.3f LSB" $window $worst]

@@ -8,8 +8,8 @@ xequal equal_n bs bs_out bsb bs_outb vdd vss sg13g2_a22oi_1
 
 * Count of equal bits, a 4-bit XNOR shift register from 0000, cleared by the first change
 * The unit flip-flop is used for its 16 devices against the 32 of the kit's flip-flop with reset,
-* since every device costs time in every whole-converter run. It loads 170 ps before the edge, so
-* bs_out and the count may change right after it.
+* since every device costs time in every whole-converter run. It loads 110 to 190 ps before the
+* edge at slow and fast, so bs_out and the count may change right after it.
 xfeedback feedback_n count3 count2 count3b count2b vdd vss sg13g2_a22oi_1
 xnext0 next0 equal_n feedback_n vdd vss sg13g2_nor2_1
 xnext1 next1 equal_n count0b vdd vss sg13g2_nor2_1

@@ -45,8 +45,3 @@ harness::equal bits_mid_scale {loop::fine_bits {12.3 12.3} {11 14}} {0 1}
 harness::equal bits_clipped_top {loop::fine_bits {17.2 17.2} {14 17}} {0 1}
 harness::equal bits_clipped_bottom {loop::fine_bits {-0.5 -0.5} {2 -1}} {1 0}
 
-# Longest run of equal bits, at the start, the end and in the middle
-harness::equal run_of_ones_first {loop::longest_run {1 1 1 0 1 0}} 3
-harness::equal run_of_zeros_last {loop::longest_run {1 0 1 0 0 0 0}} 4
-harness::equal run_middle_zeros {loop::longest_run {1 0 0 1 1 0 0 0 1}} 3
-harness::equal run_none {loop::longest_run {}} 0
