@@ -372,8 +372,10 @@ ugf_err_pct                 trim                 1.11      4.27      1.12      8
 ugf_spread_pct (code 3)     trim                 -4.83     -21.07    +16.35    reported
 ==========================  ===================  ========  ========  ========  =========
 
-``int2_rc`` kept its devices, so ``int2_loop`` was not run again. The whole-converter benches were
-not run on the new switch.
+``int2_rc`` kept its devices, so ``int2_loop`` was not run again. The whole-converter benches ran
+on the new switch in the ``.ci/run`` of commit 58ad0a1 (schematic): ``reset_late`` at slow held
+the first integrator at -3.4 mV differential at the end of the hold, and every ``dc`` row was met
+(README).
 
 Open points
 -----------

@@ -291,7 +291,10 @@ the ten ``rst`` gates of the clearing cells. No inverter could go, because every
 least one clearing cell. Counted from the top cell down on this netlist, the converter goes from
 1,226 to 1,182 MOS (``dac`` from 398 to 362), 352 of them in the 22 flip-flops in place of 396.
 
-No transient of the whole converter was run with the new cells. The scratch deck of the cell alone
+No transient of the whole converter was run with the new cells while they were designed. They
+ran later in the 6.5-period pilot 38 of ``doc/simulation_time.rst`` and in the ``.ci/run`` of
+commit 58ad0a1, where every ``dc``, ``reset_late`` and ``overload`` row was met (schematic,
+README). The scratch deck of the cell alone
 was run on both cells, and the same deck on the 18-transistor cell for comparison. For the window,
 both directions of ``d`` were run on both cells, on the same 5 ps grid. Figures are from the
 schematic:
