@@ -339,8 +339,8 @@ its reset level, as before. Stack nodes that drive no gate may sit between two d
 off, as ``first_tail``, ``second_top`` and ``second_tail`` already did. In ``dac_drv_set`` that now
 includes ``state_top`` while ``clk`` is high (1.04 V at slow), since M12 is gone. With 18 cells at
 slow and the clock running, every ``q`` sample of the reset sequence above had the same level as
-with the 18-transistor cell. The deck was not run at tt, and ``sar`` and the whole-converter
-benches were not run.
+with the 18-transistor cell. The deck was not run at tt. ``sar`` and the whole-converter benches
+ran on these cells later, in the ``.ci/run`` of commit 58ad0a1 (README).
 
 On the schematic, ``dac_levels`` at tt, slow and fast gave the same levels (within 0.0004 mV at
 tt and equal at slow and fast), 0.29, 0.47 and 0.20 ns from clock to output against 0.29, 0.48
