@@ -402,7 +402,9 @@ below and the longer ``overload`` bench at tt and slow (``doc/overload.rst``), t
 from ``ps`` 79 minutes after the start, each had 43 to 44 minutes of CPU, and they ended a few
 minutes later. The two ``overload`` runs, 58.5 periods each, had about 23 minutes of CPU after
 49 minutes and ended before 59. That is inside the 100 minutes that CI may take, and still nearly
-twice the 45 minutes of the plan.
+twice the 45 minutes of the plan. A second ``.ci/run`` on a clean clone of commit bd6a7d9, which
+changed notes and the loop design script only, took 88 minutes (5,287 s) and printed the same
+figures for every row.
 
 SAR block benches
 -----------------
