@@ -1,0 +1,282 @@
+# SAR comparator, top-plate samplers and ready delay (cell sar_comp)
+
+# Each row is drawn with its gates contacted on top. Gate stubs (Metal2) rise into the
+# row's own half-channel above it, source and drain stubs fall into the half-channel below.
+# Every half-channel holds one Metal3 track per net, or a P/N pair on one track when the two
+# do not overlap, and nets that visit several half-channels are joined by a Metal4 spine at
+# the x given in sar_comp_spines. The top-plate pins come down on Metal4 at x = -3 and +3.
+
+# rows from the top: kind, then {instance w l nf x gate {columns left to right}}
+set sar_comp_rows {
+    {p {
+        {m6  2.0  0.13 2 -4.5  clkd {inp topp inp}}
+        {m1  1.0  0.13 2 -1.3  clk  {vdd clkb vdd}}
+        {m3  1.0  0.13 2  1.3  clkb {vdd clkd vdd}}
+        {m8  2.0  0.13 2  4.5  clkd {inn topn inn}}
+    }}
+    {n {
+        {m5  1.0  0.13 2 -4.5  clkb {inp topp inp}}
+        {m2  0.5  0.13 2 -1.3  clk  {vss clkb vss}}
+        {m4  0.5  0.13 2  1.3  clkb {vss clkd vss}}
+        {m7  1.0  0.13 2  4.5  clkb {inn topn inn}}
+    }}
+    {n {
+        {m34d0 0.75 0.8 2 -8.25 vss  {vss vss vss}}
+        {m34a  0.75 0.8 2 -4.95 topp {tail dp tail}}
+        {m35a  0.75 0.8 2 -1.65 topn {tail dn tail}}
+        {m34b  0.75 0.8 2  1.65 topp {tail dp tail}}
+        {m35b  0.75 0.8 2  4.95 topn {tail dn tail}}
+        {m35d0 0.75 0.8 2  8.25 vss  {vss vss vss}}
+    }}
+    {n {
+        {m34d1 0.75 0.8 2 -8.25 vss  {vss vss vss}}
+        {m35c  0.75 0.8 2 -4.95 topn {tail dn tail}}
+        {m34c  0.75 0.8 2 -1.65 topp {tail dp tail}}
+        {m35d  0.75 0.8 2  1.65 topn {tail dn tail}}
+        {m34d  0.75 0.8 2  4.95 topp {tail dp tail}}
+        {m35d1 0.75 0.8 2  8.25 vss  {vss vss vss}}
+    }}
+    {n {
+        {m45 0.5  0.13 1 -5.6  xp   {outp vss}}
+        {m36 1.0  0.26 2 -2.6  xn   {dp xp dp}}
+        {m33 1.5  0.13 2  0.0  cclk {vss tail vss}}
+        {m37 1.0  0.26 2  2.6  xp   {dn xn dn}}
+        {m47 0.5  0.13 1  5.6  xn   {vss outn}}
+    }}
+    {p {
+        {m44 1.0  0.13 1 -7.4  xp   {outp vdd}}
+        {m42 0.5  0.13 1 -5.8  cclk {dp vdd}}
+        {m40 0.5  0.13 1 -4.2  cclk {xp vdd}}
+        {m38 1.0  0.26 2 -2.0  xn   {vdd xp vdd}}
+        {m39 1.0  0.26 2  2.0  xp   {vdd xn vdd}}
+        {m41 0.5  0.13 1  4.2  cclk {vdd xn}}
+        {m43 0.5  0.13 1  5.8  cclk {vdd dn}}
+        {m46 1.0  0.13 1  7.4  xn   {vdd outn}}
+    }}
+    {p {
+        {m48 1.0  0.13 2 -4.6  outp  {vdd nor1 vdd}}
+        {m49 1.0  0.13 2 -2.2  outn  {rdyb nor1 rdyb}}
+        {m52 0.6  0.13 1 -0.6  rdyb  {rdyd1 vdd}}
+        {m54 0.6  0.13 1  1.2  rdyd1 {rdyd2 vdd}}
+        {m58 0.6  0.13 1  2.6  rdyd2 {rdyd3 vdd}}
+        {m60 1.0  0.13 1  4.0  rdyd3 {rdyd4 vdd}}
+        {m56 1.0  0.13 2  5.7  rdyd4 {vdd rdy vdd}}
+    }}
+    {n {
+        {m53 0.3  16   1 -12.0 rdyb  {vss rdyd1}}
+        {m50 0.5  0.13 1 -2.2  outp  {rdyb vss}}
+        {m51 0.5  0.13 1 -0.8  outn  {vss rdyb}}
+        {m55 0.3  0.13 1  1.2  rdyd1 {rdyd2 vss}}
+        {m59 0.3  0.13 1  2.6  rdyd2 {rdyd3 vss}}
+        {m61 0.5  0.13 1  4.0  rdyd3 {rdyd4 vss}}
+        {m57 0.5  0.13 2  5.7  rdyd4 {vss rdy vss}}
+    }}
+}
+
+# spine x of every net that leaves its half-channel
+set sar_comp_spines {
+    topp -3.0  topn 3.0  inp -6.4  inn 6.4
+    clk -0.6  clkb 0.0  clkd 0.6
+    tail 0.0  dp -6.6  dn 6.6  xp -1.0  xn 1.0  cclk 10.0
+    outp -9.0  outn 9.0
+    rdyb -1.4  rdyd1 0.2  rdyd2 1.9  rdyd3 3.3  rdyd4 4.8  rdy 6.6
+}
+
+proc sar_comp_snap {v} {
+    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
+}
+
+proc sar_comp_paint {layer x1 y1 x2 y2} {
+    set a [sar_comp_snap [expr {min($x1, $x2)}]]
+    set b [sar_comp_snap [expr {min($y1, $y2)}]]
+    set c [sar_comp_snap [expr {max($x1, $x2)}]]
+    set d [sar_comp_snap [expr {max($y1, $y2)}]]
+    box ${a}um ${b}um ${c}um ${d}um
+    paint $layer
+}
+
+# Metal1 tie strip under a row, stacked up to the supply spines at x = +-xs
+proc sar_comp_tap {kind y xs} {
+    set half 22.6
+    sar_comp_paint ${kind}tap -$half [expr {$y - 0.2}] $half [expr {$y + 0.2}]
+    sar_comp_paint ${kind}tapc [expr {0.1 - $half}] [expr {$y - 0.08}] [expr {$half - 0.1}] [expr {$y + 0.08}]
+    sar_comp_paint metal1 [expr {-$xs - 0.35}] [expr {$y - 0.15}] [expr {$xs + 0.35}] [expr {$y + 0.15}]
+    foreach x [list -$xs $xs] {
+        sar_comp_paint metal2 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
+        sar_comp_paint metal3 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
+        foreach via {via1 via2 via3} {
+            sar_comp_paint $via [expr {$x - 0.2}] [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$y + 0.1}]
+        }
+    }
+}
+
+proc draw_sar_comp {} {
+    global sar_comp_rows sar_comp_spines sar_comp_ports
+
+    load sar_comp
+    box 0 0 0 0
+    set pitch 0.7
+    set supply {vss 24.0 vdd 27.0}
+    array set spine_x $sar_comp_spines
+    array set partner {topp topn topn topp inp inn inn inp dp dn dn dp xp xn xn xp outp outn outn outp}
+
+    # pins on interface B
+    foreach {net x w} {vss -24 1.2 vss 24 1.2 vdd -27 1.2 vdd 27 1.2 topp -3 0.6 topn 3 0.6} {
+        sar_comp_paint metal3 [expr {$x - $w / 2}] -1.6 [expr {$x + $w / 2}] 0
+        set cut [expr {$w / 2 - 0.15}]
+        sar_comp_paint via3 [expr {$x - $cut}] -1.45 [expr {$x + $cut}] -1.2
+        box [sar_comp_snap [expr {$x - 0.2}]]um -0.4um [sar_comp_snap [expr {$x + 0.2}]]um 0um
+        label $net c metal3
+    }
+
+    # place rows and collect stubs as {net x y_device}
+    set y -2.4
+    set channels {}
+    set row_index 0
+    foreach row $sar_comp_rows {
+        lassign $row kind devices
+        set gate_stubs {}
+        set drain_stubs {}
+        set wmax 0
+        foreach dev $devices {
+            set wmax [expr {max($wmax, [lindex $dev 1])}]
+        }
+        # gate half-channel goes above the row, its height known once counted
+        set gate_nets {}
+        foreach dev $devices {
+            lappend gate_nets [lindex $dev 5]
+        }
+        set gate_count [llength [lsort -unique $gate_nets]]
+        set gate_top $y
+        set top [expr {$y - $pitch * ($gate_count - 1) - 1.2}]
+
+        foreach dev $devices {
+            lassign $dev name w l nf x gate columns
+            set type [expr {$kind eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+            box 0 0 0 0
+            magic::gencell sg13g2::$type $name w $w l $l nf $nf topc 1 botc 0 viagate 0
+            select cell $name
+            lassign [box values] x1 y1 x2 y2
+            move to [sar_comp_snap [expr {$x - ($x2 - $x1) / 2}]]um \
+                [sar_comp_snap [expr {$top + 0.37 - ($y2 - $y1)}]]um
+            select clear
+            set p [expr {$l + 0.38}]
+
+            # The kit's gate vias sit too close to the drain vias at l = 0.13, so the gate
+            # pads are joined on Metal1 and taken up to one via clear of the row.
+            set reach [expr {($nf - 1) * $p / 2 + 0.13}]
+            sar_comp_paint metal1 [expr {$x - $reach}] [expr {$top + 0.14}] [expr {$x + $reach}] [expr {$top + 0.75}]
+            sar_comp_paint via1 [expr {$x - 0.1}] [expr {$top + 0.5}] [expr {$x + 0.1}] [expr {$top + 0.7}]
+            lappend gate_stubs [list $gate $x [expr {$top + 0.45}]]
+
+            # drain and source columns, Metal1 lengthened for the area rule on narrow devices
+            for {set k 0} {$k <= $nf} {incr k} {
+                set column [expr {$x + ($k - $nf / 2.0) * $p}]
+                sar_comp_paint metal1 [expr {$column - 0.13}] [expr {$top - $w - 0.25}] [expr {$column + 0.13}] [expr {$top - $w + 0.1}]
+                lappend drain_stubs [list [lindex $columns $k] $column [expr {$top - $w / 2}]]
+            }
+        }
+
+        # tie strip and well
+        set tap_y [expr {$top - $wmax - 0.8}]
+        if {$kind eq "p"} {
+            sar_comp_tap n $tap_y 27.0
+            sar_comp_paint nwell -23.0 [expr {$tap_y - 0.6}] 23.0 [expr {$top + 0.45}]
+        } else {
+            sar_comp_tap p $tap_y 24.0
+        }
+        lappend channels [list $gate_top -1 $gate_stubs]
+        lappend channels [list [expr {$tap_y - 0.8}] 1 $drain_stubs]
+        set y [expr {$tap_y - 0.8}]
+        set y [expr {$y - $pitch * ([llength [lsort -unique [lmap s $drain_stubs {lindex $s 0}]]] - 1) - 0.9}]
+        incr row_index
+    }
+    set bottom [expr {$y - 0.5}]
+
+    # tracks, stubs and vias
+    array set track_ys {}
+    foreach channel $channels {
+        lassign $channel y0 dir stubs
+        set nets {}
+        foreach s $stubs {
+            set net [lindex $s 0]
+            if {$net ni $nets} { lappend nets $net }
+        }
+        set nets [lsort -command {apply {{a b} {
+            expr {([string match vd* $b] || [string match vs* $b]) - ([string match vd* $a] || [string match vs* $a])}
+        }}} $nets]
+        array unset span
+        foreach net $nets {
+            if {[dict exists $supply $net]} {
+                set xs [dict get $supply $net]
+                set span($net) [list [expr {-$xs - 0.5}] [expr {$xs + 0.5}]]
+                continue
+            }
+            set xs {}
+            foreach s $stubs {
+                if {[lindex $s 0] eq $net} { lappend xs [lindex $s 1] }
+            }
+            if {[info exists spine_x($net)]} { lappend xs $spine_x($net) }
+            set span($net) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]]
+        }
+        set track 0
+        array unset where
+        foreach net $nets {
+            if {[info exists where($net)]} continue
+            set where($net) $track
+            if {[info exists partner($net)] && [info exists span($partner($net))]} {
+                set other $partner($net)
+                lassign $span($net) a b
+                lassign $span($other) c d
+                if {$b + 0.3 < $c || $d + 0.3 < $a} { set where($other) $track }
+            }
+            incr track
+        }
+        foreach net $nets {
+            set yt [expr {$dir < 0 ? $y0 - $pitch * ($track - 1 - $where($net)) : $y0 - $pitch * $where($net)}]
+            lassign $span($net) a b
+            sar_comp_paint metal3 $a [expr {$yt - 0.22}] $b [expr {$yt + 0.22}]
+            lappend track_ys($net) [list $yt $a $b]
+        }
+        foreach s $stubs {
+            lassign $s net x yd
+            set yt [expr {$dir < 0 ? $y0 - $pitch * ($track - 1 - $where($net)) : $y0 - $pitch * $where($net)}]
+            set end [expr {$dir < 0 ? $yt + 0.15 : $yt - 0.15}]
+            sar_comp_paint metal2 [expr {$x - 0.1}] $yd [expr {$x + 0.1}] $end
+            sar_comp_paint via2 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+        }
+    }
+
+    # spines
+    foreach {net xs} $supply {
+        foreach x [list -$xs $xs] {
+            sar_comp_paint metal4 [expr {$x - 0.5}] -1.05 [expr {$x + 0.5}] $bottom
+            foreach entry $track_ys($net) {
+                set yt [lindex $entry 0]
+                sar_comp_paint via3 [expr {$x - 0.3}] [expr {$yt - 0.1}] [expr {$x + 0.3}] [expr {$yt + 0.1}]
+            }
+        }
+    }
+    foreach {net x} $sar_comp_spines {
+        set ys [lmap entry $track_ys($net) {lindex $entry 0}]
+        set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+        if {$net in {topp topn}} { set hi -1.05 }
+        set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
+        sar_comp_paint metal4 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
+        foreach yt $ys {
+            sar_comp_paint via3 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+        }
+    }
+
+    # remaining ports, labelled on their first track at the spine
+    set sar_comp_ports {}
+    foreach net {inp inn clk cclk outp outn rdy} {
+        set yt [lindex [lindex $track_ys($net) 0] 0]
+        set x $spine_x($net)
+        box [sar_comp_snap [expr {$x - 0.2}]]um [sar_comp_snap [expr {$yt - 0.2}]]um \
+            [sar_comp_snap [expr {$x + 0.2}]]um [sar_comp_snap [expr {$yt + 0.2}]]um
+        label $net c metal3
+        lappend sar_comp_ports [list $net metal3 [sar_comp_snap $x] [sar_comp_snap $yt]]
+    }
+    select top cell
+}
