@@ -73,11 +73,11 @@ set sar_comp_rows {
     }}
 }
 
-# spine x of every net that leaves its half-channel
+# spine x of every net that leaves its half-channel (cclk gets one each side)
 set sar_comp_spines {
     topp -3.0  topn 3.0  inp -6.4  inn 6.4
     clk -0.6  clkb 0.0  clkd 0.6
-    tail 0.0  dp -6.6  dn 6.6  xp -1.0  xn 1.0  cclk 10.0
+    tail 0.0  dp -6.6  dn 6.6  xp -1.0  xn 1.0  cclk {-10.0 10.0}
     outp -9.0  outn 9.0
     rdyb -1.4  rdyd1 0.2  rdyd2 1.9  rdyd3 3.3  rdyd4 4.8  rdy 6.6
 }
@@ -132,7 +132,6 @@ proc draw_sar_comp {} {
     # place rows and collect stubs as {net x y_device}
     set y -2.4
     set channels {}
-    set row_index 0
     foreach row $sar_comp_rows {
         lassign $row kind devices
         set gate_stubs {}
@@ -189,7 +188,6 @@ proc draw_sar_comp {} {
         lappend channels [list [expr {$tap_y - 0.8}] 1 $drain_stubs]
         set y [expr {$tap_y - 0.8}]
         set y [expr {$y - $pitch * ([llength [lsort -unique [lmap s $drain_stubs {lindex $s 0}]]] - 1) - 0.9}]
-        incr row_index
     }
     set bottom [expr {$y - 0.5}]
 
@@ -202,6 +200,7 @@ proc draw_sar_comp {} {
             set net [lindex $s 0]
             if {$net ni $nets} { lappend nets $net }
         }
+        # supplies first, the rest in the order met from the left
         set nets [lsort -command {apply {{a b} {
             expr {([string match vd* $b] || [string match vs* $b]) - ([string match vd* $a] || [string match vs* $a])}
         }}} $nets]
@@ -216,7 +215,7 @@ proc draw_sar_comp {} {
             foreach s $stubs {
                 if {[lindex $s 0] eq $net} { lappend xs [lindex $s 1] }
             }
-            if {[info exists spine_x($net)]} { lappend xs $spine_x($net) }
+            if {[info exists spine_x($net)]} { lappend xs {*}$spine_x($net) }
             set span($net) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]]
         }
         set track 0
@@ -257,14 +256,16 @@ proc draw_sar_comp {} {
             }
         }
     }
-    foreach {net x} $sar_comp_spines {
+    foreach {net xs} $sar_comp_spines {
         set ys [lmap entry $track_ys($net) {lindex $entry 0}]
         set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
         if {$net in {topp topn}} { set hi -1.05 }
         set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
-        sar_comp_paint metal4 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
-        foreach yt $ys {
-            sar_comp_paint via3 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+        foreach x $xs {
+            sar_comp_paint metal4 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
+            foreach yt $ys {
+                sar_comp_paint via3 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+            }
         }
     }
 
@@ -272,7 +273,7 @@ proc draw_sar_comp {} {
     set sar_comp_ports {}
     foreach net {inp inn clk cclk outp outn rdy} {
         set yt [lindex [lindex $track_ys($net) 0] 0]
-        set x $spine_x($net)
+        set x [lindex $spine_x($net) 0]
         box [sar_comp_snap [expr {$x - 0.2}]]um [sar_comp_snap [expr {$yt - 0.2}]]um \
             [sar_comp_snap [expr {$x + 0.2}]]um [sar_comp_snap [expr {$yt + 0.2}]]um
         label $net c metal3
