@@ -4,7 +4,7 @@ SAR capacitor array layout
 ``sar_array`` holds the 32 cap_cmim units of the SAR DAC (XC1 to XC32, 6 um by 6 um, about 58.6 fF
 each) and a ring of 28 dummy units, on a grid of 10 columns by 6 rows. ``layout/sar_array.tcl``
 draws it with ``draw_sar_array``. Every unit, dummies included, is a use of one cell from the kit's
-generator. The cell is 106 um wide and 73 um high, from x = -53 to +53 and y = 0 to 73.
+generator. The cell is 138 um wide and 77 um high, from x = -69 to +69 and y = 0 to 77.
 
 Pattern
 -------
@@ -33,25 +33,36 @@ image plus 16 (XC1 and XC17 are a pair).
 Routing
 -------
 
-Each column has its own TopMetal1 strap, in the column gap on the side away from the axis, and a
-1.64 um stub from every unit's top plate reaches it. The straps run down between the bottom dummies
-to two Metal5 buses below the array. On the left the p bus is the lower one and the n bus the
-upper one, on the right the other way round, and the two cross once at x = 0 (p on TopMetal1 over
-n on Metal5). The lower bus of each half drops to the Metal3 pin (topp at x = -3, topn at +3).
-This crossing is the only place where the two sides are not exact mirror images. The column pitch
-of 10.6 um is set by the straps, which need 1.64 um of space to the TopMetal1 of the units on both
-sides.
+Each column has a TopMetal1 strap, 1.64 um wide, straight down its middle. Over a unit the strap
+lies on the unit's own top plate and adds nothing, so the only wiring inside the array is the strap
+across each row gap. Below row 1 the strap takes a TopVia2 and continues on TopMetal2 over the
+bottom dummy to the buses below the array.
 
-A vss Metal5 strip lies under every strap, 0.6 um from the bottom plates, so that a strap sees
-vss below it rather than the bottom-plate tracks. The strips join the Metal5 of the dummy ring,
-which ties every dummy bottom plate, and every dummy top plate is tied to it through a TopVia1 on a
-short stub outside the MIM. Both vss pins drop onto this ring.
+The buses are mirror images in the two halves. On the left the p bus is the low one (TopMetal2 at
+y = 3) and the n bus the high one (Metal5 at y = 10), on the right the other way round. The columns
+of the side whose pin is in that half run down to the low bus and pass over the other side's high
+bus at right angles, TopMetal2 over Metal5. The other two columns stop on the high bus through a
+TopVia1 and TopVia2 stack. The two sides cross once, near x = 0: p leaves its high bus and comes down
+the axis on Metal5 to its pin stack at x = -3, and n leaves its high bus at x = -1.3 and runs to the
+right on TopMetal2 at y = 7, over that Metal5. topp drops to its pin from y = 3 and topn from y = 7.
+This crossing is the only place where the two sides are not exact mirror images.
 
-Each bottom plate has a Metal5 tab down to a Metal4 track below its row, one track for each net
-present in that row (up to eight). The via4 on the tab is at least 0.81 um from every MIM, because
-a via4 must not land under a MIM bottom plate. A Metal3 line from each pin runs straight up through
-the tracks and takes a via3 on its own. This keeps all bottom-plate wiring below Metal5, away from
-the top plates, and is what sets the row pitch of 11.2 um.
+The 13.8 um column pitch keeps the top plates of neighbouring columns, which are of opposite sides,
+8.2 um apart, so their side coupling drops out. At the 10.6 um pitch tried first, plate-to-plate
+coupling alone gave about 4.8 fF between topp and topn.
+
+The Metal5 of the dummy ring ties every dummy bottom plate, and every dummy top plate is tied to it
+through a TopVia1 on a short stub outside the MIM. The stubs of the bottom row point sideways, out of
+the way of the TopMetal2 drops. Both vss pins drop onto this ring.
+
+Each bottom plate continues on Metal5 down over the row gap below its unit, to 0.25 um from the
+bottom plate of the next row (M5.e), and takes a via4 to its net's Metal4 track there. There is one
+track for each net present in that row (up to eight), and a Metal3 line from each pin runs straight
+up through the tracks and takes a via3 on its own. Every via4 is at least 0.81 um from every MIM,
+because a via4 must not land under a MIM bottom plate. The Metal5 extension lies under the strap of
+its own column, so the strap sees a bottom plate of its own side rather than the tracks of other
+bits, and every unit gets about the same extra coupling from it. The eight tracks set the row pitch
+of 11.2 um.
 
 Pins
 ----
@@ -76,8 +87,8 @@ Checks and parasitics
 
 ``signoff run build/scratch/sar_array.toml --only drc,lvs`` on the array alone gave zero DRC errors in
 the kit's KLayout deck and an LVS match (32 devices, 13 ports). Magic's own full DRC style reports
-only MIM.e, on the 0.2 um band between the Vmim and the MIM edge where each stub leaves its own top
-plate. That TopMetal1 belongs to the same capacitor, and the kit's deck accepts it.
+only MIM.e, on the 0.2 um band between the Vmim and the MIM edge where a strap or stub leaves its own
+top plate. That TopMetal1 belongs to the same capacitor, and the kit's deck accepts it.
 
 The figures below are from ``signoff extract build/scratch/sar_array.toml sar_array``, a Magic
 extraction of the array alone (no drivers or comparator beside it, substrate left untied), in fF.
@@ -86,30 +97,52 @@ They are the wiring capacitances of each top plate, with the cap_cmim devices th
 ==================================== ======= =======
 to                                   topp    topn
 ==================================== ======= =======
-vss (dummies, strips, ring)          32.6    32.5
-the other top plate                  15.8    15.8
-substrate                            13.5    13.2
-own bit 3                            4.98    4.97
-own bit 2                            2.72    2.73
-own bit 1                            1.51    1.51
-own bit 0                            0.76    0.76
-own reference unit                   0.73    0.74
-other side's bit 3                   1.09    1.11
-other side's bit 2                   0.53    0.53
-other side's bit 1                   0.20    0.20
-other side's bit 0                   0.08    0.07
-other side's reference unit          0.29    0.29
-total                                74.8    74.5
+vss (dummies, ring)                  8.45    8.66
+the other top plate                  1.17    1.17
+substrate                            20.42   20.67
+own bit 3                            11.00   10.99
+own bit 2                            5.69    5.69
+own bit 1                            2.92    2.92
+own bit 0                            1.55    1.56
+own reference unit                   1.46    1.46
+other side's bit 3                   0.23    0.23
+other side's bit 2                   0.13    0.13
+other side's bit 1                   0.06    0.06
+other side's bit 0                   0.06    0.07
+other side's reference unit          0.10    0.09
+total other than own units           30.63   31.09
+total                                53.24   53.72
 ==================================== ======= =======
 
-The capacitance to a side's own bits scales with the number of units (0.62 fF a unit on bit 3,
-0.76 fF on bit 0), so it is mostly the fringe of the units themselves and changes the bit weights
-by less than 0.3%. The two top plates differ by 0.3 fF in total, most of it at the crossing.
+The coupling to a side's own bits comes to 1.38 fF a unit on bit 3 and 1.55 fF on bit 0, most of it
+the strap over the bottom-plate extension and the fringe of the units themselves. It raises every
+unit by about 2.5% and shifts the bit weights against each other by less than 0.3% of a unit. The
+two top plates differ by 0.46 fF in total, which is 0.9% of their wiring and 0.05% of their whole
+capacitance. The difference comes from the crossing, the only part that is not mirrored.
 
-The total of about 75 fF on each top plate is well above the 11 fF that the schematic assumes
-(XC40 and XC41 in ``xschem/sar_core.sch``), and together with the 15.8 fF between the two plates
-it lowers the DAC step by roughly 8% against the sampled input. This has not been simulated. A
-variant without the vss strips under the straps, extracted the same way, gave 64.2 fF on topp, but
-its coupling to the other side's bottom plates roughly doubled (2.03 fF to bn3), so the strips were
-kept. Most of the coupling between topp and topn comes from the straps that run past the units of
-the other side.
+Most of what is left is fringe to the substrate, from the TopMetal2 drops and buses below the array
+(about 0.06 fF per um of wire in Magic's rules) and from the plates' own edges, and coupling of the
+outer units to the dummy ring. The 1.17 fF between the two top plates comes from the bus region
+below the array, where the two sides cross. Against the 11 fF that the schematic assumes (XC40 and XC41 in
+``xschem/sar_core.sch``) each top plate carries about 31 fF. This has not been simulated.
+
+Variants tried, each extracted the same way, in fF for topp (topn within 0.5 fF). The first row is
+the previous layout, with the straps in the column gaps over vss Metal5 strips.
+
+============================================== ====== ========= ======= ===== ========== ==========
+layout                                         pitch  other     topp to to    to other   to
+                                               (um)   than own  topn    vss   side bits  substrate
+============================================== ====== ========= ======= ===== ========== ==========
+straps in the column gaps over vss strips      10.6   64.1      15.8    32.6  2.19       13.5
+straps over own units, no strips               10.6   33.1      5.97    8.46  1.80       16.8
+as above, bottom plates widened 1.59 um        10.6   32.6      5.97    8.67  2.79       15.2
+straps over own units                          14.6   34.0      1.17    8.73  1.16       22.9
+as above, straps 5.6 um wide                   14.6   36.1      1.17    9.86  1.89       23.2
+bottom plates extended under the straps        10.6   29.9      5.97    8.33  1.11       14.5
+bottom plates extended under the straps        14.6   31.1      1.17    8.62  0.51       20.8
+bottom plates extended under the straps        13.8   30.6      1.17    8.45  0.58       20.4
+============================================== ====== ========= ======= ===== ========== ==========
+
+The last row is the drawn layout. At 10.6 um it has 0.7 fF less wiring other than its own units, but
+the 6 fF between the two top plates counts about twice in the differential attenuation, so the wider
+pitch was kept.

@@ -32,28 +32,52 @@ proc sar_array_via {layer x y size} {
     sar_array_rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# TopVia1 at (x, y) with its TopMetal1 pad
+proc sar_array_tv1 {x y} {
+    sar_array_via m6 $x $y 1.64
+    sar_array_via via5 $x $y 0.62
+}
+
+# TopVia2 at (x, y) with its TopMetal1 and TopMetal2 pads
+proc sar_array_tv2 {x y} {
+    sar_array_via m7 $x $y 2.0
+    sar_array_via via6 $x $y 1.9
+}
+
+# Metal5 to TopMetal2 at (x, y): the TopVia1 at (x, y) and the TopVia2
+# 1.6 um away along (dx, dy), on one TopMetal1 pad
+proc sar_array_stack {x y dx dy} {
+    set x2 [expr {$x + 1.6 * $dx}]
+    set y2 [expr {$y + 1.6 * $dy}]
+    sar_array_tv1 $x $y
+    sar_array_tv2 $x2 $y2
+    sar_array_rect m6 [expr {min($x, $x2) - 0.95}] [expr {min($y, $y2) - 0.95}] \
+        [expr {max($x, $x2) + 0.95}] [expr {max($y, $y2) + 0.95}]
+}
+
 proc draw_sar_array {} {
     global sar_array_plan sar_array_pins sar_array_ports
 
-    # Unit pitch. The 10.6 um column pitch leaves room for a TopMetal1 strap
-    # (1.64 um) at 1.64 um from the plates on each side, so the straps can run
-    # down between the bottom dummies. The 11.2 um row pitch holds eight Metal4
-    # tracks below each row, with every via4 0.81 um clear of the MIM (MIM.i).
-    set px 10.6
+    # Unit pitch. At 13.8 um the top plates of neighbouring columns, which
+    # belong to opposite sides, are 8.2 um apart and their side coupling is
+    # negligible. The 11.2 um row pitch holds eight Metal4 tracks below each
+    # row, with every via4 0.81 um clear of the MIM (MIM.i).
+    set px 13.8
     set py 11.2
-    set y0 12.0
-    set edge 53.0
+    set y0 16.0
+    set edge [expr {5.0 * $px}]
 
-    # Top-plate buses, the lower one carrying the pin drops
-    set ya 2.5
-    set yb 4.5
+    # Top-plate buses below the array: the low ones on TopMetal2, the high
+    # ones on Metal5, and the link of topn across the axis on TopMetal2
+    set ya 3.0
+    set yn 7.0
+    set yb 10.0
 
     load sar_array
     box values 0 0 0 0
 
     # Units
     set rows [expr {[llength $sar_array_plan] / 10}]
-    set index(p) 0
     set unitdef ""
     set dummy 0
     for {set r 0} {$r < $rows} {incr r} {
@@ -80,87 +104,98 @@ proc draw_sar_array {} {
     }
     set ytop [expr {$y0 + ($rows - 1) * $py}]
 
-    # Dummy ring and shields, all vss on Metal5
+    # Dummy ring, all vss on Metal5
+    set xin [expr {4.5 * $px - 3.6}]
     sar_array_rect m5 -$edge [expr {$y0 - 5.0}] $edge [expr {$y0 + 3.6}]
     sar_array_rect m5 -$edge [expr {$ytop - 3.6}] $edge [expr {$ytop + 5.0}]
-    sar_array_rect m5 -$edge [expr {$y0 - 5.0}] [expr {-4.5 * $px + 3.6}] [expr {$ytop + 5.0}]
-    sar_array_rect m5 [expr {4.5 * $px - 3.6}] [expr {$y0 - 5.0}] $edge [expr {$ytop + 5.0}]
-    for {set g -4} {$g <= 4} {incr g} {
-        set x [expr {$g * $px}]
-        sar_array_rect m5 [expr {$x - 1.1}] $y0 [expr {$x + 1.1}] $ytop
-    }
+    sar_array_rect m5 -$edge [expr {$y0 - 5.0}] -$xin [expr {$ytop + 5.0}]
+    sar_array_rect m5 $xin [expr {$y0 - 5.0}] $edge [expr {$ytop + 5.0}]
 
-    # Dummy top plates to vss through TopVia1 outside the MIM
+    # Dummy top plates to vss through TopVia1 outside the MIM. The bottom row
+    # turns its stubs sideways, away from the top-plate drops.
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < 10} {incr c} {
             if {$unit($c,$r) ne "d"} continue
             set x [expr {($c - 4.5) * $px}]
             set y [expr {$y0 + $r * $py}]
-            if {$c == 0 || $c == 9} {
-                set s [expr {$c == 0 ? -1 : 1}]
+            if {$r == 0 || $c == 0 || $c == 9} {
+                set s [expr {$c <= 4 ? -1 : 1}]
                 sar_array_rect m6 [expr {$x + $s * 2.5}] [expr {$y - 0.82}] [expr {$x + $s * 4.89}] [expr {$y + 0.82}]
                 sar_array_via via5 [expr {$x + $s * 4.26}] $y 0.62
             } else {
-                set s [expr {$r == 0 ? -1 : 1}]
-                sar_array_rect m6 [expr {$x - 0.82}] [expr {$y + $s * 2.5}] [expr {$x + 0.82}] [expr {$y + $s * 4.89}]
-                sar_array_via via5 $x [expr {$y + $s * 4.26}] 0.62
+                sar_array_rect m6 [expr {$x - 0.82}] [expr {$y + 2.5}] [expr {$x + 0.82}] [expr {$y + 4.89}]
+                sar_array_via via5 $x [expr {$y + 4.26}] 0.62
             }
         }
     }
 
-    # Top plates: one strap per column in the outer gap, down to its bus
-    foreach {net xpin wpin} $sar_array_pins { set pinx($net) $xpin }
+    # Top plates: a TopMetal1 strap down the middle of each column, over its
+    # own units only, then TopMetal2 down over the bottom dummy to the buses.
+    # Columns on the side whose pin is in this half go to the low bus, the
+    # others stop on the high bus.
+    set yv [expr {$y0 + 5.45}]
     for {set c 1} {$c <= 8} {incr c} {
         set x [expr {($c - 4.5) * $px}]
-        set s [expr {$c <= 4 ? -1 : 1}]
-        set xs [expr {$x + $s * $px / 2.0}]
         set side [string index $unit($c,1) 0]
-        if {($side eq "p") == ($s < 0)} { set yland $ya } else { set yland $yb }
-        sar_array_rect m6 [expr {$xs - 0.82}] [expr {$yland - 0.82}] [expr {$xs + 0.82}] [expr {$ytop - $py + 0.82}]
-        sar_array_via via5 $xs $yland 0.62
-        for {set r 1} {$r < $rows - 1} {incr r} {
-            set y [expr {$y0 + $r * $py}]
-            sar_array_rect m6 [expr {$x + $s * 2.5}] [expr {$y - 0.82}] $xs [expr {$y + 0.82}]
+        set low [expr {($side eq "p") == ($c <= 4)}]
+        sar_array_rect m6 [expr {$x - 0.82}] [expr {$yv - 0.95}] [expr {$x + 0.82}] [expr {$ytop - $py}]
+        sar_array_tv2 $x $yv
+        if {$low} {
+            sar_array_rect m7 [expr {$x - 1.0}] [expr {$ya - 1.0}] [expr {$x + 1.0}] $yv
+        } else {
+            sar_array_stack $x $yb 0 -1
+            sar_array_rect m7 [expr {$x - 1.0}] [expr {$yb - 2.6}] [expr {$x + 1.0}] $yv
         }
     }
 
-    # Buses: p low on the left and high on the right, n the mirror image.
-    # They cross once at x = 0, p on TopMetal1 over n on Metal5.
-    sar_array_rect m5 -32.3 [expr {$ya - 0.5}] -1.1 [expr {$ya + 0.5}]
-    sar_array_rect m5 1.1 [expr {$ya - 0.5}] 32.3 [expr {$ya + 0.5}]
-    sar_array_rect m5 -42.9 [expr {$yb - 0.5}] 2.1 [expr {$yb + 0.5}]
-    sar_array_rect m5 1.1 [expr {$ya - 0.5}] 2.1 [expr {$yb + 0.5}]
-    sar_array_rect m5 2.7 [expr {$yb - 0.5}] 42.9 [expr {$yb + 0.5}]
-    sar_array_rect m6 -2.42 [expr {$ya - 0.82}] -0.78 [expr {$yb + 0.82}]
-    sar_array_rect m6 -2.42 [expr {$yb - 0.82}] 4.02 [expr {$yb + 0.82}]
-    sar_array_via via5 -1.6 $ya 0.62
-    sar_array_via via5 3.2 $yb 0.62
+    # Buses. p is low on the left and high on the right, n the mirror image.
+    set x1 [expr {-3.5 * $px}]
+    sar_array_rect m7 [expr {-2.5 * $px - 1.0}] [expr {$ya - 1.0}] -2.0 [expr {$ya + 1.0}]
+    sar_array_rect m7 2.0 [expr {$ya - 1.0}] [expr {2.5 * $px + 1.0}] [expr {$ya + 1.0}]
+    sar_array_rect m5 $x1 [expr {$yb - 0.25}] -1.3 [expr {$yb + 0.25}]
+    sar_array_rect m5 -0.25 [expr {$yb - 0.25}] [expr {-$x1}] [expr {$yb + 0.25}]
+
+    # The one crossing: p comes down the axis on Metal5 under the TopMetal2
+    # link of n, which leaves the high bus at x = -1.3.
+    sar_array_rect m5 -0.25 [expr {$ya - 0.25}] 0.25 [expr {$yb + 0.25}]
+    sar_array_rect m5 -4.91 [expr {$ya - 0.25}] 0.25 [expr {$ya + 0.25}]
+    sar_array_stack -4.6 $ya 1 0
+    sar_array_stack -1.3 $yb 0 -1
+    sar_array_rect m7 -2.3 [expr {$yn - 1.0}] [expr {0.5 * $px + 1.0}] [expr {$yn + 1.0}]
+    sar_array_rect m7 -2.3 [expr {$yn - 1.0}] -0.3 [expr {$yb - 1.6}]
+    sar_array_rect m5 2.85 [expr {$yn - 0.25}] 4.91 [expr {$yn + 0.25}]
+    sar_array_stack 4.6 $yn -1 0
 
     # Pins, with the top-plate and vss drops
     foreach {net xpin wpin} $sar_array_pins {
+        set pinx($net) $xpin
         sar_array_rect m3 [expr {$xpin - $wpin / 2.0}] 0 [expr {$xpin + $wpin / 2.0}] 1.0
         set top($net) 1.0
     }
-    foreach net {topp topn} {
+    foreach {net yc} [list topp $ya topn $yn] {
         set x $pinx($net)
-        set top($net) [expr {$ya - 0.15}]
-        sar_array_rect m4 [expr {$x - 0.15}] [expr {$ya - 0.55}] [expr {$x + 0.15}] [expr {$ya + 0.4}]
-        sar_array_via via3 $x [expr {$ya - 0.35}] 0.2
-        sar_array_via via4 $x [expr {$ya + 0.25}] 0.2
+        sar_array_rect m3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.45
+        sar_array_rect m4 [expr {$x - 0.15}] 1.0 [expr {$x + 0.15}] [expr {$yc + 0.15}]
+        sar_array_via via3 $x 1.2 0.2
+        sar_array_via via4 $x $yc 0.2
     }
-    foreach x {-21 21} {
+    foreach x [list -21 21] {
         set ylow [expr {$y0 - 4.6}]
         sar_array_rect m3 [expr {$x - 0.6}] 0 [expr {$x + 0.6}] [expr {$ylow + 0.3}]
-        sar_array_rect m4 [expr {$x - 0.15}] $ylow [expr {$x + 0.15}] [expr {$ylow + 1.2}]
+        sar_array_rect m4 [expr {$x - 0.15}] $ylow [expr {$x + 0.15}] [expr {$ylow + 0.55}]
         sar_array_via via3 $x [expr {$ylow + 0.1}] 0.2
-        sar_array_via via4 $x [expr {$ylow + 1.1}] 0.2
+        sar_array_via via4 $x [expr {$ylow + 0.4}] 0.2
     }
 
-    # Bottom plates: a Metal5 tab from each unit down to its net's Metal4 track
-    # below the row, and a Metal3 line from each pin up through the tracks
+    # Bottom plates. Each unit's Metal5 runs on down over the row gap below it
+    # to its net's Metal4 track there, and a Metal3 line from each pin runs up
+    # through the tracks. The extension lies under the strap of the same
+    # column, so the strap couples to a bottom plate of its own side, about
+    # equally for every unit, and not to the tracks of other bits.
     set order {bp3 bn3 bp2 bn2 bp1 bn1 bp0 bn0 vrefp vrefn}
     for {set r 1} {$r < $rows - 1} {incr r} {
         set y [expr {$y0 + $r * $py}]
+        set ylow [expr {$y - $py + 3.86}]
         set used {}
         foreach net $order {
             set xs {}
@@ -170,27 +205,20 @@ proc draw_sar_array {} {
             if {$xs eq ""} continue
             set yt [expr {$y - 4.01 - 0.45 * [llength $used]}]
             lappend used $net
+            foreach x $xs {
+                sar_array_rect m5 [expr {$x - 3.6}] $ylow [expr {$x + 3.6}] [expr {$y - 3.5}]
+                sar_array_via via4 $x $yt 0.2
+            }
             lappend xs $pinx($net)
             set xs [lsort -real $xs]
             sar_array_rect m4 [expr {[lindex $xs 0] - 0.3}] [expr {$yt - 0.1}] [expr {[lindex $xs end] + 0.3}] [expr {$yt + 0.1}]
-            foreach x [lrange $xs 0 end] {
-                if {$x == $pinx($net)} {
-                    sar_array_via via3 $x $yt 0.2
-                } else {
-                    sar_array_rect m5 [expr {$x - 0.15}] [expr {$yt - 0.1}] [expr {$x + 0.15}] [expr {$y - 3.5}]
-                    sar_array_via via4 $x $yt 0.2
-                }
-            }
+            sar_array_via via3 $pinx($net) $yt 0.2
             if {$yt + 0.15 > $top($net)} { set top($net) [expr {$yt + 0.15}] }
         }
     }
     foreach {net xpin wpin} $sar_array_pins {
         if {[string match top* $net] || $net eq "vss"} continue
         sar_array_rect m3 [expr {$xpin - 0.3}] 0 [expr {$xpin + 0.3}] $top($net)
-    }
-    foreach net {topp topn} {
-        set x $pinx($net)
-        sar_array_rect m3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $top($net)
     }
 
     # Labels
