@@ -2,9 +2,9 @@
 
 # Each row is drawn with its gates contacted on top. Gate stubs (Metal2) rise into the
 # row's own half-channel above it, source and drain stubs fall into the half-channel below.
-# Every half-channel holds one Metal3 track per net, or a P/N pair on one track when the two
-# do not overlap, and nets that visit several half-channels are joined by a Metal4 spine at
-# the x given in sar_comp_spines. The top-plate pins come down on Metal4 at x = -3 and +3.
+# Every half-channel holds one Metal3 track per net, a P/N pair on one track when the two
+# do not overlap, and supply guard tracks (see sar_comp_order). Nets that visit several
+# half-channels are joined by a Metal4 spine at the x given in sar_comp_spines. The top-plate pins come down on Metal4 at x = -3 and +3.
 
 # rows from the top: kind, then {instance w l nf x gate {columns left to right}}
 set sar_comp_rows {
@@ -21,55 +21,59 @@ set sar_comp_rows {
         {m7  1.0  0.13 2  4.5  clkb {inn topn inn}}
     }}
     {n {
-        {m34d0 0.75 0.8 2 -8.25 vss  {vss vss vss}}
+        {m34d0 0.75 0.8 2 -8.25 -    {vss vss vss}}
         {m34a  0.75 0.8 2 -4.95 topp {tail dp tail}}
         {m35a  0.75 0.8 2 -1.65 topn {tail dn tail}}
         {m34b  0.75 0.8 2  1.65 topp {tail dp tail}}
         {m35b  0.75 0.8 2  4.95 topn {tail dn tail}}
-        {m35d0 0.75 0.8 2  8.25 vss  {vss vss vss}}
+        {m35d0 0.75 0.8 2  8.25 -    {vss vss vss}}
     }}
     {n {
-        {m34d1 0.75 0.8 2 -8.25 vss  {vss vss vss}}
+        {m34d1 0.75 0.8 2 -8.25 -    {vss vss vss}}
         {m35c  0.75 0.8 2 -4.95 topn {tail dn tail}}
         {m34c  0.75 0.8 2 -1.65 topp {tail dp tail}}
         {m35d  0.75 0.8 2  1.65 topn {tail dn tail}}
         {m34d  0.75 0.8 2  4.95 topp {tail dp tail}}
-        {m35d1 0.75 0.8 2  8.25 vss  {vss vss vss}}
+        {m35d1 0.75 0.8 2  8.25 -    {vss vss vss}}
     }}
     {n {
-        {m45 0.5  0.13 1 -5.6  xp   {outp vss}}
-        {m36 1.0  0.26 2 -2.6  xn   {dp xp dp}}
-        {m33 1.5  0.13 2  0.0  cclk {vss tail vss}}
-        {m37 1.0  0.26 2  2.6  xp   {dn xn dn}}
-        {m47 0.5  0.13 1  5.6  xn   {vss outn}}
+        {m45  0.5  0.13 1 -5.8  xp   {outp vss}}
+        {m36d 1.0  0.26 1 -4.2  -    {vss vss}}
+        {m36  1.0  0.26 2 -2.6  xn   {dp xp dp}}
+        {m33  1.5  0.13 2  0.0  cclk {vss tail vss}}
+        {m37  1.0  0.26 2  2.6  xp   {dn xn dn}}
+        {m37d 1.0  0.26 1  4.2  -    {vss vss}}
+        {m47  0.5  0.13 1  5.8  xn   {vss outn}}
     }}
     {p {
-        {m44 1.0  0.13 1 -7.4  xp   {outp vdd}}
-        {m42 0.5  0.13 1 -5.8  cclk {dp vdd}}
-        {m40 0.5  0.13 1 -4.2  cclk {xp vdd}}
-        {m38 1.0  0.26 2 -2.0  xn   {vdd xp vdd}}
-        {m39 1.0  0.26 2  2.0  xp   {vdd xn vdd}}
-        {m41 0.5  0.13 1  4.2  cclk {vdd xn}}
-        {m43 0.5  0.13 1  5.8  cclk {vdd dn}}
-        {m46 1.0  0.13 1  7.4  xn   {vdd outn}}
+        {m44  1.0  0.13 1 -8.4  xp   {outp vdd}}
+        {m42  0.5  0.13 1 -6.9  cclk {dp vdd}}
+        {m40  0.5  0.13 1 -5.3  cclk {xp vdd}}
+        {m38d 1.0  0.26 1 -3.7  -    {vdd vdd}}
+        {m38  1.0  0.26 2 -2.0  xn   {vdd xp vdd}}
+        {m39  1.0  0.26 2  2.0  xp   {vdd xn vdd}}
+        {m39d 1.0  0.26 1  3.7  -    {vdd vdd}}
+        {m41  0.5  0.13 1  5.3  cclk {vdd xn}}
+        {m43  0.5  0.13 1  6.9  cclk {vdd dn}}
+        {m46  1.0  0.13 1  8.4  xn   {vdd outn}}
     }}
     {p {
-        {m48 1.0  0.13 2 -4.6  outp  {vdd nor1 vdd}}
-        {m49 1.0  0.13 2 -2.2  outn  {rdyb nor1 rdyb}}
-        {m52 0.6  0.13 1 -0.6  rdyb  {rdyd1 vdd}}
-        {m54 0.6  0.13 1  1.2  rdyd1 {rdyd2 vdd}}
-        {m58 0.6  0.13 1  2.6  rdyd2 {rdyd3 vdd}}
-        {m60 1.0  0.13 1  4.0  rdyd3 {rdyd4 vdd}}
-        {m56 1.0  0.13 2  5.7  rdyd4 {vdd rdy vdd}}
+        {m48 1.0  0.13 2 -7.0  outp  {vdd nor1 vdd}}
+        {m52 0.6  0.13 1 -4.9  rdyb  {rdyd1 vdd}}
+        {m54 0.6  0.13 1 -3.3  rdyd1 {rdyd2 vdd}}
+        {m58 0.6  0.13 1 -1.7  rdyd2 {rdyd3 vdd}}
+        {m60 1.0  0.13 1 -0.1  rdyd3 {rdyd4 vdd}}
+        {m56 1.0  0.13 2  2.0  rdyd4 {vdd rdy vdd}}
+        {m49 1.0  0.13 2  7.0  outn  {rdyb nor1 rdyb}}
     }}
     {n {
-        {m53 0.3  16   1 -12.0 rdyb  {vss rdyd1}}
-        {m50 0.5  0.13 1 -2.2  outp  {rdyb vss}}
-        {m51 0.5  0.13 1 -0.8  outn  {vss rdyb}}
-        {m55 0.3  0.13 1  1.2  rdyd1 {rdyd2 vss}}
-        {m59 0.3  0.13 1  2.6  rdyd2 {rdyd3 vss}}
-        {m61 0.5  0.13 1  4.0  rdyd3 {rdyd4 vss}}
-        {m57 0.5  0.13 2  5.7  rdyd4 {vss rdy vss}}
+        {m53 0.3  16   1 -13.5 rdyb  {vss rdyd1}}
+        {m50 0.5  0.13 1 -4.0  outp  {rdyb vss}}
+        {m55 0.3  0.13 1 -2.4  rdyd1 {rdyd2 vss}}
+        {m59 0.3  0.13 1 -1.2  rdyd2 {rdyd3 vss}}
+        {m61 0.5  0.13 1  0.0  rdyd3 {rdyd4 vss}}
+        {m57 0.5  0.13 2  1.8  rdyd4 {vss rdy vss}}
+        {m51 0.5  0.13 1  4.0  outn  {vss rdyb}}
     }}
 }
 
@@ -79,7 +83,7 @@ set sar_comp_spines {
     clk -0.6  clkb 0.0  clkd 0.6
     tail 0.0  dp -6.6  dn 6.6  xp -1.0  xn 1.0  cclk {-10.0 10.0}
     outp -9.0  outn 9.0
-    rdyb -1.4  rdyd1 0.2  rdyd2 1.9  rdyd3 3.3  rdyd4 4.8  rdy 6.6
+    rdyb -4.6  rdyd1 -3.9  rdyd2 -2.9  rdyd3 -1.2  rdyd4 0.8  rdy 2.6
 }
 
 proc sar_comp_snap {v} {
@@ -110,15 +114,98 @@ proc sar_comp_tap {kind y xs} {
     }
 }
 
+# Order the tracks of a half-channel from the row outward: supplies, then each pair whose two
+# halves overlap between two guard tracks, then shared and symmetric tracks, then the rest
+# behind one more guard. Every net of a pair then has the same neighbours as its partner.
+proc sar_comp_order {stubs guard} {
+    global sar_comp_spines sar_comp_flip
+    array set spine_x $sar_comp_spines
+    array set partner {topp topn topn topp inp inn inn inp dp dn dn dp xp xn xn xp
+        outp outn outn outp}
+    set supply {vss 24.0 vdd 27.0}
+
+    set nets {}
+    foreach s $stubs {
+        if {[lindex $s 0] ni $nets} { lappend nets [lindex $s 0] }
+    }
+    foreach net [concat $nets [list $guard]] {
+        if {[dict exists $supply $net]} {
+            set xs [dict get $supply $net]
+            set span($net) [list [expr {-$xs - 0.5}] [expr {$xs + 0.5}]]
+            continue
+        }
+        set xs {}
+        foreach s $stubs {
+            if {[lindex $s 0] eq $net} { lappend xs [lindex $s 1] }
+        }
+        if {[info exists spine_x($net)]} { lappend xs {*}$spine_x($net) }
+        set span($net) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]]
+    }
+
+    set supplies {}
+    set crossed {}
+    set even {}
+    set rest {}
+    set done {}
+    foreach net $nets {
+        if {$net in $done} continue
+        lappend done $net
+        if {[dict exists $supply $net]} {
+            lappend supplies [list $net]
+        } elseif {[info exists partner($net)] && $partner($net) in $nets} {
+            set other $partner($net)
+            lappend done $other
+            lassign $span($net) a b
+            lassign $span($other) c d
+            if {$b + 0.3 < $c || $d + 0.3 < $a} {
+                lappend even [list $net $other]
+            } else {
+                lappend crossed $net $other
+            }
+        } else {
+            lassign $span($net) a b
+            if {abs($a + $b) < 0.06} {
+                lappend even [list $net]
+            } else {
+                lappend rest [list $net]
+            }
+        }
+    }
+
+    set tracks $supplies
+    foreach {a b} $crossed {
+        # exchange the pair's order each time it is met, so that neither net always lies nearer the row
+        set key [lsort [list $a $b]]
+        if {[info exists sar_comp_flip($key)]} {
+            if {$sar_comp_flip($key) eq $a} { lassign [list $b $a] a b }
+        }
+        set sar_comp_flip($key) $a
+        if {[lindex $tracks end] ne [list $guard]} { lappend tracks [list $guard] }
+        lappend tracks [list $a] [list $b] [list $guard]
+    }
+    lappend tracks {*}$even
+    if {[llength $rest] && [llength $crossed] + [llength $even] > 0 && [lindex $tracks end] ne [list $guard]} {
+        lappend tracks [list $guard]
+    }
+    lappend tracks {*}$rest
+
+    # shield the outer edge from the next channel when a pair ends there
+    if {[llength $rest] == 0 && [llength $even] && [lindex $tracks end] ne [list $guard]} {
+        lappend tracks [list $guard]
+    }
+    return [list $tracks [array get span]]
+}
+
 proc draw_sar_comp {} {
     global sar_comp_rows sar_comp_spines sar_comp_ports
 
+    global sar_comp_flip
+    array unset sar_comp_flip
     load sar_comp
     box 0 0 0 0
     set pitch 0.7
     set supply {vss 24.0 vdd 27.0}
     array set spine_x $sar_comp_spines
-    array set partner {topp topn topn topp inp inn inn inp dp dn dn dp xp xn xn xp outp outn outn outp}
 
     # pins on interface B
     foreach {net x w} {vss -24 1.2 vss 24 1.2 vdd -27 1.2 vdd 27 1.2 topp -3 0.6 topn 3 0.6} {
@@ -140,14 +227,16 @@ proc draw_sar_comp {} {
         foreach dev $devices {
             set wmax [expr {max($wmax, [lindex $dev 1])}]
         }
-        # gate half-channel goes above the row, its height known once counted
-        set gate_nets {}
+        set guard [expr {$kind eq "p" ? "vdd" : "vss"}]
+
+        # gate half-channel goes above the row, its height known once ordered
+        set planned {}
         foreach dev $devices {
-            lappend gate_nets [lindex $dev 5]
+            if {[lindex $dev 5] ne "-"} { lappend planned [list [lindex $dev 5] [lindex $dev 4]] }
         }
-        set gate_count [llength [lsort -unique $gate_nets]]
+        set gate_order [sar_comp_order $planned $guard]
         set gate_top $y
-        set top [expr {$y - $pitch * ($gate_count - 1) - 1.2}]
+        set top [expr {$y - $pitch * ([llength [lindex $gate_order 0]] - 1) - 1.2}]
 
         foreach dev $devices {
             lassign $dev name w l nf x gate columns
@@ -164,9 +253,19 @@ proc draw_sar_comp {} {
             # The kit's gate vias sit too close to the drain vias at l = 0.13, so the gate
             # pads are joined on Metal1 and taken up to one via clear of the row.
             set reach [expr {($nf - 1) * $p / 2 + 0.13}]
+            if {$gate eq "-"} {
+                # dummy: gate pad widened over the outer columns and tied to them on Metal1
+                set reach [expr {$nf * $p / 2 + 0.13}]
+                for {set k 0} {$k <= $nf} {incr k} {
+                    set column [expr {$x + ($k - $nf / 2.0) * $p}]
+                    sar_comp_paint metal1 [expr {$column - 0.13}] [expr {$top - $w / 2}] [expr {$column + 0.13}] [expr {$top + 0.5}]
+                }
+            }
             sar_comp_paint metal1 [expr {$x - $reach}] [expr {$top + 0.14}] [expr {$x + $reach}] [expr {$top + 0.75}]
-            sar_comp_paint via1 [expr {$x - 0.1}] [expr {$top + 0.5}] [expr {$x + 0.1}] [expr {$top + 0.7}]
-            lappend gate_stubs [list $gate $x [expr {$top + 0.45}]]
+            if {$gate ne "-"} {
+                sar_comp_paint via1 [expr {$x - 0.1}] [expr {$top + 0.5}] [expr {$x + 0.1}] [expr {$top + 0.7}]
+                lappend gate_stubs [list $gate $x [expr {$top + 0.45}]]
+            }
 
             # drain and source columns, Metal1 lengthened for the area rule on narrow devices
             for {set k 0} {$k <= $nf} {incr k} {
@@ -184,62 +283,36 @@ proc draw_sar_comp {} {
         } else {
             sar_comp_tap p $tap_y 24.0
         }
-        lappend channels [list $gate_top -1 $gate_stubs]
-        lappend channels [list [expr {$tap_y - 0.8}] 1 $drain_stubs]
-        set y [expr {$tap_y - 0.8}]
-        set y [expr {$y - $pitch * ([llength [lsort -unique [lmap s $drain_stubs {lindex $s 0}]]] - 1) - 0.9}]
+        set drain_order [sar_comp_order $drain_stubs $guard]
+        lappend channels [list $gate_top -1 $gate_stubs $gate_order]
+        lappend channels [list [expr {$tap_y - 0.8}] 1 $drain_stubs $drain_order]
+        set y [expr {$tap_y - 0.8 - $pitch * ([llength [lindex $drain_order 0]] - 1) - 0.9}]
     }
     set bottom [expr {$y - 0.5}]
 
     # tracks, stubs and vias
     array set track_ys {}
     foreach channel $channels {
-        lassign $channel y0 dir stubs
-        set nets {}
-        foreach s $stubs {
-            set net [lindex $s 0]
-            if {$net ni $nets} { lappend nets $net }
-        }
-        # supplies first, the rest in the order met from the left
-        set nets [lsort -command {apply {{a b} {
-            expr {([string match vd* $b] || [string match vs* $b]) - ([string match vd* $a] || [string match vs* $a])}
-        }}} $nets]
+        lassign $channel y0 dir stubs order
+        lassign $order tracks spans
         array unset span
-        foreach net $nets {
-            if {[dict exists $supply $net]} {
-                set xs [dict get $supply $net]
-                set span($net) [list [expr {-$xs - 0.5}] [expr {$xs + 0.5}]]
-                continue
-            }
-            set xs {}
-            foreach s $stubs {
-                if {[lindex $s 0] eq $net} { lappend xs [lindex $s 1] }
-            }
-            if {[info exists spine_x($net)]} { lappend xs {*}$spine_x($net) }
-            set span($net) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]]
-        }
-        set track 0
+        array set span $spans
+        set count [llength $tracks]
         array unset where
-        foreach net $nets {
-            if {[info exists where($net)]} continue
-            set where($net) $track
-            if {[info exists partner($net)] && [info exists span($partner($net))]} {
-                set other $partner($net)
+        set k 0
+        foreach track $tracks {
+            set yt [expr {$dir < 0 ? $y0 - $pitch * ($count - 1 - $k) : $y0 - $pitch * $k}]
+            foreach net $track {
+                if {![info exists where($net)]} { set where($net) $yt }
                 lassign $span($net) a b
-                lassign $span($other) c d
-                if {$b + 0.3 < $c || $d + 0.3 < $a} { set where($other) $track }
+                sar_comp_paint metal3 $a [expr {$yt - 0.22}] $b [expr {$yt + 0.22}]
+                lappend track_ys($net) [list $yt $a $b]
             }
-            incr track
-        }
-        foreach net $nets {
-            set yt [expr {$dir < 0 ? $y0 - $pitch * ($track - 1 - $where($net)) : $y0 - $pitch * $where($net)}]
-            lassign $span($net) a b
-            sar_comp_paint metal3 $a [expr {$yt - 0.22}] $b [expr {$yt + 0.22}]
-            lappend track_ys($net) [list $yt $a $b]
+            incr k
         }
         foreach s $stubs {
             lassign $s net x yd
-            set yt [expr {$dir < 0 ? $y0 - $pitch * ($track - 1 - $where($net)) : $y0 - $pitch * $where($net)}]
+            set yt $where($net)
             set end [expr {$dir < 0 ? $yt + 0.15 : $yt - 0.15}]
             sar_comp_paint metal2 [expr {$x - 0.1}] $yd [expr {$x + 0.1}] $end
             sar_comp_paint via2 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
