@@ -11,9 +11,9 @@ LOGIC    := build/logic/conv_ctrl.spice
 CONFIGS  := $(wildcard signoff/*.toml)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist logic test signoff dc crossed clean
+.PHONY: all netlist logic layout test signoff dc crossed clean
 
-all: netlist logic
+all: netlist logic layout
 
 netlist: $(NETLISTS)
 
@@ -30,6 +30,20 @@ build/logic/conv_ctrl.v: rtl/conv_ctrl.sv scripts/synth.tcl
 
 build/logic/conv_ctrl.spice: build/logic/conv_ctrl.v scripts/verilog_to_spice.tcl
 	tclsh scripts/verilog_to_spice.tcl $< $@
+
+# Drawn SAR core: Magic writes the GDS from the layout scripts, KLayout a picture of it
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sar_core.gds
+
+build/layout/sar_core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $@
+	cd $(@D) && $(MAGIC) $(CURDIR)/layout/sar_core.tcl > magic.log 2>&1 < /dev/null
+	@test -s $@
+
+doc/sar_core_layout.png: build/layout/sar_core.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
 test: all
 	tclsh tests/all.tcl

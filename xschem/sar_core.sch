@@ -436,33 +436,3 @@ C {lab_pin.sym} 1760 520 0 1 {name=l913 lab=rdyd4}
 C {lab_pin.sym} 1760 580 0 1 {name=l914 lab=vss}
 C {lab_pin.sym} 1720 550 0 0 {name=l915 lab=rdyd3}
 C {lab_pin.sym} 1760 550 0 1 {name=l916 lab=vss}
-T {Estimated wire loads} 260 -340 0 0 0.3 0.3 {}
-T {Top plates: about 160 um each through the 16 units of a side and on to the sampler and comparator, at 0.07 fF/um} 260 -320 0 0 0.2 0.2 {}
-T {MSB bottom plates 50 um, clk 100 um from the clock spine, clkb and clkd 60 um to the four switches, outp and outn 80 um to conv_ctrl, at 0.1 fF/um} 260 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 -250 0 0 {name=C40 model=cparasitic C=11f spiceprefix=X}
-C {lab_pin.sym} 300 -280 0 1 {name=l293 lab=topp}
-C {lab_pin.sym} 300 -220 0 1 {name=l294 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 -250 0 0 {name=C41 model=cparasitic C=11f spiceprefix=X}
-C {lab_pin.sym} 400 -280 0 1 {name=l295 lab=topn}
-C {lab_pin.sym} 400 -220 0 1 {name=l296 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 -250 0 0 {name=C42 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 -280 0 1 {name=l297 lab=bp3}
-C {lab_pin.sym} 500 -220 0 1 {name=l298 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 -250 0 0 {name=C43 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 -280 0 1 {name=l299 lab=bn3}
-C {lab_pin.sym} 600 -220 0 1 {name=l300 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 -250 0 0 {name=C44 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 -280 0 1 {name=l917 lab=clk}
-C {lab_pin.sym} 700 -220 0 1 {name=l918 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 -250 0 0 {name=C45 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 800 -280 0 1 {name=l919 lab=clkb}
-C {lab_pin.sym} 800 -220 0 1 {name=l920 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 -250 0 0 {name=C46 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 900 -280 0 1 {name=l921 lab=clkd}
-C {lab_pin.sym} 900 -220 0 1 {name=l922 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -250 0 0 {name=C47 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1000 -280 0 1 {name=l923 lab=outp}
-C {lab_pin.sym} 1000 -220 0 1 {name=l924 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -250 0 0 {name=C48 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1100 -280 0 1 {name=l925 lab=outn}
-C {lab_pin.sym} 1100 -220 0 1 {name=l926 lab=vss}
