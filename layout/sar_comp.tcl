@@ -58,22 +58,12 @@ set sar_comp_rows {
         {m46  1.0  0.13 1  8.4  xn   {vdd outn}}
     }}
     {p {
-        {m48 1.0  0.13 2 -7.0  outp  {vdd nor1 vdd}}
-        {m52 0.6  0.13 1 -4.9  rdyb  {rdyd1 vdd}}
-        {m54 0.6  0.13 1 -3.3  rdyd1 {rdyd2 vdd}}
-        {m58 0.6  0.13 1 -1.7  rdyd2 {rdyd3 vdd}}
-        {m60 1.0  0.13 1 -0.1  rdyd3 {rdyd4 vdd}}
-        {m56 1.0  0.13 2  2.0  rdyd4 {vdd rdy vdd}}
-        {m49 1.0  0.13 2  7.0  outn  {rdyb nor1 rdyb}}
+        {m48 1.0  0.13 2 -1.3  outp  {vdd nor1 vdd}}
+        {m49 1.0  0.13 2  1.3  outn  {rdyb nor1 rdyb}}
     }}
     {n {
-        {m53 0.3  16   1 -13.5 rdyb  {vss rdyd1}}
-        {m50 0.5  0.13 1 -4.0  outp  {rdyb vss}}
-        {m55 0.3  0.13 1 -2.4  rdyd1 {rdyd2 vss}}
-        {m59 0.3  0.13 1 -1.2  rdyd2 {rdyd3 vss}}
-        {m61 0.5  0.13 1  0.0  rdyd3 {rdyd4 vss}}
-        {m57 0.5  0.13 2  1.8  rdyd4 {vss rdy vss}}
-        {m51 0.5  0.13 1  4.0  outn  {vss rdyb}}
+        {m50 0.5  0.13 1 -1.0  outp  {rdyb vss}}
+        {m51 0.5  0.13 1  1.0  outn  {vss rdyb}}
     }}
 }
 
@@ -82,8 +72,122 @@ set sar_comp_spines {
     topp -3.0  topn 3.0  inp -6.4  inn 6.4
     clk -0.6  clkb 0.0  clkd 0.6
     tail 0.0  dp -6.6  dn 6.6  xp -1.0  xn 1.0  cclk {-10.0 10.0}
-    outp -9.0  outn 9.0
-    rdyb -4.6  rdyd1 -3.9  rdyd2 -2.9  rdyd3 -1.2  rdyd4 0.8  rdy 2.6
+    outp -9.0  outn 9.0  rdyb 7.6
+}
+
+# Ready delay as a row of inverters, P over N with one poly gate each, drains joined on
+# Metal2 and each output taken on Metal1 to the next gate. XM53 (0.3/16 um) lies in a row of
+# its own below, with its drain end under XM52, so rdyd1 is one short Metal2 run.
+set sar_comp_delay {
+    {m52 0.6 m53 0.3}
+    {m54 0.6 m55 0.3}
+    {m58 0.6 m59 0.3}
+    {m60 1.0 m61 0.5}
+    {m56 2.0 m57 1.0}
+}
+
+# place a generated device with its diffusion's lower left corner at (x, y)
+proc sar_comp_device {type name w l x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name w $w l $l nf 1 viagate 0 {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    if {$type eq "sg13_lv_pmos"} {
+        set dx 0.31
+        set dy [expr {[lindex $args 3] ? 0.37 : 0.31}]
+    } else {
+        set dx 0.0
+        set dy 0.18
+    }
+    move to [sar_comp_snap [expr {$x - $dx}]]um [sar_comp_snap [expr {$y - $dy}]]um
+    select clear
+}
+
+proc sar_comp_via1 {x y} {
+    sar_comp_paint via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# draws the delay below y0 and returns {bottom rdyb_y rdy_x rdy_y}
+proc sar_comp_ready {y0 x0} {
+    global sar_comp_delay
+    set pitch 1.25
+    set n_tap [expr {$y0 - 0.6}]
+    set p_bottom [expr {$n_tap - 2.9}]
+    set n_top [expr {$p_bottom - 0.8}]
+    set p_tap [expr {$n_top - 1.8}]
+    set long_top [expr {$p_tap - 0.8}]
+
+    sar_comp_tap n $n_tap 27.0
+    sar_comp_paint nwell -23.0 [expr {$p_bottom - 0.35}] 23.0 [expr {$n_tap + 0.6}]
+    sar_comp_tap p $p_tap 24.0
+
+    set k 0
+    foreach stage $sar_comp_delay {
+        lassign $stage pname pw nname nw
+        set xg [expr {$x0 + $k * $pitch}]
+        set xs [expr {$xg - 0.255}]
+        set xd [expr {$xg + 0.255}]
+
+        # P device, source up to the n-tap strip
+        if {$k == 0} {
+            sar_comp_device sg13_lv_pmos $pname $pw 0.13 [expr {$xg - 0.405}] $p_bottom topc 0 botc 1
+        } else {
+            sar_comp_device sg13_lv_pmos $pname $pw 0.13 [expr {$xg - 0.405}] $p_bottom topc 0 botc 0
+        }
+        set p_top [expr {$p_bottom + $pw}]
+        sar_comp_paint metal1 [expr {$xs - 0.15}] [expr {$p_top - 0.1}] [expr {$xs + 0.15}] $n_tap
+        sar_comp_paint metal2 [expr {$xs - 0.1}] [expr {$p_top - 0.1}] [expr {$xs + 0.1}] [expr {$p_top + 0.5}]
+
+        if {$k == 0} {
+            # XM53 in its own row, drain end under XM52's drain
+            set right [expr {$xd + 0.15}]
+            sar_comp_device sg13_lv_nmos $nname $nw 16 [expr {$right - 16.68}] [expr {$long_top - $nw}] topc 1 botc 0
+            set xl [expr {$right - 16.68 + 0.15}]
+            foreach x [list $xl $xd] {
+                sar_comp_paint metal1 [expr {$x - 0.15}] [expr {$long_top - 0.55}] [expr {$x + 0.15}] [expr {$long_top - 0.1}]
+            }
+            # source end to the p-tap strip on Metal2, clear of the gate strip
+            sar_comp_paint metal2 [expr {$xl - 0.1}] [expr {$long_top - 0.55}] [expr {$xl + 0.1}] [expr {$p_tap + 0.15}]
+            sar_comp_via1 $xl $p_tap
+
+            # rdyb: XM52 gate pad down to XM53 gate strip
+            set xb [expr {$xg - 0.4}]
+            sar_comp_paint metal1 [expr {$xg - 0.6}] [expr {$p_bottom - 0.62}] [expr {$xg + 0.13}] [expr {$p_bottom - 0.14}]
+            sar_comp_via1 $xb [expr {$p_bottom - 0.45}]
+            sar_comp_paint metal1 [expr {$xg - 0.6}] [expr {$long_top + 0.1}] [expr {$xg - 0.2}] [expr {$long_top + 0.45}]
+            sar_comp_paint metal2 [expr {$xb - 0.1}] [expr {$long_top + 0.1}] [expr {$xb + 0.1}] [expr {$p_bottom - 0.305}]
+            sar_comp_via1 $xb [expr {$long_top + 0.3}]
+            set rdyb_y [expr {$n_top - 0.5}]
+            sar_comp_paint metal2 [expr {$xb - 0.15}] [expr {$rdyb_y - 0.2}] [expr {$xb + 0.15}] [expr {$rdyb_y + 0.2}]
+            sar_comp_paint via2 [expr {$xb - 0.1}] [expr {$rdyb_y - 0.1}] [expr {$xb + 0.1}] [expr {$rdyb_y + 0.1}]
+            sar_comp_paint metal3 [expr {$xb - 0.25}] [expr {$rdyb_y - 0.22}] [expr {$xb + 0.25}] [expr {$rdyb_y + 0.22}]
+            set drain_low [expr {$long_top - 0.25}]
+        } else {
+            # N device, source down to the p-tap strip, gate joined to the P gate in poly
+            sar_comp_device sg13_lv_nmos $nname $nw 0.13 [expr {$xg - 0.405}] [expr {$n_top - $nw}] topc 1 botc 0
+            set n_low [expr {$n_top - $nw}]
+            sar_comp_paint metal1 [expr {$xs - 0.15}] $p_tap [expr {$xs + 0.15}] [expr {$n_low + 0.1}]
+            sar_comp_paint metal2 [expr {$xs - 0.1}] [expr {$n_low - 0.5}] [expr {$xs + 0.1}] [expr {$n_low + 0.1}]
+            sar_comp_paint metal1 [expr {$xd - 0.15}] [expr {$n_low - 0.25}] [expr {$xd + 0.15}] [expr {$n_low + 0.1}]
+            sar_comp_paint poly [expr {$xg - 0.065}] [expr {$n_top + 0.3}] [expr {$xg + 0.065}] [expr {$p_bottom - 0.1}]
+            set drain_low [expr {$n_top - 0.3}]
+        }
+
+        # output: drains on Metal2, then a Metal1 run at pad height to the next gate
+        sar_comp_paint metal2 [expr {$xd - 0.1}] $drain_low [expr {$xd + 0.1}] [expr {$p_bottom + 0.3}]
+        set xv [expr {$xg + 0.47}]
+        if {$k < [llength $sar_comp_delay] - 1} {
+            sar_comp_paint metal2 [expr {$xd - 0.1}] [expr {$n_top + 0.14}] [expr {$xv + 0.15}] [expr {$n_top + 0.43}]
+            sar_comp_via1 $xv [expr {$n_top + 0.285}]
+            sar_comp_paint metal1 [expr {$xv - 0.145}] [expr {$n_top + 0.14}] [expr {$xv + 0.145}] [expr {$n_top + 0.43}]
+            sar_comp_paint metal1 $xv [expr {$n_top + 0.14}] [expr {$xg + $pitch}] [expr {$n_top + 0.3}]
+        } else {
+            sar_comp_paint metal2 [expr {$xd - 0.1}] [expr {$n_top + 0.08}] [expr {$xg + 0.72}] [expr {$n_top + 0.53}]
+            set rdy [list [sar_comp_snap $xv] [sar_comp_snap [expr {$n_top + 0.305}]]]
+        }
+        incr k
+    }
+    return [list [expr {$long_top - 1.0}] $rdyb_y {*}$rdy]
 }
 
 proc sar_comp_snap {v} {
@@ -288,10 +392,11 @@ proc draw_sar_comp {} {
         lappend channels [list [expr {$tap_y - 0.8}] 1 $drain_stubs $drain_order]
         set y [expr {$tap_y - 0.8 - $pitch * ([llength [lindex $drain_order 0]] - 1) - 0.9}]
     }
-    set bottom [expr {$y - 0.5}]
+    lassign [sar_comp_ready $y 8.0] bottom rdyb_y rdy_x rdy_y
+    array set track_ys {}
+    lappend track_ys(rdyb) [list $rdyb_y 0 0]
 
     # tracks, stubs and vias
-    array set track_ys {}
     foreach channel $channels {
         lassign $channel y0 dir stubs order
         lassign $order tracks spans
@@ -344,7 +449,11 @@ proc draw_sar_comp {} {
 
     # remaining ports, labelled on their first track at the spine
     set sar_comp_ports {}
-    foreach net {inp inn clk cclk outp outn rdy} {
+    box [sar_comp_snap [expr {$rdy_x - 0.2}]]um [sar_comp_snap [expr {$rdy_y - 0.2}]]um \
+        [sar_comp_snap [expr {$rdy_x + 0.2}]]um [sar_comp_snap [expr {$rdy_y + 0.2}]]um
+    label rdy c metal2
+    lappend sar_comp_ports [list rdy metal2 $rdy_x $rdy_y]
+    foreach net {inp inn clk cclk outp outn} {
         set yt [lindex [lindex $track_ys($net) 0] 0]
         set x [lindex $spine_x($net) 0]
         box [sar_comp_snap [expr {$x - 0.2}]]um [sar_comp_snap [expr {$yt - 0.2}]]um \
