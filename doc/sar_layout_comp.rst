@@ -4,8 +4,8 @@ Comparator cell of the SAR core
 ``layout/sar_comp.tcl`` defines ``draw_sar_comp``, which draws ``sar_comp`` in the open Magic
 session: the clock inverters and top-plate samplers (XM1 to XM8), the comparator with its output
 inverters (XM33 to XM47) and the ready logic and delay (XM48 to XM61) of ``xschem/sar_core.sch``.
-The cell is 55.2 um wide and 94.2 um tall, from x = -27.6 to +27.6 and y = -94.2 to 0. Every
-device comes from the kit's generator with its gate contacted on top only.
+The cell is 55.2 um wide and 87.6 um tall, from x = -27.6 to +27.6 and y = -87.6 to 0. Every
+device comes from the kit's generator. In the comparator rows the gates are contacted on top only.
 
 Floorplan
 ---------
@@ -32,14 +32,32 @@ row    kind  devices, left to right
 4      N     input pair, second half
 5      N     XM45, dummy, XM36 (latch), XM33 (tail), XM37 (latch), dummy, XM47
 6      P     XM44, XM42, XM40 (precharge), dummy, XM38, XM39 (latch), dummy, XM41, XM43, XM46
-7      P     XM48 (NOR, x = -7), XM52, XM54, XM58, XM60, XM56, XM49 (NOR, x = +7)
-8      N     XM53 (0.3/16 um, x = -13.5), XM50 (x = -4), XM55, XM59, XM61, XM57, XM51 (x = +4)
+7      P     XM48 (NOR, x = -1.3), XM49 (NOR, x = +1.3)
+8      N     XM50 (NOR, x = -1.0), XM51 (NOR, x = +1.0)
 =====  ====  ================================================================
 
-The ready logic is kept in the bottom two rows, away from the input pair and below the latch.
-The NOR inputs (XM48/XM49 and XM50/XM51) are mirrored about x = 0, so outp and outn share one
-track in rows 7 and 8, and the delay chain sits between them.
+The NOR inputs are mirrored about x = 0, so outp and outn share one track in rows 7 and 8.
 Every row has its own tie strip below it (ptap for N rows, ntap in the row's n-well for P rows).
+The ready delay (XM52 to XM61) is drawn below row 8 without channels, as described next.
+
+Ready delay
+-----------
+
+The delay is a row of five inverters at a 1.25 um pitch, gates at x = 8.0 (XM52/XM53), 9.25
+(XM54/XM55), 10.5 (XM58/XM59), 11.75 (XM60/XM61) and 13.0 (XM56/XM57). Each stage has its P
+device above its N device with the gates on one x, joined by a poly strip, and only the N gate is
+contacted. The two drains are joined by a vertical Metal2 wire on the drain column, and a short
+Metal1 run at the height of the N gate contacts takes the output to the next stage. An n-tap
+strip lies above the P devices and a p-tap strip below the N devices, and every source reaches its
+strip on Metal1.
+
+XM53 (0.3/16 um) does not fit in the row, so it lies in a row of its own under the p-tap strip,
+from x = -8.3 to +8.4, with its drain end directly under the drain of XM52. rdyd1 is then one
+Metal2 wire from XM52's drain down to XM53's drain plus the Metal1 run to XM54/XM55. XM52 has
+its gate contacted below it and a Metal2 wire at x = 7.6 takes rdyb from there down to the gate
+strip of XM53. The rdyb spine of rows 7 and 8 comes down on Metal4 at the same x and lands on
+that wire. The source of XM53 reaches the p-tap strip on Metal2, because the gate strip leaves no
+room for Metal1 beside the source column.
 
 Input pair and latch
 --------------------
@@ -72,7 +90,7 @@ inp, inn                 Metal3    (-6.4, -10.0), (+6.4, -10.0)
 clk                      Metal3    (-0.6, -3.1)
 cclk                     Metal3    (-10.0, -44.1)
 outp, outn               Metal3    (-9.0, -51.9), (+9.0, -51.9)
-rdy                      Metal3    (+2.6, -79.5)
+rdy                      Metal2    (+13.47, -83.695)
 =======================  ========  =================================================
 
 The inner ports are labelled on their tracks and listed with these centres in
@@ -81,31 +99,57 @@ The inner ports are labelled on their tracks and listed with these centres in
 Verification
 ------------
 
-The cell was checked alone against its 37 devices from ``build/xschem/sar_core.spice``, with
-``signoff run build/scratch/sar_comp.toml --only drc,lvs``. KLayout DRC gave zero errors and
-LVS matched. No simulation has been run on the extracted netlist.
+DRC and LVS were run on the whole core (``make layout``, then
+``signoff run signoff/sar_core.toml --only drc,lvs``). KLayout DRC gave zero errors and LVS
+matched.
 
-The wiring capacitances below were taken from ``build/extracted/sar_comp.spice`` written by
-``signoff extract`` (Magic extraction of this cell alone, without the array and the drivers).
-They are the sums of the coupling capacitors on each net. Device junction and gate capacitance
-is not included.
+The wiring capacitances below are from a Magic extraction of the whole core
+(``signoff extract signoff/sar_core.toml sar_core``), as the sum of all coupling capacitors on each
+net. Device junction and gate capacitance is not included. topp and topn include the array and
+the top-plate wires through the drivers, so only their change belongs to this cell. The first
+column is the cell with the ready delay in rows 7 and 8 and channels between them, the second is
+the present cell.
 
-=========  ==========  ==========
-net pair   P (fF)      N (fF)
-=========  ==========  ==========
-topp/topn  17.49       17.55
-dp/dn      16.93       16.88
-xp/xn      15.39       15.47
-outp/outn  8.39        8.23
-=========  ==========  ==========
+=========  ===============  ===============
+net        before (fF)      now (fF)
+=========  ===============  ===============
+rdyd1      8.76             1.40
+rdyb       17.75            14.50
+rdyd2      7.35             1.05
+rdyd3      6.66             1.06
+rdyd4      7.29             1.37
+rdy        4.86             1.43
+nor1       8.65             4.24
+outp/outn  8.39 / 8.23      9.42 / 9.53
+topp/topn  72.73 / 73.29    72.73 / 73.29
+dp/dn      16.93 / 16.88    16.93 / 16.88
+xp/xn      15.39 / 15.47    15.40 / 15.47
+tail       23.57            23.57
+cclk       20.24            20.24
+clkb/clkd  14.24 / 11.12    14.24 / 11.12
+=========  ===============  ===============
 
-Every pair matches within 0.4% except outp/outn (1.9%), where the ready chain lies beside outn
-only (rdyd4 0.14 fF on outn, rdyb 0.41 fF and rdyd1 0.10 fF on outp). The guards cost wiring
-capacitance: the previous track order gave 15.5/15.3 fF on the top plates and 11.3/12.9 fF on
-xp/xn. Of the top-plate totals, 8.2 fF is to vss (guards and substrate), 4.1 fF is coupling to
-inp or inn through the samplers and 2.3 fF is between topp and topn. A variant without the guard
-on the row side of the input-pair gate tracks gave 15.9/15.7 fF, which misses the 1% match.
+Most of what is left on rdyb is the 16 um gate strip and poly of XM53 itself. The comparator rows
+are unchanged, so cclk, tail, dp/dn, xp/xn, the clocks and the top plates keep their earlier
+wiring. Each of those nets has one Metal3 track in every half-channel it visits, plus a Metal4
+spine. Of the top-plate wiring inside this cell, 8.2 fF is to vss (guards and substrate), 4.1 fF is
+coupling to inp or inn through the samplers and 2.3 fF is between topp and topn (cell extracted
+alone). Every pair matches within 0.5% except outp/outn (1.2%).
 
-The cell is taller than it needs to be, because every half-channel holds one track per net and
-the supply tracks run across the full width. The supply spines and tie stacks also lie farther
-out than the devices need.
+Conversion time
+---------------
+
+The ``sar`` bench was run at tt on the extracted core
+(``signoff sim signoff/bathy_zoom.toml sar --corner tt``), once on each layout. All six
+conversions gave their ideal code with four decisions.
+
+==========================  ===============  ============  ==============
+layout                      t_update_ns      sar_k_errors  ngspice wall time
+==========================  ===============  ============  ==============
+ready delay in rows 7, 8    30.40            0             about 8 min
+present cell                18.25            0             about 7.5 min
+==========================  ===============  ============  ==============
+
+The schematic gives 14.3 ns at tt, so the extracted core is still about 28% slower. The rest
+of the difference lies in the comparator rows (cclk, tail, dp/dn, xp/xn, clkb, clkd and the top
+plates), which were not redrawn. The slow corner was not run on the present cell.
