@@ -16,7 +16,7 @@ stubs. A half-channel holds one track a net, and a P/N pair shares one track whe
 do not overlap. Where the two halves of a pair overlap (topp/topn, dp/dn, xp/xn) they take two
 adjacent tracks between two guard tracks of the row's supply, and the pair's order is exchanged
 each time it is met again, so both nets have the same neighbours. Tracks that belong to no pair
-and are not symmetric about x = 0 (the clocks and the ready chain) are kept behind one more guard,
+and are not symmetric about x = 0 (the clocks, nor1 and rdyb) are kept behind one more guard,
 and a channel whose last track carries a pair ends with a guard as well. Nets that visit more than one half-channel are joined by vertical Metal4 spines
 (topp and topn at x = -3 and +3 straight from their pins, dp and dn at -6.6 and +6.6, xp and xn at
 -1.0 and +1.0, outp and outn at -9 and +9, and cclk at both -10 and +10). The vss spines run at
