@@ -71,8 +71,8 @@ set sar_comp_rows {
 set sar_comp_spines {
     topp -3.0  topn 3.0  inp -6.4  inn 6.4
     clk -0.6  clkb 0.0  clkd 0.6
-    tail 0.0  dp -6.6  dn 6.6  xp -1.0  xn 1.0  cclk {-10.0 10.0}
-    outp -9.0  outn 9.0  rdyb 7.6
+    tail 0.0  dp -6.6  dn 6.6  xp -1.0  xn 1.0  cclk {-7.6 7.6}
+    outp -9.0  outn 9.0  rdyb 0.0
 }
 
 # Ready delay as a row of inverters, P over N with one poly gate each, drains joined on
@@ -218,26 +218,21 @@ proc sar_comp_tap {kind y xs} {
     }
 }
 
-# Order the tracks of a half-channel from the row outward: supplies, then each pair whose two
-# halves overlap between two guard tracks, then shared and symmetric tracks, then the rest
-# behind one more guard. Every net of a pair then has the same neighbours as its partner.
-proc sar_comp_order {stubs guard} {
+# Order the tracks of a half-channel from the row outward: each pair whose two halves overlap
+# on two adjacent tracks, then shared and symmetric tracks, then the rest. Supplies take no
+# track, their columns reach the tie strip on Metal1.
+proc sar_comp_order {stubs} {
     global sar_comp_spines sar_comp_flip
     array set spine_x $sar_comp_spines
     array set partner {topp topn topn topp inp inn inn inp dp dn dn dp xp xn xn xp
         outp outn outn outp}
-    set supply {vss 24.0 vdd 27.0}
 
     set nets {}
     foreach s $stubs {
-        if {[lindex $s 0] ni $nets} { lappend nets [lindex $s 0] }
+        set net [lindex $s 0]
+        if {$net ni {vss vdd} && $net ni $nets} { lappend nets $net }
     }
-    foreach net [concat $nets [list $guard]] {
-        if {[dict exists $supply $net]} {
-            set xs [dict get $supply $net]
-            set span($net) [list [expr {-$xs - 0.5}] [expr {$xs + 0.5}]]
-            continue
-        }
+    foreach net $nets {
         set xs {}
         foreach s $stubs {
             if {[lindex $s 0] eq $net} { lappend xs [lindex $s 1] }
@@ -246,7 +241,6 @@ proc sar_comp_order {stubs guard} {
         set span($net) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]]
     }
 
-    set supplies {}
     set crossed {}
     set even {}
     set rest {}
@@ -254,9 +248,7 @@ proc sar_comp_order {stubs guard} {
     foreach net $nets {
         if {$net in $done} continue
         lappend done $net
-        if {[dict exists $supply $net]} {
-            lappend supplies [list $net]
-        } elseif {[info exists partner($net)] && $partner($net) in $nets} {
+        if {[info exists partner($net)] && $partner($net) in $nets} {
             set other $partner($net)
             lappend done $other
             lassign $span($net) a b
@@ -276,7 +268,19 @@ proc sar_comp_order {stubs guard} {
         }
     }
 
-    set tracks $supplies
+    # A symmetric net goes between the two halves of a crossed pair where there is one, so both
+    # halves have it as neighbour over the same length. Tracks that are not symmetric lie
+    # nearest the row, away from the pairs of the next channel, unless a shared pair track is
+    # there to take the outer place.
+    set tracks {}
+    set shared 0
+    foreach track $even {
+        if {[llength $track] == 2} { set shared 1 }
+    }
+    if {!$shared} {
+        lappend tracks {*}$rest
+        set rest {}
+    }
     foreach {a b} $crossed {
         # exchange the pair's order each time it is met, so that neither net always lies nearer the row
         set key [lsort [list $a $b]]
@@ -284,19 +288,18 @@ proc sar_comp_order {stubs guard} {
             if {$sar_comp_flip($key) eq $a} { lassign [list $b $a] a b }
         }
         set sar_comp_flip($key) $a
-        if {[lindex $tracks end] ne [list $guard]} { lappend tracks [list $guard] }
-        lappend tracks [list $a] [list $b] [list $guard]
+        set middle -1
+        for {set k 0} {$k < [llength $even]} {incr k} {
+            if {[llength [lindex $even $k]] == 1} { set middle $k }
+        }
+        if {$middle >= 0 && $key ne {xn xp}} {
+            lappend tracks [list $a] [lindex $even $middle] [list $b]
+            set even [lreplace $even $middle $middle]
+        } else {
+            lappend tracks [list $a] [list $b]
+        }
     }
-    lappend tracks {*}$even
-    if {[llength $rest] && [llength $crossed] + [llength $even] > 0 && [lindex $tracks end] ne [list $guard]} {
-        lappend tracks [list $guard]
-    }
-    lappend tracks {*}$rest
-
-    # shield the outer edge from the next channel when a pair ends there
-    if {[llength $rest] == 0 && [llength $even] && [lindex $tracks end] ne [list $guard]} {
-        lappend tracks [list $guard]
-    }
+    lappend tracks {*}$even {*}$rest
     return [list $tracks [array get span]]
 }
 
@@ -307,7 +310,7 @@ proc draw_sar_comp {} {
     array unset sar_comp_flip
     load sar_comp
     box 0 0 0 0
-    set pitch 0.7
+    set pitch 0.8
     set supply {vss 24.0 vdd 27.0}
     array set spine_x $sar_comp_spines
 
@@ -323,6 +326,8 @@ proc draw_sar_comp {} {
     # place rows and collect stubs as {net x y_device}
     set y -2.4
     set channels {}
+    set outer {}
+    set paired {topp topn inp inn dp dn xp xn outp outn}
     foreach row $sar_comp_rows {
         lassign $row kind devices
         set gate_stubs {}
@@ -331,16 +336,22 @@ proc draw_sar_comp {} {
         foreach dev $devices {
             set wmax [expr {max($wmax, [lindex $dev 1])}]
         }
-        set guard [expr {$kind eq "p" ? "vdd" : "vss"}]
 
         # gate half-channel goes above the row, its height known once ordered
         set planned {}
         foreach dev $devices {
             if {[lindex $dev 5] ne "-"} { lappend planned [list [lindex $dev 5] [lindex $dev 4]] }
         }
-        set gate_order [sar_comp_order $planned $guard]
+        set gate_order [sar_comp_order $planned]
+
+        # one half of a pair facing the next channel would couple to it alone, so move apart
+        set facing [lindex [lindex $gate_order 0] end]
+        if {([llength $outer] == 1 && [lindex $outer 0] in $paired)
+                || ([llength $facing] == 1 && [lindex $facing 0] in $paired)} {
+            set y [expr {$y - 1.5}]
+        }
         set gate_top $y
-        set top [expr {$y - $pitch * ([llength [lindex $gate_order 0]] - 1) - 1.2}]
+        set top [expr {$y - $pitch * max([llength [lindex $gate_order 0]] - 1, 0) - 1.2}]
 
         foreach dev $devices {
             lassign $dev name w l nf x gate columns
@@ -371,11 +382,20 @@ proc draw_sar_comp {} {
                 lappend gate_stubs [list $gate $x [expr {$top + 0.45}]]
             }
 
-            # drain and source columns, Metal1 lengthened for the area rule on narrow devices
+            # drain and source columns, Metal1 lengthened for the area rule on narrow devices;
+            # supply columns run on down to the tie strip
+            set tap_y [expr {$top - $wmax - 0.8}]
             for {set k 0} {$k <= $nf} {incr k} {
                 set column [expr {$x + ($k - $nf / 2.0) * $p}]
-                sar_comp_paint metal1 [expr {$column - 0.13}] [expr {$top - $w - 0.25}] [expr {$column + 0.13}] [expr {$top - $w + 0.1}]
-                lappend drain_stubs [list [lindex $columns $k] $column [expr {$top - $w / 2}]]
+                set net [lindex $columns $k]
+                set low [expr {$net in {vss vdd} ? $tap_y : $top - $w - 0.25}]
+                sar_comp_paint metal1 [expr {$column - 0.13}] $low [expr {$column + 0.13}] [expr {$top - $w + 0.1}]
+                if {$net ni {vss vdd}} {
+                    lappend drain_stubs [list $net $column [expr {$top - $w / 2}]]
+                } else {
+                    # the generator's Metal2 pad alone is under the area rule
+                    sar_comp_paint metal2 [expr {$column - 0.1}] [expr {$top - $w / 2 - 0.7}] [expr {$column + 0.1}] [expr {$top - $w / 2 + 0.1}]
+                }
             }
         }
 
@@ -387,14 +407,16 @@ proc draw_sar_comp {} {
         } else {
             sar_comp_tap p $tap_y 24.0
         }
-        set drain_order [sar_comp_order $drain_stubs $guard]
+        set drain_order [sar_comp_order $drain_stubs]
+        set outer [lindex [lindex $drain_order 0] end]
         lappend channels [list $gate_top -1 $gate_stubs $gate_order]
         lappend channels [list [expr {$tap_y - 0.8}] 1 $drain_stubs $drain_order]
-        set y [expr {$tap_y - 0.8 - $pitch * ([llength [lindex $drain_order 0]] - 1) - 0.9}]
+        set y [expr {$tap_y - 0.8 - $pitch * max([llength [lindex $drain_order 0]] - 1, 0) - 0.9}]
     }
     lassign [sar_comp_ready $y 8.0] bottom rdyb_y rdy_x rdy_y
     array set track_ys {}
     lappend track_ys(rdyb) [list $rdyb_y 0 0]
+    sar_comp_paint metal3 -0.25 [expr {$rdyb_y - 0.22}] 7.85 [expr {$rdyb_y + 0.22}]
 
     # tracks, stubs and vias
     foreach channel $channels {
@@ -410,7 +432,7 @@ proc draw_sar_comp {} {
             foreach net $track {
                 if {![info exists where($net)]} { set where($net) $yt }
                 lassign $span($net) a b
-                sar_comp_paint metal3 $a [expr {$yt - 0.22}] $b [expr {$yt + 0.22}]
+                sar_comp_paint metal3 $a [expr {$yt - 0.15}] $b [expr {$yt + 0.15}]
                 lappend track_ys($net) [list $yt $a $b]
             }
             incr k
@@ -428,10 +450,6 @@ proc draw_sar_comp {} {
     foreach {net xs} $supply {
         foreach x [list -$xs $xs] {
             sar_comp_paint metal4 [expr {$x - 0.5}] -1.05 [expr {$x + 0.5}] $bottom
-            foreach entry $track_ys($net) {
-                set yt [lindex $entry 0]
-                sar_comp_paint via3 [expr {$x - 0.3}] [expr {$yt - 0.1}] [expr {$x + 0.3}] [expr {$yt + 0.1}]
-            }
         }
     }
     foreach {net xs} $sar_comp_spines {
