@@ -56,7 +56,7 @@ set sar_comp_rows {
         {m41  0.5  0.13 1  5.3  cclk {vdd xn}}
         {m43  0.5  0.13 1  6.9  cclk {vdd dn}}
         {m46  1.0  0.13 1  8.4  xn   {vdd outn}}
-    }}
+    } flip}
     {p {
         {m48 1.0  0.13 2 -1.3  outp  {vdd nor1 vdd}}
         {m49 1.0  0.13 2  1.3  outn  {rdyb nor1 rdyb}}
@@ -328,30 +328,44 @@ proc draw_sar_comp {} {
     set channels {}
     set outer {}
     set paired {topp topn inp inn dp dn xp xn outp outn}
-    foreach row $sar_comp_rows {
-        lassign $row kind devices
+    set count [llength $sar_comp_rows]
+    for {set r 0} {$r < $count} {incr r} {
+        lassign [lindex $sar_comp_rows $r] kind devices flip
+        set next_flip [expr {[lindex [lindex $sar_comp_rows [expr {$r + 1}]] 2] eq "flip"}]
+
+        # g = 1: gates above the devices; g = -1: row upside down, gates below and its
+        # drain stubs up into the previous row's drain half-channel
+        set g [expr {$flip eq "flip" ? -1 : 1}]
         set gate_stubs {}
         set drain_stubs {}
         set wmax 0
-        foreach dev $devices {
-            set wmax [expr {max($wmax, [lindex $dev 1])}]
-        }
-
-        # gate half-channel goes above the row, its height known once ordered
         set planned {}
+        set planned_drains {}
         foreach dev $devices {
-            if {[lindex $dev 5] ne "-"} { lappend planned [list [lindex $dev 5] [lindex $dev 4]] }
+            lassign $dev name w l nf x gate columns
+            set wmax [expr {max($wmax, $w)}]
+            if {$gate ne "-"} { lappend planned [list $gate $x] }
+            for {set k 0} {$k <= $nf} {incr k} {
+                lappend planned_drains [list [lindex $columns $k] [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}]]
+            }
         }
         set gate_order [sar_comp_order $planned]
 
-        # one half of a pair facing the next channel would couple to it alone, so move apart
-        set facing [lindex [lindex $gate_order 0] end]
-        if {([llength $outer] == 1 && [lindex $outer 0] in $paired)
-                || ([llength $facing] == 1 && [lindex $facing 0] in $paired)} {
-            set y [expr {$y - 1.5}]
+        if {$g > 0} {
+            # one half of a pair facing the next channel would couple to it alone, so move apart
+            set facing [lindex [lindex $gate_order 0] end]
+            if {([llength $outer] == 1 && [lindex $outer 0] in $paired)
+                    || ([llength $facing] == 1 && [lindex $facing 0] in $paired)} {
+                set y [expr {$y - 1.5}]
+            }
+            set gate_top $y
+            set edge [expr {$y - $pitch * max([llength [lindex $gate_order 0]] - 1, 0) - 1.2}]
+        } else {
+            set shared_order [sar_comp_order [concat $held_stubs $planned_drains]]
+            set shared_top [expr {$held_tap - 0.8}]
+            set last [expr {$shared_top - $pitch * max([llength [lindex $shared_order 0]] - 1, 0)}]
+            set edge [expr {$last - 0.8 - $wmax - 0.8}]
         }
-        set gate_top $y
-        set top [expr {$y - $pitch * max([llength [lindex $gate_order 0]] - 1, 0) - 1.2}]
 
         foreach dev $devices {
             lassign $dev name w l nf x gate columns
@@ -359,59 +373,77 @@ proc draw_sar_comp {} {
             box 0 0 0 0
             magic::gencell sg13g2::$type $name w $w l $l nf $nf topc 1 botc 0 viagate 0
             select cell $name
+            if {$g < 0} {
+                upsidedown
+                select cell $name
+            }
             lassign [box values] x1 y1 x2 y2
-            move to [sar_comp_snap [expr {$x - ($x2 - $x1) / 2}]]um \
-                [sar_comp_snap [expr {$top + 0.37 - ($y2 - $y1)}]]um
+            set y_low [expr {$g > 0 ? $edge + 0.37 - ($y2 - $y1) : $edge - 0.37}]
+            move to [sar_comp_snap [expr {$x - ($x2 - $x1) / 2}]]um [sar_comp_snap $y_low]um
             select clear
             set p [expr {$l + 0.38}]
 
             # The kit's gate vias sit too close to the drain vias at l = 0.13, so the gate
-            # pads are joined on Metal1 and taken up to one via clear of the row.
+            # pads are joined on Metal1 and taken out to one via clear of the row.
             set reach [expr {($nf - 1) * $p / 2 + 0.13}]
             if {$gate eq "-"} {
                 # dummy: gate pad widened over the outer columns and tied to them on Metal1
                 set reach [expr {$nf * $p / 2 + 0.13}]
                 for {set k 0} {$k <= $nf} {incr k} {
                     set column [expr {$x + ($k - $nf / 2.0) * $p}]
-                    sar_comp_paint metal1 [expr {$column - 0.13}] [expr {$top - $w / 2}] [expr {$column + 0.13}] [expr {$top + 0.5}]
+                    sar_comp_paint metal1 [expr {$column - 0.13}] [expr {$edge - $g * $w / 2}] [expr {$column + 0.13}] [expr {$edge + $g * 0.5}]
                 }
             }
-            sar_comp_paint metal1 [expr {$x - $reach}] [expr {$top + 0.14}] [expr {$x + $reach}] [expr {$top + 0.75}]
+            sar_comp_paint metal1 [expr {$x - $reach}] [expr {$edge + $g * 0.14}] [expr {$x + $reach}] [expr {$edge + $g * 0.75}]
             if {$gate ne "-"} {
-                sar_comp_paint via1 [expr {$x - 0.1}] [expr {$top + 0.5}] [expr {$x + 0.1}] [expr {$top + 0.7}]
-                lappend gate_stubs [list $gate $x [expr {$top + 0.45}]]
+                sar_comp_paint via1 [expr {$x - 0.1}] [expr {$edge + $g * 0.5}] [expr {$x + 0.1}] [expr {$edge + $g * 0.7}]
+                lappend gate_stubs [list $gate $x [expr {$edge + $g * 0.45}]]
             }
 
             # drain and source columns, Metal1 lengthened for the area rule on narrow devices;
-            # supply columns run on down to the tie strip
-            set tap_y [expr {$top - $wmax - 0.8}]
+            # supply columns run on to the tie strip
+            set tap_y [expr {$edge - $g * ($wmax + 0.8)}]
             for {set k 0} {$k <= $nf} {incr k} {
                 set column [expr {$x + ($k - $nf / 2.0) * $p}]
                 set net [lindex $columns $k]
-                set low [expr {$net in {vss vdd} ? $tap_y : $top - $w - 0.25}]
-                sar_comp_paint metal1 [expr {$column - 0.13}] $low [expr {$column + 0.13}] [expr {$top - $w + 0.1}]
+                set far [expr {$net in {vss vdd} ? $tap_y : $edge - $g * ($w + 0.25)}]
+                sar_comp_paint metal1 [expr {$column - 0.13}] $far [expr {$column + 0.13}] [expr {$edge - $g * ($w - 0.1)}]
                 if {$net ni {vss vdd}} {
-                    lappend drain_stubs [list $net $column [expr {$top - $w / 2}]]
+                    lappend drain_stubs [list $net $column [expr {$edge - $g * $w / 2}]]
                 } else {
                     # the generator's Metal2 pad alone is under the area rule
-                    sar_comp_paint metal2 [expr {$column - 0.1}] [expr {$top - $w / 2 - 0.7}] [expr {$column + 0.1}] [expr {$top - $w / 2 + 0.1}]
+                    sar_comp_paint metal2 [expr {$column - 0.1}] [expr {$edge - $g * ($w / 2 + 0.7)}] [expr {$column + 0.1}] [expr {$edge - $g * ($w / 2 - 0.1)}]
                 }
             }
         }
 
         # tie strip and well
-        set tap_y [expr {$top - $wmax - 0.8}]
+        set tap_y [expr {$edge - $g * ($wmax + 0.8)}]
         if {$kind eq "p"} {
             sar_comp_tap n $tap_y 27.0
-            sar_comp_paint nwell -23.0 [expr {$tap_y - 0.6}] 23.0 [expr {$top + 0.45}]
+            sar_comp_paint nwell -23.0 [expr {$tap_y - $g * 0.6}] 23.0 [expr {$edge + $g * 0.45}]
         } else {
             sar_comp_tap p $tap_y 24.0
         }
-        set drain_order [sar_comp_order $drain_stubs]
-        set outer [lindex [lindex $drain_order 0] end]
-        lappend channels [list $gate_top -1 $gate_stubs $gate_order]
-        lappend channels [list [expr {$tap_y - 0.8}] 1 $drain_stubs $drain_order]
-        set y [expr {$tap_y - 0.8 - $pitch * max([llength [lindex $drain_order 0]] - 1, 0) - 0.9}]
+
+        if {$g > 0} {
+            lappend channels [list $gate_top -1 $gate_stubs $gate_order]
+            if {$next_flip} {
+                set held_stubs $drain_stubs
+                set held_tap $tap_y
+                continue
+            }
+            set drain_order [sar_comp_order $drain_stubs]
+            set outer [lindex [lindex $drain_order 0] end]
+            lappend channels [list [expr {$tap_y - 0.8}] 1 $drain_stubs $drain_order]
+            set y [expr {$tap_y - 0.8 - $pitch * max([llength [lindex $drain_order 0]] - 1, 0) - 0.9}]
+        } else {
+            lappend channels [list $shared_top 1 [concat $held_stubs $drain_stubs] $shared_order]
+            set gate_first [expr {$edge - 1.2}]
+            lappend channels [list $gate_first 1 $gate_stubs $gate_order]
+            set outer [lindex [lindex $gate_order 0] end]
+            set y [expr {$gate_first - $pitch * max([llength [lindex $gate_order 0]] - 1, 0) - 0.9}]
+        }
     }
     lassign [sar_comp_ready $y 8.0] bottom rdyb_y rdy_x rdy_y
     array set track_ys {}
@@ -440,7 +472,7 @@ proc draw_sar_comp {} {
         foreach s $stubs {
             lassign $s net x yd
             set yt $where($net)
-            set end [expr {$dir < 0 ? $yt + 0.15 : $yt - 0.15}]
+            set end [expr {$yd < $yt ? $yt + 0.15 : $yt - 0.15}]
             sar_comp_paint metal2 [expr {$x - 0.1}] $yd [expr {$x + 0.1}] $end
             sar_comp_paint via2 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
         }
