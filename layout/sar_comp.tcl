@@ -35,7 +35,7 @@ set sar_comp_rows {
         {m35d  0.75 0.8 2  1.65 topn {tail dn tail}}
         {m34d  0.75 0.8 2  4.95 topp {tail dp tail}}
         {m35d1 0.75 0.8 2  8.25 -    {vss vss vss}}
-    }}
+    } flip tail}
     {n {
         {m45  0.5  0.13 1 -5.8  xp   {outp vss}}
         {m36d 1.0  0.26 1 -4.2  -    {vss vss}}
@@ -56,7 +56,7 @@ set sar_comp_rows {
         {m41  0.5  0.13 1  5.3  cclk {vdd xn}}
         {m43  0.5  0.13 1  6.9  cclk {vdd dn}}
         {m46  1.0  0.13 1  8.4  xn   {vdd outn}}
-    } flip}
+    } flip *}
     {p {
         {m48 1.0  0.13 2 -1.3  outp  {vdd nor1 vdd}}
         {m49 1.0  0.13 2  1.3  outn  {rdyb nor1 rdyb}}
@@ -71,7 +71,7 @@ set sar_comp_rows {
 set sar_comp_spines {
     topp -3.0  topn 3.0  inp -6.4  inn 6.4
     clk -0.6  clkb 0.0  clkd 0.6
-    tail 0.0  dp -6.6  dn 6.6  xp -1.0  xn 1.0  cclk {-7.6 7.6}
+    tail 0.0  dp -1.0  dn 1.0  xp -4.0  xn 4.0  cclk {-7.6 7.6}
     outp -9.0  outn 9.0  rdyb 0.0
 }
 
@@ -237,7 +237,11 @@ proc sar_comp_order {stubs} {
         foreach s $stubs {
             if {[lindex $s 0] eq $net} { lappend xs [lindex $s 1] }
         }
-        if {[info exists spine_x($net)]} { lappend xs {*}$spine_x($net) }
+        lassign [split $net /] base suffix
+        if {$suffix ne ""} {
+            foreach {a b} [array get partner] { set partner($a/$suffix) $b/$suffix }
+        }
+        if {[info exists spine_x($base)]} { lappend xs {*}$spine_x($base) }
         set span($net) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]]
     }
 
@@ -330,7 +334,7 @@ proc draw_sar_comp {} {
     set paired {topp topn inp inn dp dn xp xn outp outn}
     set count [llength $sar_comp_rows]
     for {set r 0} {$r < $count} {incr r} {
-        lassign [lindex $sar_comp_rows $r] kind devices flip
+        lassign [lindex $sar_comp_rows $r] kind devices flip shared
         set next_flip [expr {[lindex [lindex $sar_comp_rows [expr {$r + 1}]] 2] eq "flip"}]
 
         # g = 1: gates above the devices; g = -1: row upside down, gates below and its
@@ -361,7 +365,46 @@ proc draw_sar_comp {} {
             set gate_top $y
             set edge [expr {$y - $pitch * max([llength [lindex $gate_order 0]] - 1, 0) - 1.2}]
         } else {
-            set shared_order [sar_comp_order [concat $held_stubs $planned_drains]]
+            # Nets named in the row's list share tracks with the row above. Any other net of
+            # both rows gets a track of each row (net/2 for this one), so that no stub of one
+            # row has to pass a stub of the other.
+            set common {}
+            set above {}
+            foreach stub $held_stubs {
+                set net [lindex $stub 0]
+                if {$net ni {vss vdd} && $net ni $above} { lappend above $net }
+            }
+            foreach stub $planned_drains {
+                set net [lindex $stub 0]
+                if {$net in $above && ($shared eq "*" || $net in $shared) && $net ni $common} {
+                    lappend common $net
+                }
+            }
+            set rename {}
+            foreach stub $planned_drains {
+                set net [lindex $stub 0]
+                if {$net in $above && $net ni $common} { dict set rename $net $net/2 }
+            }
+            set part_above {}
+            set part_common {}
+            foreach stub $held_stubs {
+                if {[lindex $stub 0] in $common} { lappend part_common $stub } else { lappend part_above $stub }
+            }
+            set part_below {}
+            foreach stub $planned_drains {
+                set net [lindex $stub 0]
+                if {$net in $common} {
+                    lappend part_common $stub
+                } else {
+                    if {[dict exists $rename $net]} { set net [dict get $rename $net] }
+                    lappend part_below [list $net {*}[lrange $stub 1 end]]
+                }
+            }
+            lassign [sar_comp_order $part_above] tracks_above spans_above
+            lassign [sar_comp_order $part_common] tracks_common spans_common
+            lassign [sar_comp_order $part_below] tracks_below spans_below
+            set shared_order [list [concat $tracks_above $tracks_common [lreverse $tracks_below]] \
+                [concat $spans_above $spans_common $spans_below]]
             set shared_top [expr {$held_tap - 0.8}]
             set last [expr {$shared_top - $pitch * max([llength [lindex $shared_order 0]] - 1, 0)}]
             set edge [expr {$last - 0.8 - $wmax - 0.8}]
@@ -409,6 +452,7 @@ proc draw_sar_comp {} {
                 set far [expr {$net in {vss vdd} ? $tap_y : $edge - $g * ($w + 0.25)}]
                 sar_comp_paint metal1 [expr {$column - 0.13}] $far [expr {$column + 0.13}] [expr {$edge - $g * ($w - 0.1)}]
                 if {$net ni {vss vdd}} {
+                    if {$g < 0 && [dict exists $rename $net]} { set net [dict get $rename $net] }
                     lappend drain_stubs [list $net $column [expr {$edge - $g * $w / 2}]]
                 } else {
                     # the generator's Metal2 pad alone is under the area rule
@@ -465,7 +509,7 @@ proc draw_sar_comp {} {
                 if {![info exists where($net)]} { set where($net) $yt }
                 lassign $span($net) a b
                 sar_comp_paint metal3 $a [expr {$yt - 0.15}] $b [expr {$yt + 0.15}]
-                lappend track_ys($net) [list $yt $a $b]
+                lappend track_ys([lindex [split $net /] 0]) [list $yt $a $b]
             }
             incr k
         }
