@@ -19,7 +19,7 @@ set sar_comp_rows {
         {m2  0.5  0.13 2 -1.3  clk  {vss clkb vss}}
         {m4  0.5  0.13 2  1.3  clkb {vss clkd vss}}
         {m7  1.0  0.13 2  4.5  clkb {inn topn inn}}
-    }}
+    } flip *}
     {n {
         {m34d0 0.75 0.8 2 -8.25 -    {vss vss vss}}
         {m34a  0.75 0.8 2 -4.95 topp {tail dp tail}}
