@@ -1,12 +1,13 @@
 # SAR comparator, top-plate samplers and ready delay (cell sar_comp)
 
-# Each row is drawn with its gates contacted on top. Gate stubs (Metal2) rise into the
-# row's own half-channel above it, source and drain stubs fall into the half-channel below.
-# Every half-channel holds one Metal3 track per net, a P/N pair on one track when the two
-# do not overlap, and supply guard tracks (see sar_comp_order). Nets that visit several
-# half-channels are joined by a Metal4 spine at the x given in sar_comp_spines. The top-plate pins come down on Metal4 at x = -3 and +3.
+# Gate stubs (Metal2) run from each row into a half-channel of Metal3 tracks on its gate side,
+# drain stubs into one on the other side. A row marked flip is drawn upside down, so that it
+# shares its drain half-channel with the row above. Sources on a supply reach the row's tie strip
+# on Metal1 and take no track. Nets that visit several half-channels are joined by Metal4 spines
+# (sar_comp_spines). The top-plate pins come down on Metal4 at x = -3 and +3.
 
-# rows from the top: kind, then {instance w l nf x gate {columns left to right}}
+# rows from the top: kind, {instance w l nf x gate {columns left to right}}, then for a
+# flipped row the nets that may share a track with the row above (* for all)
 set sar_comp_rows {
     {p {
         {m6  2.0  0.13 2 -4.5  clkd {inp topp inp}}
@@ -314,7 +315,7 @@ proc draw_sar_comp {} {
     array unset sar_comp_flip
     load sar_comp
     box 0 0 0 0
-    set pitch 0.8
+    set pitch 1.0
     set supply {vss 24.0 vdd 27.0}
     array set spine_x $sar_comp_spines
 
