@@ -220,8 +220,8 @@ proc sar_comp_tap {kind y xs} {
 }
 
 # Order the tracks of a half-channel from the row outward: each pair whose two halves overlap
-# on two adjacent tracks, then shared and symmetric tracks, then the rest. Supplies take no
-# track, their columns reach the tie strip on Metal1.
+# on two adjacent tracks, then shared and symmetric tracks, with the tracks that are neither
+# first or last. Supplies take no track.
 proc sar_comp_order {stubs} {
     global sar_comp_spines sar_comp_flip
     array set spine_x $sar_comp_spines
@@ -273,16 +273,14 @@ proc sar_comp_order {stubs} {
         }
     }
 
-    # A symmetric net goes between the two halves of a crossed pair where there is one, so both
-    # halves have it as neighbour over the same length. Tracks that are not symmetric lie
-    # nearest the row, away from the pairs of the next channel, unless a shared pair track is
-    # there to take the outer place.
+    # Tracks that are not symmetric lie nearest the row, away from the pairs of the next
+    # channel, unless a shared pair track is there to take the outer place.
     set tracks {}
-    set shared 0
+    set pair_track 0
     foreach track $even {
-        if {[llength $track] == 2} { set shared 1 }
+        if {[llength $track] == 2} { set pair_track 1 }
     }
-    if {!$shared} {
+    if {!$pair_track} {
         lappend tracks {*}$rest
         set rest {}
     }
@@ -293,16 +291,7 @@ proc sar_comp_order {stubs} {
             if {$sar_comp_flip($key) eq $a} { lassign [list $b $a] a b }
         }
         set sar_comp_flip($key) $a
-        set middle -1
-        for {set k 0} {$k < [llength $even]} {incr k} {
-            if {[llength [lindex $even $k]] == 1} { set middle $k }
-        }
-        if {$middle >= 0 && $key ne {xn xp}} {
-            lappend tracks [list $a] [lindex $even $middle] [list $b]
-            set even [lreplace $even $middle $middle]
-        } else {
-            lappend tracks [list $a] [list $b]
-        }
+        lappend tracks [list $a] [list $b]
     }
     lappend tracks {*}$even {*}$rest
     return [list $tracks [array get span]]
@@ -493,6 +482,8 @@ proc draw_sar_comp {} {
     lassign [sar_comp_ready $y 8.0] bottom rdyb_y rdy_x rdy_y
     array set track_ys {}
     lappend track_ys(rdyb) [list $rdyb_y 0 0]
+
+    # rdyb comes down at x = 0, between outp and outn, and runs to XM52 on Metal3
     sar_comp_paint metal3 -0.25 [expr {$rdyb_y - 0.22}] 7.85 [expr {$rdyb_y + 0.22}]
 
     # tracks, stubs and vias
