@@ -60,7 +60,12 @@ xloadb bs_b bs vdd 0 sg13g2_inv_1
 .func qph(t) {t - tclk/2 + 2n - tclk*floor((t - tclk/2 + 2n)/tclk)}
 .func rampw(p,a,b) {(p<a-1n || p>b+1n) ? 0 : (p<a ? 0.5-0.5*cos(pi*(p-a+1n)/1n) : (p>b ? 0.5+0.5*cos(pi*(p-b)/1n) : 1))}
 .func stepwin(t) {rampw(qph(t),0,24n) + rampw(qph(t),97.5n,102.66n)}
-bstep1 nstep1 0 v = stepwin(time)*sin(2*pi*fstep*time)
-bstep2 nstep2 0 v = stepwin(time)*cos(2*pi*fstep*time)
+* The window after the rising edge also stays open for as long as a conversion runs (clk high and
+* the SAR's step pointer short of done), since the extracted core converts more slowly than the
+* schematic and ends after 22 ns at slow. Both conditions are smooth in the node voltages, and
+* reading them loads nothing.
+.func busy() {0.25*(1 + tanh((v(clk) - vdd/2)/0.1))*(1 - tanh((v(xdut.xcoarse.xctrl.core_step_7_) - vdd/2)/0.1))}
+bstep1 nstep1 0 v = max(stepwin(time), busy())*sin(2*pi*fstep*time)
+bstep2 nstep2 0 v = max(stepwin(time), busy())*cos(2*pi*fstep*time)
 cstep1 nstep1 0 1p
 cstep2 nstep2 0 1p

@@ -166,27 +166,25 @@ ready delay            N 0.3/16 um           DAC settling before each comparison
 Estimated wire loads
 --------------------
 
-Until the core is drawn, each long net carries the kit's ``cap_cpara``, sized from a route
-length that we estimate from the floorplan. The top plates run through the 16 units of a side
-before they reach the sampler and the comparator, so they carry the largest load.
+Each long net of the blocks that are not drawn carries the kit's ``cap_cpara``, sized from a
+route length that we estimate from the floorplan. ``sar_core`` is drawn, and its extracted netlist
+replaced the estimates of its inner nets (topp and topn 11 fF, bp3 and bn3 5 fF, clkb and clkd
+6 fF). Its top plates came out at about 68 fF of wiring each, six times the estimate
+(``doc/sar_layout.rst``). The routes outside it stay estimates in ``spice/coarse.spice``.
 
 =============  ===================  ======================================================  =====
 cell           net                  estimated route                                         load
 =============  ===================  ======================================================  =====
-``sar_core``   topp, topn           160 um through the array to the sampler and comparator   11 fF
-``sar_core``   bp3, bn3             50 um along the MSB bottom plates                        5 fF
-``sar_core``   clk                  100 um from the clock spine                              10 fF
-``sar_core``   clkb, clkd           60 um to the four sampler switches                       6 fF
-``sar_core``   outp, outn           80 um to ``conv_ctrl``                                   8 fF
+``coarse``     clk                  100 um from the clock spine to the core                  10 fF
+``coarse``     outp, outn           80 um from the core to ``conv_ctrl``                     8 fF
+``coarse``     cclk, rdy            100 um between ``conv_ctrl`` and the core                10 fF
 ``sar_rc``     inp, inn             200 um from the input pins                               20 fF
 ``sar_rc``     outp, outn           40 um to the sampler                                     4 fF
 ``fine_comp``  clk                  100 um from the clock spine                              10 fF
 ``fine_comp``  bs, bsb              50 um to the direct-path flip-flop                       5 fF
 =============  ===================  ======================================================  =====
 
-We take 0.07 fF/um for the top plates, which run in the upper metals next to the MIM array, and
-0.1 fF/um elsewhere. ``cclk`` has no load yet, because it belongs to the ready path and is sized
-with it. The comparator inputs of ``fine_comp`` already see the 20 fF wire of ``summer``.
+We take 0.1 fF/um. The comparator inputs of ``fine_comp`` already see the 20 fF wire of ``summer``.
 
 Testbenches
 -----------
@@ -272,25 +270,29 @@ Error budget
 
 The coarse code is used from T/2 to 3T/2 after its sample, and the zoom window leaves 1.5 alpha -
 0.5 LSB, about 0.7 LSB with alpha = 0.8, for every coarse error together. We add the errors at
-their worst, at slow, and in coarse LSB (75 mV differential):
+their worst, at slow, and in coarse LSB (75 mV differential). The first column is the drawn core's
+extracted netlist, the second the schematic with its estimated wire loads:
 
-===========================================  ==========  ==========================================
-error                                        LSB         source
-===========================================  ==========  ==========================================
-3 sigma comparator offset (3.45 mV sigma)    0.138       ``sar_offset``, slow, 20 samples
-mean comparator offset (+0.29 mV)            0.004       the same run
-top-plate attenuation, 7a (a = 3.11%)        0.218       ``sar`` at slow, ``atten_pct``
-slope of a full-scale 20 kHz sine            0.328       75.4 mV/us over 1.5 T + 33 ns
-gain mismatch of the SAR and the fine DAC    0.08        1% of the plan over 8 LSB
-total                                        0.768       against 0.70
-===========================================  ==========  ==========================================
+===========================================  ==========  ==========  ==================================
+error                                        extracted   schematic   source
+===========================================  ==========  ==========  ==================================
+3 sigma comparator offset                    0.102       0.138       ``sar_offset``, slow, 20 samples
+                                                                     (2.54 and 3.45 mV sigma)
+mean comparator offset                       0.014       0.004       the same runs (+1.05, +0.29 mV)
+top-plate attenuation, 7a                    0.390       0.218       ``sar`` at slow, ``atten_pct``
+                                                                     (5.57% and 3.11%)
+slope of a full-scale 20 kHz sine            0.328       0.328       75.4 mV/us over 1.5 T + 33 ns
+gain mismatch of the SAR and the fine DAC    0.08        0.08        1% of the plan over 8 LSB
+total                                        0.914       0.768       against 0.70
+===========================================  ==========  ==========  ==================================
 
 The time constant of ``sar_rc`` with the sampler and the DAC is an Elmore estimate from the kit's
 values (4.1 and 4.5 kohm, 3.0 and 3.3 pF, 0.9 pF of DAC, 2.5 and 14 kohm of switch), 18 ns at tt
 and 33 ns at slow. The gain mismatch is the 1% of the plan, which the ratio of R_in to the unit
 resistors must hold. It has not been measured here.
 
-The budget misses by 0.07 LSB. With the first-cut comparator the same sum was 0.86 LSB (6.54 mV
+On the extracted core the budget misses by 0.21 LSB, most of it from the top plates' wiring in
+the drawn array (``doc/sar_layout.rst``). On the schematic it missed by 0.07 LSB. With the first-cut comparator the same sum was 0.86 LSB (6.54 mV
 sigma, +1.7 mV mean and 2.39% attenuation, from the same benches at slow). The larger input pair
 and latch devices took 0.14 LSB off the offset terms and added 0.05 LSB of attenuation
 (``doc/failures/sar_comparator_offset.rst``). The comparator can give little more. By the same

@@ -418,3 +418,38 @@ fifty, 0.65 us instead of 4.92 us a sample. With six to eight other runs on the 
 ``sar`` corners took about 28 minutes of one core instead of 39, and the 20 samples of
 ``sar_offset`` 3.3 minutes instead of 27 (CPU of the ngspice processes from ``/proc``, schematic,
 table in ``doc/coarse_sar.rst``).
+
+The landing of commit bb6bdbb ran its own ``.ci/run`` and passed in 6,306 s (105 minutes), with
+the same netlists and benches as our two clean-clone runs of 85 and 88 minutes. That machine ran
+CI about a fifth slower than ours, and past the 100 minutes.
+
+Drawn SAR core
+--------------
+
+Every bench that holds ``sar_core`` now simulates its extracted netlist (``doc/sar_layout.rst``).
+It holds 122 transistors where the schematic has 61, since every finger of a drawn device is a
+device of its own and the 12 dummies are kept, and about 300 coupling capacitors. Pilot 40 is the
+``dc`` deck at tt and 0 V cut at 6.5 periods on the extracted core, with the step window below,
+and pilot 39 the same deck of commit bb6bdbb, run side by side:
+
+=====  ===========================================  ======  ====  ====  ====  ===  =====  ==========  ========
+pilot  netlist                                      MOS     SAR   high  fall  low  total  iterations  CPU (s)
+=====  ===========================================  ======  ====  ====  ====  ===  =====  ==========  ========
+39     commit bb6bdbb, schematic ``sar_core``       1,098   341   72    89    25   527    15,753      171.8
+40     extracted ``sar_core``                       1,159   317   73    92    24   506    15,260      182.2
+=====  ===========================================  ======  ====  ====  ====  ===  =====  ==========  ========
+
+The extracted core takes 3% fewer iterations, because its slower conversion moves a few decisions
+out of the first 20 ns where the SAR column counts them, but each iteration costs about 9% more,
+and the run 6% more CPU. Scaled from the 88 minutes of bd6a7d9, CI would take about 93 minutes on
+our machine.
+
+The SAR's conversion is 2 to 3 ns slower on the extracted core and at slow ends about 24 ns after
+the rising edge, past the 22 ns of the step window. Decisions outside the window are what stalled
+the long runs (``doc/failures/reference_timestep.rst``). The window now also stays open while a
+conversion runs, that is while clk is high and the step pointer of the conversion control has not
+reached done, as smooth functions of the two node voltages in the bound's sources
+(``benches/converter.inc``). On 6.5-period pilots at slow and +0.51 V on an earlier extraction,
+the largest step from 20 to 24 ns after the rising edge went from 161 to 110 ps, and the run took
+1% fewer iterations and 1% more CPU (183.1 against 181.4 s, side by side). At tt and fast the
+conversion ends inside the fixed window and nothing changes.

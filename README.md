@@ -55,7 +55,10 @@ while the SAR and the DAC go on converting, so k stays valid throughout. An inpu
 
 Every block is a transistor schematic, the conversion control is synthesised to the kit's standard
 cells and simulated as their transistors, and the whole converter runs on transistors at tt, slow
-and fast. Nothing is drawn yet. Every bench that holds an integrator first runs the trim
+and fast. The coarse SAR's analog core (`sar_core`) is drawn in Magic by the scripts in `layout/`,
+passes the kit's DRC and LVS, and every bench that holds it simulates its extracted netlist
+(capacitance only, `doc/sar_layout.rst`); the other blocks are schematics with estimated wire
+loads. Every bench that holds an integrator first runs the trim
 procedure at its own corner and sample (`scripts/trim.tcl`, `doc/first_integrator.rst`) and
 then runs at the code that it picks. What is not met or not built is listed in `signoff/pending`,
 which CI prints.
@@ -130,7 +133,7 @@ code is 8 + vin / 75 mV, at the trim code that each run picked. All twelve ended
 ## Running it
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem,
-Yosys with `read_slang`, Tcl 8.6, make, and `signoff`, the project's sign-off command. `signoff` is
+Yosys with `read_slang`, Magic, netgen, KLayout, Tcl 8.6, make, and `signoff`, the project's sign-off command. `signoff` is
 a tool the project needs but does not contain. Only a run whose last line reads SIGNOFF PASS is
 signed off; SIGNOFF OPEN means every failure is on the pending list.
 
@@ -151,6 +154,12 @@ reverse, outside CI, about 15 minutes on two cores; results in `doc/crossed_corn
 
     make crossed
 
+The drawn SAR core, written by Magic from `layout/` to `build/layout/sar_core.gds`, and the
+picture of it in `doc/sar_core_layout.png` (KLayout):
+
+    make layout
+    make doc/sar_core_layout.png
+
 The project's own tests (the Tcl measurements):
 
     make test
@@ -167,6 +176,7 @@ configuration in `signoff/`, and prints `signoff/pending`.
 | `rtl/` | the conversion control in SystemVerilog |
 | `scripts/` | synthesis, the netlist writer, the measurements and the main job |
 | `benches/` | ngspice testbenches, one a row group |
+| `layout/` | the Magic scripts that draw the SAR core |
 | `model/` | the loop design script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the Tcl measurements, their cases, and the planted faults |
