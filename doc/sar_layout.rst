@@ -29,8 +29,8 @@ for the level above. The core covers 24,164 um2 of bounding box (``sar_core.area
 Checks
 ------
 
-``signoff/sar_core.toml`` is the configuration of kind analog for the core. In the run on the
-working tree of this note, the kit's KLayout deck found no DRC violation, and LVS matched the
+``signoff/sar_core.toml`` is the configuration of kind analog for the core. In its run on commit
+116cd89, the kit's KLayout deck found no DRC violation, and LVS matched the
 schematic after netgen had merged the fingers and dropped the dummies. The planted fault
 ``tests/faults/sar_array_unit_swapped.patch`` writes one MSB unit of the P side as an N-side unit
 in the array's placement table, and LVS refuses it.
@@ -55,11 +55,11 @@ over every extracted capacitor on the net, against the estimates that the schema
 =============  ===========  ==============  =================================================
 net            estimate     extracted       where it is
 =============  ===========  ==============  =================================================
-topp, topn     11 fF        67.5, 67.9 fF   31 fF in the array, 22 fF to the own bottom plates
+topp, topn     11 fF        67.5, 67.9 fF   53 fF in the array, 22 fF of it to own bottom plates
 bp3, bn3       5 fF         97.5, 111 fF    Metal4 tracks under every row of the array
-clk            10 fF        3.7 fF          the core alone, without the clock spine
+clk            10 fF        3.7 fF          inside the core; the route to it stays estimated
 clkb, clkd     6 fF         9.1, 6.4 fF
-outp, outn     8 fF         5.0, 5.0 fF     the core alone, without the route to ``conv_ctrl``
+outp, outn     8 fF         5.0, 5.0 fF     inside the core; the route on stays estimated
 rdyd1          none         1.4 fF          slow node of the ready delay
 =============  ===========  ==============  =================================================
 
@@ -71,11 +71,13 @@ SAR on the extracted core
 -------------------------
 
 Each figure is from one ``signoff sim signoff/bathy_zoom.toml BENCH --corner CORNER`` run on the
-extracted core of the working tree of this note, against the schematic with its estimated wire
-loads (``doc/coarse_sar.rst``):
+extracted core of commit 116cd89, against the schematic with its estimated wire loads
+(``doc/coarse_sar.rst``). The route loads of clk, outp and outn outside the core, which the
+schematic of the core had carried, are estimates in ``spice/coarse.spice`` now, as are those of
+cclk and rdy.
 
 =======  ======================  ======================  =====================  ============
-corner   t_update, schematic     t_update, extracted     attenuation, extr.     k errors
+corner   t_update, schematic     t_update, extracted     attenuation (sch.)     k errors
 =======  ======================  ======================  =====================  ============
 tt       14.30 ns                16.67 ns                6.09% (3.32%)          0
 slow     20.01 ns                23.95 ns                5.57% (3.11%)          0

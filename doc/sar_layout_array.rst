@@ -123,8 +123,9 @@ capacitance. The difference comes from the crossing, the only part that is not m
 Most of what is left is fringe to the substrate, from the TopMetal2 drops and buses below the array
 (about 0.06 fF per um of wire in Magic's rules) and from the plates' own edges, and coupling of the
 outer units to the dummy ring. The 1.17 fF between the two top plates comes from the bus region
-below the array, where the two sides cross. Against the 11 fF that the schematic assumes (XC40 and XC41 in
-``xschem/sar_core.sch``) each top plate carries about 31 fF. This has not been simulated.
+below the array, where the two sides cross. Against the 11 fF that the schematic had
+assumed for the whole core, each top plate carries about 31 fF in the array alone. Its effect on
+the SAR is in ``doc/sar_layout.rst``.
 
 Variants tried, each extracted the same way, in fF for topp (topn within 0.5 fF). The first row is
 the previous layout, with the straps in the column gaps over vss Metal5 strips.

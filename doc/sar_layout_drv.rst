@@ -39,7 +39,7 @@ Widths are in um, every length is 0.13 um.
 Supplies and the channel
 ------------------------
 
-The strip |x| < 4.5 um carries no Metal3 and |x| < 4.0 um no Metal2, so topp and topn can run
+The strip ``|x| < 4.5 um`` carries no Metal3 and ``|x| < 4.0 um`` no Metal2, so topp and topn can run
 through it on Metal3. Everything that has to reach the other side crosses it on Metal1: the
 vrefp and vrefn buses, the b tracks, the ntap stripe (vdd) and the substrate tie (vss). The
 reference buses are 1.2 um of Metal1 with 1.2 um of Metal2 on top outside the channel, since the
@@ -80,6 +80,7 @@ Verification
 The cell was checked alone from a Magic GDS with a subcircuit of XM9..XM32 (ports b[3:0], vrefp,
 vrefn, bp3..bp0, bn3..bn0, vdd, vss) and ``signoff run build/scratch/sar_drv.toml --only
 drc,lvs``. The kit's DRC deck found no violation, and LVS matched 24 devices and 16 ports. A
-KLayout script over the same GDS found no Metal2 in |x| < 4.0 um and no Metal3 or higher metal
-in |x| < 4.5 um, and no shape other than the pins within 1 um of the top or bottom edge. The
-layout has not been extracted for parasitics, and it has not been checked inside ``sar_core``.
+KLayout script over the same GDS found no Metal2 in ``|x| < 4.0 um`` and no Metal3 or higher metal
+in ``|x| < 4.5 um``, and no shape other than the pins within 1 um of the top or bottom edge. Inside
+``sar_core`` it passes DRC and LVS with the other two cells, and its wiring is part of the core's
+extracted netlist (``doc/sar_layout.rst``).
