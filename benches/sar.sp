@@ -4,6 +4,12 @@ SAR conversion time and coarse code check
 .include spice/dac.spice
 .include spice/coarse.spice
 
+* KLU. Gmin and source stepping fail on this deck at every corner, and with the default solver
+* only the transient fallback found its operating point, which failed at slow once the schematic of
+* the core lost its estimated wire loads. KLU finds it by gmin stepping, as it does for the dc bench
+* (doc/failures/sar_slow_operating_point.rst).
+.options klu
+
 * supply and references, 5 ohm with 100 nF at the pins
 * The capacitors carry 200 mohm of ESR. With an ideal 100 nF, or with 20 mohm, runs stopped with
 * "timestep too small" on vrefp when the SAR drivers switched.

@@ -42,3 +42,14 @@ The nodes belong to kit cells and cannot be driven from outside, and ``rshunt`` 
 them. The detector is now a block of its own built on the unit flip-flop, whose reset drives every
 node (``spice/overload.spice``, ``doc/overload.rst``), and the conversion control has no
 flip-flop again. The ``sar`` bench runs without ``rshunt`` (``doc/coarse_sar.rst``).
+
+Schematic core without its wire loads
+-------------------------------------
+
+Once ``sar_core`` was drawn, its schematic lost its estimated wire loads, and the configuration
+of the drawn core (``signoff/sar_core.toml``) simulates the ``sar`` bench on the schematics,
+because the other blocks of that bench are not drawn. At slow its transient operating point then
+stopped with "timestep too small" at the first time point, on ``vrefp``, in the first ``.ci/run``
+with the drawn core. The same bench on the extracted core still converged that way. The bench now
+runs with KLU, with which gmin stepping converges at slow on the schematic deck. KLU changes no
+device and no node, and the ``sar`` figures with it are in ``doc/sar_layout.rst``.
