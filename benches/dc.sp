@@ -38,9 +38,12 @@ save v(k3) v(k2) v(k1) v(k0) v(bs) i(vsupply) i(vrefp_src) i(vrefn_src) v(xdut.y
 * A stop and resume costs a few time points: on an 8.5-period pilot at tt and 0 V one stop at
 * 4.5 T added 6 of 4,352, with the same k and bs and integrator outputs within 0.002 mV. A run
 * that stops short of the next mark has stalled, and the loop ends there.
+* The stops fall in the middle of the low phase, where nothing switches. With stops on the rising
+* edges, where the SAR starts, the run at fast and 0 V stalled 9 ns after the stop at cycle 48
+* (doc/failures/reference_timestep.rst).
 let period = 195.3125e-9
 let cycle = 4
-let mark = 4.5 * period
+let mark = 4.25 * period
 stop when time > $&mark
 run
 while cycle < 96
@@ -51,7 +54,10 @@ while cycle < 96
   echo cycle $&cycle time $&reached >> dc_progress.txt
   delete all
   let cycle = cycle + 4
-  let mark = (cycle + 0.5) * period
+  let mark = (cycle + 0.25) * period
+  if cycle >= 96
+    let mark = 97 * period
+  end
   stop when time > $&mark
   resume
 end

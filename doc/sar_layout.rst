@@ -30,7 +30,7 @@ Checks
 ------
 
 ``signoff/sar_core.toml`` is the configuration of kind analog for the core. In its run on commit
-116cd89, the kit's KLayout deck found no DRC violation, and LVS matched the
+6eb5e46, the kit's KLayout deck found no DRC violation, and LVS matched the
 schematic after netgen had merged the fingers and dropped the dummies. The planted fault
 ``tests/faults/sar_array_unit_swapped.patch`` writes one MSB unit of the P side as an N-side unit
 in the array's placement table, and LVS refuses it.
@@ -71,8 +71,9 @@ SAR on the extracted core
 -------------------------
 
 Each figure is from one ``signoff sim signoff/bathy_zoom.toml BENCH --corner CORNER`` run on the
-extracted core of commit 116cd89, against the schematic with its estimated wire loads
-(``doc/coarse_sar.rst``). The route loads of clk, outp and outn outside the core, which the
+extracted core of commit 6eb5e46 (the ``sar`` bench with KLU), against the schematic with its
+estimated wire loads (``doc/coarse_sar.rst``). The default solver gave the same figures within
+0.01 ns on commit 116cd89. The route loads of clk, outp and outn outside the core, which the
 schematic of the core had carried, are estimates in ``spice/coarse.spice`` now, as are those of
 cclk and rdy.
 
@@ -80,7 +81,7 @@ cclk and rdy.
 corner   t_update, schematic     t_update, extracted     attenuation (sch.)     k errors
 =======  ======================  ======================  =====================  ============
 tt       14.30 ns                16.67 ns                6.09% (3.32%)          0
-slow     20.01 ns                23.95 ns                5.57% (3.11%)          0
+slow     20.01 ns                23.94 ns                5.57% (3.11%)          0
 fast     12.62 ns                14.38 ns                6.72% (3.59%)          0
 =======  ======================  ======================  =====================  ============
 

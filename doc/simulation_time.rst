@@ -453,3 +453,10 @@ reached done, as smooth functions of the two node voltages in the bound's source
 the largest step from 20 to 24 ns after the rising edge went from 161 to 110 ps, and the run took
 1% fewer iterations and 1% more CPU (183.1 against 181.4 s, side by side). At tt and fast the
 conversion ends inside the fixed window and nothing changes.
+
+The ``.ci/run`` of commit 6eb5e46 on a clean clone, the first with the extracted core in every
+bench, took 84 minutes (5,040 s) on 8 cores and ended SIGNOFF FAIL. The ``dc`` run at fast and
+0 V stopped with "timestep too small" after 48.5 cycles, about 50 minutes in
+(``doc/failures/reference_timestep.rst``), which saved the machine about 25 minutes of one core,
+so a run with all twelve would have taken about 87 minutes. Three copies of that run's deck ran
+beside the last 9 minutes of it. The other eleven ``dc`` runs ended.

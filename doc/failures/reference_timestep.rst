@@ -175,3 +175,15 @@ Those settings took more than 90 minutes of CPU a run, and CI ran past its two h
 steps grew to 180 to 195 ps along the ramp of the ready delay's slow stage and two of twelve
 96-cycle decks stopped on this event (fast -0.48 V at 0.495 us, tt +0.51 V at 1.473 us). At 1 GHz
 all twelve ran through in the ``.ci/run`` of commit 1ff88f2 (``doc/simulation_time.rst``).
+
+Extracted SAR core and the progress stops
+-----------------------------------------
+
+In the ``.ci/run`` of commit 6eb5e46, the first with the extracted SAR core in every bench, the
+run at fast and 0 V stopped at 9.48148 us on ``vrefp``, 8.8 ns after the rising edge of cycle 48,
+inside the step window. That edge was also one of the progress stops of the deck, which then sat
+on the rising edges, where the SAR starts. The deck of that run, cut at 52.5 periods, stopped at
+the same time again on its own (the stall is repeatable), and ran through to 10.25 us both with
+the stops moved to the middle of the low phase and with no stops at all (about 1,360 to 1,450 s
+of CPU each). The stops now sit in the middle of the low phase, where nothing switches. The other
+eleven runs of that CI run are not yet run again with the moved stops.

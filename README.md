@@ -65,12 +65,15 @@ which CI prints.
 
 ### Results
 
-Every figure below is from the schematic netlists on transistors, from `.ci/run` in a fresh clone
-of commit 58ad0a1 (`signoff run -j 16 signoff/bathy_zoom.toml`), which took 85 minutes
-(5,077 s) on 8 cores and ended SIGNOFF OPEN (exit 0): every row that failed is on the pending
-list, and both planted faults were caught. Noise is an estimate from `.noise`. Rows of the model,
-the logic and the flow are not built yet. The trim procedure picked code 2 at tt, 0 at slow and 6
-at fast in every bench.
+Every figure below is from `.ci/run` in a fresh clone of commit 6eb5e46, which took 84 minutes
+(5,040 s) on 8 cores. Figures marked (x) come from benches that simulate the extracted netlist of
+the drawn SAR core beside the schematics of the other blocks; the others come from schematics
+alone. Noise is an estimate from `.noise`. The run ended SIGNOFF FAIL: the `dc` run at fast and
+0 V stopped with "timestep too small" after 48.5 cycles (`doc/failures/reference_timestep.rst`),
+so `dc_corners` had no figure at fast, and every other row that failed is on the pending list. All
+three planted faults were caught, and the drawn core's own configuration ended SIGNOFF OPEN. Rows
+of the model, the logic and the flow are not built yet. The trim procedure picked code 2 at tt, 0
+at slow and 6 at fast in every bench.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -83,52 +86,51 @@ at fast in every bench.
 | int2_pm_dm, phase margin (deg) | >= 55 | 94.5 | 96.0 | 93.0 | met |
 | int2_pm_cm, CMFB phase margin (deg) | >= 55 | 79.8 | 80.1 | 86.3 | met |
 | bias_startup, start-up time (us) | <= 5 | 0.047 | 0.049 | 0.029 | met |
-| sar_time, SAR conversion and decoder (ns) | <= 90 | | 20.0 | | met on the schematic; the row asks for the drawn core |
-| dc_typical, error of the averaged code (LSB) | <= 0.25 | 0.0149 | | | met (worst of three inputs, below) |
-| dc_corners, the same at every corner (LSB) | <= 0.25 | 0.0149 | 0.0059 | 0.0171 | met |
-| dc_mismatch, three mismatch samples (LSB) | <= 0.25 | 0.0158 | | | met |
-| power_typical, supply and references (uW) | <= 600 | 393 | | | met |
+| sar_time, SAR conversion and decoder (ns) (x) | <= 90 | | 23.9 | | met |
+| dc_typical, error of the averaged code (LSB) (x) | <= 0.25 | 0.0095 | | | met (worst of three inputs, below) |
+| dc_corners, the same at every corner (LSB) (x) | <= 0.25 | 0.0095 | 0.0068 | 0.0171 | fast 0 V stalled |
+| dc_mismatch, three mismatch samples (LSB) (x) | <= 0.25 | 0.0180 | | | met |
+| power_typical, supply and references (uW) (x) | <= 600 | 395 | | | met |
 
 Rows of the project's own configuration:
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | int2_gain_at_swing, OTA2 gain at 40 mV a side (dB) | >= 22 | 26.4 | 23.2 | 26.9 | met |
-| sar_k_errors, SAR code errors | 0 | 0 | 0 | 0 | met |
-| sar_offset_sigma, SAR comparator offset over 20 samples (mV) | <= 5 | | 3.45 | | met |
+| sar_k_errors, SAR code errors (x) | 0 | 0 | 0 | 0 | met |
+| sar_offset_sigma, SAR comparator offset over 20 samples (mV) (x) | <= 5 | | 2.54 | | met |
 | int1_startup_low_supply, CM error at 1.08 V (mV) | <= 20 | 6.2 | 5.6 | 8.7 | met |
-| reset_code_errors, after a late reset release, +0.51 V | 0 | | 0 | | met |
-| reset_y1_peak, first integrator after that release (mV) | <= 300 | | 66.0 | | met |
-| overload_recovery, periods from +120% back to +0.3 V | <= 20 | 6 | | | met |
-| overload_recovery_negative, periods from -120% back to -0.3 V | <= 20 | | 6 | | met |
+| reset_code_errors, after a late reset release, +0.51 V (x) | 0 | | 0 | | met |
+| reset_y1_peak, first integrator after that release (mV) (x) | <= 300 | | 90.6 | | met |
+| overload_recovery, periods from +120% back to +0.3 V (x) | <= 20 | 6 | | | met |
+| overload_recovery_negative, periods from -120% back to -0.3 V (x) | <= 20 | | 6 | | met |
 | overload_detect_run, equal fine bits that restart the loop | 10 | 10 | 10 | 10 | met |
 | overload_detect_restarts, restarts in a run of 14 and one of 9 | 1 | 1 | 1 | 1 | met |
 | step_gain_*, gain of the trim step bench | 0.9 to 1.1 | 0.987 | 0.987 | 0.987 | met |
 
-The same run printed OTA1 at 322 uW (tt), 201 uW (slow) and 502 uW (fast), OTA2 at 24, 14 and
-38 uW, the bias cell at 16, 10 and 25 uW, and OTA2's output common mode at 613, 605 and 625 mV.
-The noise splits into OTA1 flicker (6.8, 6.5, 7.3 uVrms) and the resistors with OTA1's thermal
-noise (6.2, 6.0, 6.4 uVrms). The first integrator was held at -3.4 mV differential at the end of
-the hold in `reset_late`. In `overload` the first integrator reached 507 mV at tt and 352 mV at
-slow before the detector restarted the loop (`doc/overload.rst`).
+The drawn core itself (`signoff/sar_core.toml`) passed the kit's DRC with no error and matched its
+schematic in LVS, and its planted fault was caught. The SAR on the extracted core took 16.7 ns at
+tt and 14.4 ns at fast, and its top-plate attenuation was 6.1%, 5.6% and 6.7% at tt, slow and fast
+(`doc/sar_layout.rst`). In `overload` the first integrator reached 507 mV at tt and 352 mV at slow
+before the detector restarted the loop (`doc/overload.rst`).
 
 The `dc` runs of that CI run gave these averaged codes over cycles 24 to 95, where the ideal
-code is 8 + vin / 75 mV, at the trim code that each run picked. All twelve ended without a stall.
+code is 8 + vin / 75 mV, at the trim code that each run picked.
 
-| run | code | averaged code | error (LSB) | power (uW) | supply, references (uW) |
-|---|---|---|---|---|---|
-| tt, -0.48 V | 2 | 1.6149 | 0.0149 | 393.19 | 377.40, 15.79 |
-| tt, 0 V | 2 | 7.9910 | 0.0090 | 390.80 | 376.79, 14.01 |
-| tt, +0.51 V | 2 | 14.7883 | 0.0117 | 391.43 | 377.25, 14.18 |
-| tt, 0 V, mismatch sample 1 | 2 | 7.9842 | 0.0158 | 394.74 | 380.54, 14.20 |
-| tt, 0 V, mismatch sample 2 | 2 | 7.9910 | 0.0090 | 395.85 | 379.87, 15.99 |
-| tt, 0 V, mismatch sample 3 | 2 | 7.9955 | 0.0045 | 380.71 | 366.26, 14.45 |
-| slow, -0.48 V | 0 | 1.6059 | 0.0059 | 252.21 | 237.41, 14.80 |
-| slow, 0 V | 0 | 8.0023 | 0.0023 | 250.58 | 237.27, 13.30 |
-| slow, +0.51 V | 0 | 14.7950 | 0.0050 | 250.54 | 237.34, 13.19 |
-| fast, -0.48 V | 6 | 1.6171 | 0.0171 | 604.84 | 587.93, 16.91 |
-| fast, 0 V | 6 | 8.0000 | 0.0000 | 602.76 | 587.40, 15.36 |
-| fast, +0.51 V | 6 | 14.7860 | 0.0140 | 602.74 | 587.43, 15.31 |
+| run | code | averaged code | error (LSB) | power (uW) |
+|---|---|---|---|---|
+| tt, -0.48 V | 2 | 1.6081 | 0.0081 | 395.46 |
+| tt, 0 V | 2 | 8.0023 | 0.0023 | 395.33 |
+| tt, +0.51 V | 2 | 14.7905 | 0.0095 | 392.90 |
+| tt, 0 V, mismatch sample 1 | 2 | 7.9820 | 0.0180 | 399.43 |
+| tt, 0 V, mismatch sample 2 | 2 | 7.9955 | 0.0045 | 395.24 |
+| tt, 0 V, mismatch sample 3 | 2 | 7.9955 | 0.0045 | 382.51 |
+| slow, -0.48 V | 0 | 1.6014 | 0.0014 | 254.24 |
+| slow, 0 V | 0 | 7.9932 | 0.0068 | 254.74 |
+| slow, +0.51 V | 0 | 14.7950 | 0.0050 | 251.54 |
+| fast, -0.48 V | 6 | 1.6171 | 0.0171 | 607.31 |
+| fast, 0 V | 6 | stalled at 9.48 us | | |
+| fast, +0.51 V | 6 | 14.7883 | 0.0117 | 604.51 |
 
 ## Running it
 
