@@ -70,7 +70,9 @@ Every figure below is from `.ci/run` in a fresh clone of commit 6eb5e46, which t
 the drawn SAR core beside the schematics of the other blocks; the others come from schematics
 alone. Noise is an estimate from `.noise`. The run ended SIGNOFF FAIL: the `dc` run at fast and
 0 V stopped with "timestep too small" after 48.5 cycles (`doc/failures/reference_timestep.rst`),
-so `dc_corners` had no figure at fast, and every other row that failed is on the pending list. All
+so `dc_corners` had no figure at fast, and every other row that failed is on the pending list.
+The deck's progress stops, which sat on the rising edges, have since moved to the middle of the
+low phase, and that deck then ran past the stall; no whole CI run has been made since. All
 three planted faults were caught, and the drawn core's own configuration ended SIGNOFF OPEN. Rows
 of the model, the logic and the flow are not built yet. The trim procedure picked code 2 at tt, 0
 at slow and 6 at fast in every bench.
