@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 
 CELLS    := ota1 int1_rc ota2 int2_rc summer fine_comp dac_drv_set dac_drv_clear dac_unit sar_rc sar_core bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LOGIC    := build/logic/conv_ctrl.spice
+LOGIC    := build/logic/conv_ctrl.spice build/logic/sg13g2_cells.v
 CONFIGS  := $(wildcard signoff/*.toml)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
@@ -30,6 +30,11 @@ build/logic/conv_ctrl.v: rtl/conv_ctrl.sv scripts/synth.tcl
 
 build/logic/conv_ctrl.spice: build/logic/conv_ctrl.v scripts/verilog_to_spice.tcl
 	tclsh scripts/verilog_to_spice.tcl $< $@
+
+# Kit cell models for Icarus, without their specify blocks
+build/logic/sg13g2_cells.v: scripts/cell_models.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/cell_models.tcl $@
 
 # Drawn SAR core: Magic writes the GDS from the layout scripts, KLayout a picture of it
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
