@@ -41,9 +41,13 @@ save v(k3) v(k2) v(k1) v(k0) v(bs) i(vsupply) i(vrefp_src) i(vrefn_src) v(xdut.y
 * The stops fall in the middle of the low phase, where nothing switches. With stops on the rising
 * edges, where the SAR starts, the run at fast and 0 V stalled 9 ns after the stop at cycle 48
 * (doc/failures/reference_timestep.rst).
+* Each mark is rounded to a whole nanosecond, because ngspice writes $&mark into the stop
+* condition with six digits: the mark of cycle 56 (10,986.328 ns) stopped the run at slow 0.3 ns
+* early, and the loop took that for a stall (doc/failures/progress_stop_precision.rst). The run's
+* last time point is printed as end_time, and the post-processing checks it against 96.5 T.
 let period = 195.3125e-9
 let cycle = 4
-let mark = 4.25 * period
+let mark = floor(4.25 * period * 1e9 + 0.5) * 1e-9
 stop when time > $&mark
 run
 while cycle < 96
@@ -54,14 +58,16 @@ while cycle < 96
   echo cycle $&cycle time $&reached >> dc_progress.txt
   delete all
   let cycle = cycle + 4
-  let mark = (cycle + 0.25) * period
+  let mark = floor((cycle + 0.25) * period * 1e9 + 0.5) * 1e-9
   if cycle >= 96
-    let mark = 97 * period
+    let mark = floor(97 * period * 1e9 + 0.5) * 1e-9
   end
   stop when time > $&mark
   resume
 end
 delete all
+let end_time = time[length(time) - 1]
+print end_time
 meas tran q_vdd integ i(vsupply) from=4.78515625u to=18.84765625u
 meas tran q_vrefp integ i(vrefp_src) from=4.78515625u to=18.84765625u
 meas tran q_vrefn integ i(vrefn_src) from=4.78515625u to=18.84765625u

@@ -17,6 +17,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_VIN SIGNOFF_VDD} {
 }
 
 if {[catch {
+    measure::check_run_end [file join $env(SIGNOFF_DIR) run.log] [expr {96.5 * $period}]
     set table [measure::read_table [file join $env(SIGNOFF_DIR) dc_samples.txt]]
     set outputs [measure::cycle_outputs $table $env(SIGNOFF_VDD) $first_read $period $first $last]
     set average [measure::triangular_average $outputs]

@@ -146,6 +146,16 @@ proc measure::read_measures {path names} {
     return $found
 }
 
+# Last time point of a run, printed by the deck as end_time, against the run's stop time. A run
+# cut short leaves zeros in linearized vectors, so its figures must not be read.
+proc measure::check_run_end {path tstop} {
+    set end [dict get [read_measures $path {end_time}] end_time]
+    if {$end < $tstop * (1.0 - 1e-6)} {
+        error "check_run_end: the run ended at $end s, short of $tstop s"
+    }
+    return $end
+}
+
 # Rows of cycles first..last. Cycle n is read at first_read + n period, which must lie on a row
 # of the table within a picosecond.
 proc measure::read_rows {rows first_read period first last} {

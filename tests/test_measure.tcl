@@ -68,6 +68,9 @@ harness::fails outputs_past_end {measure::cycle_outputs $table 1.2 0.0 1e-7 0 3}
 harness::equal measures {measure::read_measures [file join $cases log_measures.txt] {q_vdd q_vrefn}} {q_vdd -3.375000e-09 q_vrefn 2.636719e-10}
 harness::fails measure_failed {measure::read_measures [file join $cases log_failed_measure.txt] {q_vrefp}} "*is 'failed'*"
 harness::fails measure_absent {measure::read_measures [file join $cases log_measures.txt] {q_vss}} "*printed 0 times*"
+harness::near run_end {measure::check_run_end [file join $cases log_end_complete.txt] [expr {96.5 * 195.3125e-9}]} 1.884766e-05 1e-11
+harness::fails run_end_short {measure::check_run_end [file join $cases log_end_short.txt] [expr {96.5 * 195.3125e-9}]} "*short of*"
+harness::fails run_end_absent {measure::check_run_end [file join $cases log_measures.txt] [expr {96.5 * 195.3125e-9}]} "*printed 0 times*"
 
 # dc_post end to end on a synthetic run: the 1-bit pattern 7, 10, 10 over every
 # cycle averages to 9.0, which is vin = 0.0 plus one LSB
@@ -86,7 +89,18 @@ proc write_synthetic_run {folder pattern} {
         puts $stream [format " %.10e %s %.1f" [expr {$step * $period / 8}] $levels [expr {1.2 * $bs}]]
     }
     close $stream
-    file copy -force [file join $::cases log_measures.txt] [file join $folder run.log]
+    write_run_log $folder log_end_complete.txt
+}
+proc write_run_log {folder ending} {
+    set log {}
+    foreach name [list log_measures.txt $ending] {
+        set stream [open [file join $::cases $name]]
+        append log [read $stream]
+        close $stream
+    }
+    set stream [open [file join $folder run.log] w]
+    puts -nonewline $stream $log
+    close $stream
 }
 proc run_post {folder vin} {
     set saved [array get ::env]
@@ -109,6 +123,12 @@ harness::near post_error_sign {dict get [run_post $scratch 0.15] err_lsb} 1.0 0.
 # 3.375 nC from 1.2 V and 0.264 nC through the references' 0.6 V, over 72 cycles (14.0625 us)
 harness::near post_power {dict get [run_post $scratch 0.0] power_uw} 299.25 0.05
 harness::fails post_outside {run_post $scratch 0.7} "*outside full scale*"
+# a run cut short at 56.25 periods, and one a cycle short of 96.5, print no figure
+write_run_log $scratch log_end_short.txt
+harness::fails post_run_short {run_post $scratch 0.0} "*short of*"
+write_run_log $scratch log_end_late_cycle.txt
+harness::fails post_run_cycle_short {run_post $scratch 0.0} "*short of*"
+write_run_log $scratch log_end_complete.txt
 file delete [file join $scratch run.log]
 harness::fails post_no_log {run_post $scratch 0.0} "*no file*run.log*"
 file delete -force $scratch
