@@ -460,3 +460,17 @@ bench, took 84 minutes (5,040 s) on 8 cores and ended SIGNOFF FAIL. The ``dc`` r
 (``doc/failures/reference_timestep.rst``), which saved the machine about 25 minutes of one core,
 so a run with all twelve would have taken about 87 minutes. Three copies of that run's deck ran
 beside the last 9 minutes of it. The other eleven ``dc`` runs ended.
+
+The landing of commit 487827d ran its ``.ci/run`` in 5,335 s (89 minutes) and failed on the
+``dc`` run at slow and 0 V, which ended at 56.25 periods because a progress stop fired early and
+still gave a figure (``doc/failures/progress_stop_precision.rst``). That run stopped about 25
+minutes of one core short, so the landing machine would have taken about 93 minutes for the whole
+of that commit. Run alone here, the same deck reached that point in 29.5 minutes of one core.
+
+The ``.ci/run`` of commit 1e2ad88 on a clean clone, with the marks on whole nanoseconds, ended
+SIGNOFF OPEN (exit 0) after 7,302 s (122 minutes). All twelve ``dc`` runs reached 96.5 periods.
+It shared the 8 cores with other work for most of its length: two whole-converter ``overload``
+runs (about 31 minutes of one core each), nine ``overload_detect`` runs, and about 60 runs of the
+real-number model of 1 to 3 minutes each, about two and a half hours of one core in all, so this
+figure is not comparable with the unloaded runs above, and no unloaded run of this commit was
+made. The marks themselves change nothing in the simulation but where the run pauses.

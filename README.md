@@ -65,17 +65,15 @@ which CI prints.
 
 ### Results
 
-Every figure below is from `.ci/run` in a fresh clone of commit 6eb5e46, which took 84 minutes
-(5,040 s) on 8 cores. Figures marked (x) come from benches that simulate the extracted netlist of
-the drawn SAR core beside the schematics of the other blocks; the others come from schematics
-alone. Noise is an estimate from `.noise`. The run ended SIGNOFF FAIL: the `dc` run at fast and
-0 V stopped with "timestep too small" after 48.5 cycles (`doc/failures/reference_timestep.rst`),
-so `dc_corners` had no figure at fast, and every other row that failed is on the pending list.
-The deck's progress stops, which sat on the rising edges, have since moved to the middle of the
-low phase, and that deck then ran past the stall; no whole CI run has been made since. All
-three planted faults were caught, and the drawn core's own configuration ended SIGNOFF OPEN. Rows
-of the model, the logic and the flow are not built yet. The trim procedure picked code 2 at tt, 0
-at slow and 6 at fast in every bench.
+Every figure below is from `.ci/run` in a fresh clone of commit 1e2ad88, which ended SIGNOFF OPEN
+for both configurations (exit 0) after 122 minutes (7,302 s) on 8 cores, with about two and a half
+hours of one core of other runs beside it (`doc/simulation_time.rst`). Figures marked (x) come
+from benches that simulate the extracted netlist of the drawn SAR core beside the schematics of
+the other blocks; the others come from schematics alone. Noise is an estimate from `.noise`. All
+twelve `dc` runs reached 96.5 periods. Every row that failed is on the pending list, all three
+planted faults were caught, and the drawn core's own configuration ended SIGNOFF OPEN. Rows of the
+model, the logic and the flow are not built yet. The trim procedure picked code 2 at tt, 0 at
+slow and 6 at fast in every bench.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -90,8 +88,8 @@ at slow and 6 at fast in every bench.
 | bias_startup, start-up time (us) | <= 5 | 0.047 | 0.049 | 0.029 | met |
 | sar_time, SAR conversion and decoder (ns) (x) | <= 90 | | 23.9 | | met |
 | dc_typical, error of the averaged code (LSB) (x) | <= 0.25 | 0.0095 | | | met (worst of three inputs, below) |
-| dc_corners, the same at every corner (LSB) (x) | <= 0.25 | 0.0095 | 0.0068 | 0.0171 | fast 0 V stalled |
-| dc_mismatch, three mismatch samples (LSB) (x) | <= 0.25 | 0.0180 | | | met |
+| dc_corners, the same at every corner (LSB) (x) | <= 0.25 | 0.0095 | 0.0068 | 0.0171 | met |
+| dc_mismatch, three mismatch samples (LSB) (x) | <= 0.25 | 0.0135 | | | met |
 | power_typical, supply and references (uW) (x) | <= 600 | 395 | | | met |
 
 Rows of the project's own configuration:
@@ -123,16 +121,16 @@ code is 8 + vin / 75 mV, at the trim code that each run picked.
 |---|---|---|---|---|
 | tt, -0.48 V | 2 | 1.6081 | 0.0081 | 395.46 |
 | tt, 0 V | 2 | 8.0023 | 0.0023 | 395.33 |
-| tt, +0.51 V | 2 | 14.7905 | 0.0095 | 392.90 |
-| tt, 0 V, mismatch sample 1 | 2 | 7.9820 | 0.0180 | 399.43 |
+| tt, +0.51 V | 2 | 14.7905 | 0.0095 | 392.89 |
+| tt, 0 V, mismatch sample 1 | 2 | 7.9865 | 0.0135 | 399.41 |
 | tt, 0 V, mismatch sample 2 | 2 | 7.9955 | 0.0045 | 395.24 |
 | tt, 0 V, mismatch sample 3 | 2 | 7.9955 | 0.0045 | 382.51 |
-| slow, -0.48 V | 0 | 1.6014 | 0.0014 | 254.24 |
+| slow, -0.48 V | 0 | 1.6036 | 0.0036 | 254.32 |
 | slow, 0 V | 0 | 7.9932 | 0.0068 | 254.74 |
-| slow, +0.51 V | 0 | 14.7950 | 0.0050 | 251.54 |
-| fast, -0.48 V | 6 | 1.6171 | 0.0171 | 607.31 |
-| fast, 0 V | 6 | stalled at 9.48 us | | |
-| fast, +0.51 V | 6 | 14.7883 | 0.0117 | 604.51 |
+| slow, +0.51 V | 0 | 14.7950 | 0.0050 | 251.55 |
+| fast, -0.48 V | 6 | 1.6171 | 0.0171 | 607.19 |
+| fast, 0 V | 6 | 8.0000 | 0.0000 | 607.38 |
+| fast, +0.51 V | 6 | 14.7883 | 0.0117 | 604.50 |
 
 ## Running it
 
@@ -141,7 +139,7 @@ Yosys with `read_slang`, Magic, netgen, KLayout, Tcl 8.6, make, and `signoff`, t
 a tool the project needs but does not contain. Only a run whose last line reads SIGNOFF PASS is
 signed off; SIGNOFF OPEN means every failure is on the pending list.
 
-One DC conversion of the whole converter on transistors, about 45 minutes of one core
+One DC conversion of the whole converter on transistors, about 45 to 55 minutes of one core
 (`doc/simulation_time.rst`; `doc/failures/reference_timestep.rst` has the solver stalls and the
 settings that avoid them):
 
