@@ -72,7 +72,7 @@ Findings
      - medium
      - C = Cfix (1 + 0.075 n) with Cfix = 0.8163 Cnom, so codes 0 to 7 span 0.816 to 1.245 and code 3
        is nominal.
-     - ``trim`` at the nominal code: -4.8, -21.1 and +16.4% at tt, slow and fast, and codes 0 and 7 move the unity-gain frequency by +22.5% and -20% (schematic). Row ``ugf_trimmed`` with the trim procedure in front: 1.11, 4.27 and 1.12% at codes 2, 0 and 6 (schematic, ``.ci/run`` of commit 58ad0a1).
+     - ``trim`` at the nominal code: -4.8, -21.1 and +16.4% at tt, slow and fast, and codes 0 and 7 move the unity-gain frequency by +22.5% and -20% (schematic). Row ``ugf_trimmed`` with the trim procedure in front: +1.11, -4.27 and -1.12% at codes 2, 0 and 6 (schematic, ``.ci/run`` of commit 58ad0a1).
    * - 8
      - The quantisation share was too small.
      - A behavioural run of the ideal loop gave 5.3 uVrms in band at -1 dBFS, not the 1.55 uVrms of
@@ -271,7 +271,7 @@ in ``signoff/pending``.
        47.8 at 552 kHz accounts for 4.4%. It is taken into the target: the step fit of R_in C1
        already carries most of it, and the procedure aims at 0.982 of 1 / (2 pi tau), the ratio
        that the ``trim`` bench gave at every corner within 0.2% (``doc/first_integrator.rst``).
-     - Row ``ugf_trimmed``: 1.11, 4.27 and 1.12% at tt, slow and fast, at codes 2, 0 and 6
+     - Row ``ugf_trimmed``: +1.11, -4.27 and -1.12% at tt, slow and fast, at codes 2, 0 and 6
        (schematic, ``.ci/run`` of commit 58ad0a1).
 
 Review of the second landing
@@ -279,8 +279,8 @@ Review of the second landing
 
 The corners work was reviewed again from its files and runs after three landings, with every short
 bench rerun at tt, slow and fast in a clean clone and single benches run on edited copies. Rows R11
-to R16 are its findings. The figures of the failing cases come from that review's runs of the
-schematic netlists.
+to R16 are its findings, and R17 was found later. The figures of the failing cases come from that
+review's runs of the schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -355,6 +355,13 @@ schematic netlists.
        check the detector alone at every corner.
      - Rows ``overload_recovery`` and ``overload_recovery_negative`` in the ``.ci/run`` of commit
        58ad0a1: 6 periods at tt and 6 at slow, after the first integrator had reached 507 and 352 mV (``doc/overload.rst``). *later*: the model's overload case at every corner.
+   * - R17
+     - The detector restarts the loop inside full scale.
+     - An input just past a code-15 or code-1 threshold moved by top-plate attenuation holds bs
+       ten periods.
+     - medium
+     - Not fixed yet. README and ``doc/overload.rst`` say so.
+     - *later*: the model at -1 dBFS.
 
 Notes kept from the review
 --------------------------

@@ -42,13 +42,28 @@ toggle, so the count clears by itself. A bs that does not toggle at all restarts
 integrator's hold switch, which was widened to settle C1 within a period at slow
 (``doc/failures/hold_switch_slow.rst``).
 
-The limit of ten sits between what normal conversion does and what recovery needs. In steady
-state the ideal loop of ``model/loop_design.tcl -runs`` never holds bs for more than 4 periods
-at any DC input from 0 to 16 LSB, and the transistor ``dc`` runs of the ``.ci/run`` of 6ab491d
-for more than 7 at +0.51 V. While the loop
-settles from held integrators it holds bs for up to 11 periods within 0.05 LSB of negative full
-scale, so an input that close to full scale may take one restart after reset before it settles. A
-longer limit lets the integrators wind up further before the restart and lengthens the recovery.
+For inputs whose coarse code is right, the limit of ten sits between what normal conversion does
+and what recovery needs. In steady state the ideal loop of ``model/loop_design.tcl -runs``, which
+takes an ideal coarse code, never holds bs for more than 4 periods at any DC input from 0 to
+16 LSB, and the transistor ``dc`` runs of the ``.ci/run`` of 6ab491d for more than 7 at +0.51 V.
+While the loop settles from held integrators it holds bs for up to 11 periods within 0.05 LSB of
+negative full scale, so an input that close to full scale may take one restart after reset before
+it settles. A longer limit lets the integrators wind up further before the restart and lengthens
+the recovery.
+
+Where the coarse code is one off, the limit does not separate the two. The top-plate attenuation
+of the drawn SAR core (6.1% at tt, ``doc/sar_layout.rst``) shrinks the seven DAC steps between
+the MSB threshold and the code-15 or code-1 threshold, which moves each of those two thresholds
+about 0.4 LSB towards mid-scale (7 times 6.1%, an estimate from the attenuation, not a threshold
+measured here). An input just past one of them gets k = 15 (or 0) where
+floor((vin + 0.6 V) / 75 mV) gives 14 (or 1), and the fine loop then runs close to the edge of its
+window, 0.6 LSB from it at 14.6 LSB. There bs can hold for ten periods and the detector restarts
+the loop in normal conversion, as it does for a DC input of +0.495 V (14.6 LSB) at tt in a
+whole-converter run on the extracted core that is not one of the benches in ``signoff/``. The
+``dc`` bench does not reach this case: its +0.51 V (14.8 LSB) leaves the loop at least 0.8 LSB
+inside its window whichever of 14 and 15 the SAR returns. The model rows still to come
+(``sndr_peak`` and ``sndr_peak_mismatch``) drive a -1 dBFS sine, whose peaks of 7.13 LSB from
+mid-scale pass through these codes.
 
 Bench
 -----

@@ -8,5 +8,5 @@ against the resistors on the summing node, and not the trim switches or the capa
 
 OTA1 keeps its gain-bandwidth, which its power share sets. The trim procedure aims at 0.982 of the
 UGF that its step fit predicts instead. Aimed at 1.0, the same fit at tt (297.37 ns) would have
-kept code 3 and its -4.8%. With 0.982 it picks code 2, and ``ugf_trimmed`` reads 1.1, 4.3 and 1.2%
+kept code 3 and its -4.8%. With 0.982 it picks code 2, and ``ugf_trimmed`` reads +1.1, -4.3 and -1.2%
 at tt, slow and fast (``doc/first_integrator.rst``).

@@ -48,8 +48,11 @@ Beyond full scale the fine loop runs out of its window and bs stops toggling. Af
 equal bs an overload detector (`spice/overload.spice`) restarts the fine loop the way a reset
 release does: both integrators are held for one period from the second falling edge after it,
 while the SAR and the DAC go on converting, so k stays valid throughout. An input within
-0.05 LSB of negative full scale can take one such restart while the loop settles after reset
-(`doc/overload.rst`).
+0.05 LSB of negative full scale can take one such restart while the loop settles after reset.
+An input just past the code-1 or code-15 threshold of the coarse SAR, where the top-plate
+attenuation makes the coarse code one off, can also hold bs for ten periods and take restarts in
+normal conversion, as a DC input of +0.495 V does at tt in a whole-converter run on the extracted
+SAR core that is not one of the benches in `signoff/` (`doc/overload.rst`).
 
 ## Status
 
@@ -81,7 +84,7 @@ slow and 6 at fast in every bench.
 | int1_pm_cm, CMFB phase margin (deg) | >= 55 | 61.5 | 63.8 | 58.4 | met |
 | int1_startup, CM error after start-up (mV) | <= 20 | 6.1 | 5.6 | 7.9 | met |
 | int1_noise, input noise 20 Hz to 20 kHz (uVrms) | <= 12 | 9.16 | 8.84 | 9.71 | met |
-| ugf_trimmed, UGF error after trim (%) | <= 8 | 1.11 | 4.27 | 1.12 | met |
+| ugf_trimmed, signed UGF error after trim (%), limit on its magnitude | <= 8 | +1.11 | -4.27 | -1.12 | met |
 | ugf_untrimmed, UGF spread at the nominal code (%) | reported | -4.8 | -21.1 | +16.4 | stretch |
 | int2_pm_dm, phase margin (deg) | >= 55 | 94.5 | 96.0 | 93.0 | met |
 | int2_pm_cm, CMFB phase margin (deg) | >= 55 | 79.8 | 80.1 | 86.3 | met |
