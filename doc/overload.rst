@@ -59,7 +59,7 @@ measured here). An input just past one of them gets k = 15 (or 0) where
 floor((vin + 0.6 V) / 75 mV) gives 14 (or 1), and the fine loop then runs close to the edge of its
 window, 0.6 LSB from it at 14.6 LSB. There bs can hold for ten periods and the detector restarts
 the loop in normal conversion, as it does for a DC input of +0.495 V (14.6 LSB) at tt in a
-whole-converter run on the extracted core that is not one of the benches in ``signoff/``. The
+whole-converter transistor run on the extracted core whose deck is not in this repository. The
 ``dc`` bench does not reach this case: its +0.51 V (14.8 LSB) leaves the loop at least 0.8 LSB
 inside its window whichever of 14 and 15 the SAR returns. The model rows still to come
 (``sndr_peak`` and ``sndr_peak_mismatch``) drive a -1 dBFS sine, whose peaks of 7.13 LSB from

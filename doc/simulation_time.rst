@@ -474,3 +474,15 @@ runs (about 31 minutes of one core each), nine ``overload_detect`` runs, and abo
 real-number model of 1 to 3 minutes each, about two and a half hours of one core in all, so this
 figure is not comparable with the unloaded runs above, and no unloaded run of this commit was
 made. The marks themselves change nothing in the simulation but where the run pauses.
+
+The landing of commit 79a0d30, which changed only the README and this file against 1e2ad88, passed
+its ``.ci/run`` in 5,715 s (95 minutes).
+
+The ``.ci/run`` of commit aa606f8 on a clean clone, which changed only documents against 79a0d30,
+ended SIGNOFF OPEN for both configurations (exit 0) after 3,191 s (53 minutes), with nothing else
+running on the 8 cores. All twelve ``dc`` runs reached 96.5 periods and printed the same codes,
+errors and powers as the run of 1e2ad88, and each ended 49 to 52 minutes after its deck was
+written. Read from ``ps`` 45 minutes after they started, each had 24 to 25 minutes of CPU. The
+slow 0 V deck of 1e2ad88 took 29.5 minutes of one core to reach 56.25 periods alone on the machine
+behind the figures above, so this machine runs the same decks in well under half the CPU, and the
+53 minutes is not comparable with the earlier times.

@@ -51,8 +51,8 @@ while the SAR and the DAC go on converting, so k stays valid throughout. An inpu
 0.05 LSB of negative full scale can take one such restart while the loop settles after reset.
 An input just past the code-1 or code-15 threshold of the coarse SAR, where the top-plate
 attenuation makes the coarse code one off, can also hold bs for ten periods and take restarts in
-normal conversion, as a DC input of +0.495 V does at tt in a whole-converter run on the extracted
-SAR core that is not one of the benches in `signoff/` (`doc/overload.rst`).
+normal conversion, as a DC input of +0.495 V does at tt on the extracted SAR core
+(`doc/overload.rst`).
 
 ## Status
 
