@@ -484,7 +484,6 @@ running on the 8 cores. All twelve ``dc`` runs reached 96.5 periods and printed 
 errors and powers as the run of 1e2ad88, and each ended 49 to 52 minutes after its deck was
 written. Read from ``ps`` 45 minutes after they started, each had 24 to 25 minutes of CPU. The
 slow 0 V deck of 1e2ad88 took 29.5 minutes of one core to reach 56.25 periods alone on the machine
-behind the figures above, about 0.52 minutes a period against about 0.29 here (the reading at 45 minutes
-with the last 5 minutes at the same rate), so this machine
-needs about half the CPU for the same decks, and the 53 minutes is not comparable with the earlier
-times.
+behind the figures above, about 0.52 minutes a period, against about 0.29 here (the reading at
+45 minutes, with the last 5 minutes at the same rate). This machine needs about half the CPU for
+the same decks, so the 53 minutes is not comparable with the earlier times.
